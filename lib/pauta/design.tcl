@@ -1,0 +1,136 @@
+# Design intent reader
+
+namespace eval ::pauta::design {
+    variable models {
+        nfet_01v8_lvt pfet_01v8_lvt nfet_01v8 pfet_01v8 nfet_03v3_nvt
+    }
+}
+
+# Read a design file into a dict: name, ports, devices, and any values it sets
+proc ::pauta::design::load {path} {
+    if {![file readable $path]} {
+        error "design file $path is missing or unreadable"
+    }
+    set channel [open $path]
+    set script [read $channel]
+    close $channel
+
+    set interp [interp create -safe]
+    set state [dict create name "" ports {} devices {} values {}]
+    interp alias $interp cell {} ::pauta::design::Cell $interp
+    interp alias $interp device {} ::pauta::design::Device $interp
+    $interp eval [list set ::pauta_state $state]
+    try {
+        $interp eval $script
+        set state [$interp eval {set ::pauta_state}]
+        foreach variable [$interp eval {info globals}] {
+            if {$variable in {pauta_state tcl_version tcl_patchLevel tcl_platform tcl_interactive env errorInfo errorCode}} {
+                continue
+            }
+            if {[$interp eval [list array exists $variable]]} {
+                continue
+            }
+            dict set state values $variable [$interp eval [list set $variable]]
+        }
+    } on error {message} {
+        interp delete $interp
+        error "$path: $message"
+    }
+    interp delete $interp
+
+    if {[dict get $state name] eq ""} {
+        error "$path: no cell is declared"
+    }
+    if {[llength [dict get $state devices]] == 0} {
+        error "$path: cell [dict get $state name] has no devices"
+    }
+    set nets [dict get $state ports]
+    dict for {name device} [dict get $state devices] {
+        lappend nets {*}[dict get $device pins]
+    }
+    foreach port [dict get $state ports] {
+        if {[llength [lsearch -all -exact $nets $port]] < 2} {
+            error "$path: port $port reaches no device"
+        }
+    }
+    return $state
+}
+
+# cell NAME PORTS
+proc ::pauta::design::Cell {interp name ports} {
+    set state [$interp eval {set ::pauta_state}]
+    if {[dict get $state name] ne ""} {
+        error "a second cell $name is declared"
+    }
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        error "cell name '$name' is not a plain lower-case name"
+    }
+    if {[llength $ports] == 0 || [llength [lsort -unique $ports]] != [llength $ports]} {
+        error "cell $name needs a list of distinct ports"
+    }
+    foreach port $ports {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $port]} {
+            error "cell $name: port '$port' is not a plain net name"
+        }
+    }
+    dict set state name $name
+    dict set state ports $ports
+    $interp eval [list set ::pauta_state $state]
+}
+
+# device NAME MODEL {D G S B} -w W -l L ?-units N?
+proc ::pauta::design::Device {interp name model pins args} {
+    variable models
+    set state [$interp eval {set ::pauta_state}]
+    if {[dict get $state name] eq ""} {
+        error "device $name comes before its cell"
+    }
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        error "device name '$name' is not a plain lower-case name"
+    }
+    if {[dict exists $state devices $name]} {
+        error "device $name is declared twice"
+    }
+    if {$model ni $models} {
+        error "device $name: model '$model' is not one of: [join $models]"
+    }
+    if {[llength $pins] != 4} {
+        error "device $name needs four nets (drain gate source bulk), not '$pins'"
+    }
+    foreach net $pins {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
+            error "device $name: net '$net' is not a plain net name"
+        }
+    }
+    if {[llength $args] % 2} {
+        error "device $name: options come in pairs, not '$args'"
+    }
+    set device [dict create model $model pins $pins units 1]
+    foreach {option value} $args {
+        switch -- $option {
+            -w - -l {
+                # Plain decimals only, because string is double also takes Inf, NaN and hex
+                if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value] || $value <= 0} {
+                    error "device $name: $option must be a positive size in um, not '$value'"
+                }
+                dict set device [string range $option 1 end] [expr {double($value)}]
+            }
+            -units {
+                if {![regexp {^[1-9][0-9]*$} $value]} {
+                    error "device $name: -units must be a whole number of at least 1, not '$value'"
+                }
+                dict set device units $value
+            }
+            default {
+                error "device $name: unknown option $option"
+            }
+        }
+    }
+    foreach key {w l} {
+        if {![dict exists $device $key]} {
+            error "device $name has no -$key"
+        }
+    }
+    dict set state devices $name $device
+    $interp eval [list set ::pauta_state $state]
+}

@@ -1,0 +1,72 @@
+# Design reader tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root lib pauta design.tcl]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] pauta-design-test-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# Write a design file and load it
+proc loadText {name text} {
+    set path [file join $::scratch $name.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return [::pauta::design::load $path]
+}
+
+set header "cell c {a b}\n"
+
+# Good designs
+test design-good-1 {the comparator loads with its ports and devices} -body {
+    set design [::pauta::design::load [file join $root design pauta_cmp.tcl]]
+    list [dict get $design name] [dict get $design ports] [dict size [dict get $design devices]] \
+        [dict get $design devices min1]
+} -result {pauta_cmp {vdd vss inp inn ibias out} 14 {model nfet_01v8_lvt pins {a inp tail vss} units 4 w 5.0 l 0.5}}
+
+test design-good-2 {variables set by the design are kept as values} -body {
+    dict get [loadText values "set target 1.0\n${header}device m1 nfet_01v8 {a a b b} -w 1 -l 0.15\n"] values
+} -result {target 1.0}
+
+# Bad designs
+test design-bad-missing {a missing file fails} -body {
+    ::pauta::design::load [file join $scratch nosuch.tcl]
+} -returnCodes error -result "design file [file join $scratch nosuch.tcl] is missing or unreadable"
+
+foreach {name text message} {
+    model           "device m1 nfet_9v9 {a a b b} -w 1 -l 1"             {device m1: model 'nfet_9v9' is not one of: nfet_01v8_lvt pfet_01v8_lvt nfet_01v8 pfet_01v8 nfet_03v3_nvt}
+    size-zero       "device m1 nfet_01v8 {a a b b} -w 0 -l 1"            {device m1: -w must be a positive size in um, not '0'}
+    size-negative   "device m1 nfet_01v8 {a a b b} -w 1 -l -0.5"         {device m1: -l must be a positive size in um, not '-0.5'}
+    size-text       "device m1 nfet_01v8 {a a b b} -w 1u -l 1"           {device m1: -w must be a positive size in um, not '1u'}
+    size-infinite   "device m1 nfet_01v8 {a a b b} -w inf -l 1"          {device m1: -w must be a positive size in um, not 'inf'}
+    size-nan        "device m1 nfet_01v8 {a a b b} -w 1 -l nan"          {device m1: -l must be a positive size in um, not 'nan'}
+    size-missing    "device m1 nfet_01v8 {a a b b} -w 1"                 {device m1 has no -l}
+    units           "device m1 nfet_01v8 {a a b b} -w 1 -l 1 -units 0"   {device m1: -units must be a whole number of at least 1, not '0'}
+    units-fraction  "device m1 nfet_01v8 {a a b b} -w 1 -l 1 -units 1.5" {device m1: -units must be a whole number of at least 1, not '1.5'}
+    duplicate       "device m1 nfet_01v8 {a a b b} -w 1 -l 1\ndevice m1 nfet_01v8 {a a b b} -w 1 -l 1"  {device m1 is declared twice}
+    pins            "device m1 nfet_01v8 {a a b} -w 1 -l 1"              {device m1 needs four nets (drain gate source bulk), not 'a a b'}
+    net-name        "device m1 nfet_01v8 {a a b b=1} -w 1 -l 1"          {device m1: net 'b=1' is not a plain net name}
+    option          "device m1 nfet_01v8 {a a b b} -w 1 -l 1 -m 2"       {device m1: unknown option -m}
+    port            "device m1 nfet_01v8 {a a vss vss} -w 1 -l 1"        {port b reaches no device}
+    no-devices      ""                                                    {cell c has no devices}
+    second-cell     "cell d {a b}"                                        {a second cell d is declared}
+} {
+    test design-bad-$name "a bad design fails: $name" -body {
+        loadText $name "$header$text\n"
+    } -returnCodes error -result "[file join $scratch $name.tcl]: $message"
+}
+
+test design-bad-no-cell {a device before its cell fails} -body {
+    loadText nocell "device m1 nfet_01v8 {a a b b} -w 1 -l 1\n"
+} -returnCodes error -result "[file join $scratch nocell.tcl]: device m1 comes before its cell"
+
+test design-bad-script {a script error fails with the file name} -body {
+    loadText script "${header}nosuchcommand\n"
+} -returnCodes error -result "[file join $scratch script.tcl]: invalid command name \"nosuchcommand\""
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,251 @@
+# Layout generator tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root lib pauta design.tcl]
+source [file join $root lib pauta layout.tcl]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] pauta-layout-test-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# Write a text file in the scratch folder and return its path
+proc writeText {name text} {
+    set path [file join $::scratch $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Load a design given as text
+proc loadText {name text} {
+    ::pauta::design::load [writeText $name.tcl $text]
+}
+
+# Build a design dict directly, for models that the design reader refuses
+proc designOf {ports devices} {
+    set table [dict create]
+    foreach {name model pins} $devices {
+        dict set table $name [dict create model $model pins $pins units 1 w 1.0 l 0.5]
+    }
+    dict create name test ports $ports devices $table values {}
+}
+
+set inverter "cell inv {vdd vss in out}\n"
+append inverter "device mn nfet_01v8_lvt {out in vss vss} -w 1 -l 0.5\n"
+append inverter "device mp pfet_01v8_lvt {out in vdd vdd} -w 1 -l 0.5\n"
+
+# Routes and tracks
+test layout-routes-1 {an inverter routes in and out through both channels and ties nothing} -body {
+    set routes [::pauta::layout::routes [loadText inverter $inverter]]
+    list [dict get $routes rings] [dict get $routes nets in tracks] [dict get $routes nets out tie] \
+        [dict get $routes nets vss tracks] [::pauta::layout::tracks $routes]
+} -result {{n vss p vdd} {n p} {} {} {n {out in} p {out in}}}
+
+test layout-routes-2 {a gate on a rail gets a track tied to that rail's ring} -body {
+    set design [designOf {vdd vss out} {
+        mn nfet_01v8_lvt {out vdd vss vss}
+        mp pfet_01v8_lvt {out vss vdd vdd}
+    }]
+    set routes [::pauta::layout::routes $design]
+    list [dict get $routes nets vdd] [dict get $routes nets vss tie] [::pauta::layout::tracks $routes]
+} -result {{n {{mn g}} p {} tie p tracks {n p}} n {n {vss out vdd} p {out vss vdd}}}
+
+test layout-routes-3 {tracks go tie, local, shared in the nfet channel and the reverse in the pfet one} -body {
+    set design [designOf {vdd vss in out bias} {
+        m1 nfet_01v8_lvt {mid bias vss vss}
+        m2 nfet_01v8_lvt {out in mid vss}
+        m3 nfet_01v8_lvt {vss vss vss vss}
+        m4 pfet_01v8_lvt {out out vdd vdd}
+        m5 pfet_01v8_lvt {up out vdd vdd}
+        m6 pfet_01v8_lvt {up vdd vdd vdd}
+    }]
+    ::pauta::layout::tracks [::pauta::layout::routes $design]
+} -result {n {vss mid bias in out} p {out up vdd}}
+
+test layout-routes-unknown {a model without a generator fails and names the device} -body {
+    ::pauta::layout::routes [designOf {vdd vss a} {m1 nfet_nokit {a a vss vss} m2 nfet_01v8_lvt {a a vss vss}}]
+} -returnCodes error -match glob -result {device m1: model nfet_nokit has no layout generator (supported: *)}
+
+test layout-routes-float {a net with one terminal fails} -body {
+    ::pauta::layout::routes [loadText float "cell f {vdd vss in}\ndevice m1 nfet_01v8_lvt {x in vss vss} -w 1 -l 0.5\ndevice m2 pfet_01v8_lvt {vss in vdd vdd} -w 1 -l 0.5\n"]
+} -returnCodes error -result {net x reaches only m1.d, so it would float}
+
+test layout-routes-port {a port with one terminal is kept} -body {
+    dict get [::pauta::layout::routes [loadText port $inverter]] nets out n
+} -result {{mn d}}
+
+test layout-routes-bulk {two nfet bulks cannot share one p-tap ring} -body {
+    ::pauta::layout::routes [designOf {vdd vss a} {m1 nfet_01v8_lvt {a a vss vss} m2 nfet_01v8_lvt {a a vss a}}]
+} -returnCodes error -result {the nfets sit on one p-tap ring, so they need one bulk net, not vss, a}
+
+test layout-routes-same-bulk {nfets and pfets on one bulk net fail} -body {
+    ::pauta::layout::routes [designOf {vdd vss a} {m1 nfet_01v8_lvt {a a vss vss} m2 pfet_01v8_lvt {a a vdd vss}}]
+} -returnCodes error -result {nfet and pfet bulks are both vss}
+
+test layout-design-missing {a missing design file fails before Magic runs} -body {
+    ::pauta::layout::build [file join $scratch nosuch.tcl]
+} -returnCodes error -result "design file [file join $scratch nosuch.tcl] is missing or unreadable"
+
+# Rings
+test layout-ring-1 {four sides of a ring close} -body {
+    set sides [::pauta::layout::ringSides 0 0 1000 400 88]
+    list [lindex $sides 0] [lindex $sides 3] [::pauta::layout::ringClosed $sides]
+} -result {{-44 -44 1044 44} {-44 -44 44 444} 1}
+
+test layout-ring-gap {a side pulled 1 unit away leaves the ring open} -body {
+    set sides [::pauta::layout::ringSides 0 0 1000 400 88]
+    lset sides 1 {1045 -44 1132 444}
+    ::pauta::layout::ringClosed $sides
+} -result 0
+
+test layout-ring-touch {sides that only touch at an edge do not close the ring} -body {
+    set sides [::pauta::layout::ringSides 0 0 1000 400 88]
+    lset sides 1 {1044 -44 1132 444}
+    ::pauta::layout::ringClosed $sides
+} -result 0
+
+test layout-ring-three {three sides are no ring} -body {
+    ::pauta::layout::ringClosed [lrange [::pauta::layout::ringSides 0 0 1000 400 88] 0 2]
+} -result 0
+
+test layout-ring-empty {a ring with no inside fails} -body {
+    ::pauta::layout::ringSides 0 0 0 400 88
+} -returnCodes error -result {ring 0 0 0 400 of width 88 is empty}
+
+# Geometry helpers
+test layout-bound-1 {the bounding box is the same in both orders} -body {
+    list [::pauta::layout::bound {0 5 10 20} {-3 7 4 30}] [::pauta::layout::bound {-3 7 4 30} {0 5 10 20}]
+} -result {{-3 5 10 30} {-3 5 10 30}}
+
+test layout-merge-1 {touching boxes merge and apart ones stay, sorted by x} -body {
+    ::pauta::layout::merge {{50 0 60 10} {0 0 10 10} {10 5 20 30} {61 0 70 10}}
+} -result {{0 0 20 30} {50 0 60 10} {61 0 70 10}}
+
+test layout-gate-1 {a wide finger takes the gate via over a middle finger, mirrored on the right} -body {
+    set strips {{-10 0 10 100} {190 0 210 100} {390 0 410 100} {590 0 610 100} {790 0 810 100}}
+    list [::pauta::layout::gateColumn $strips left] [::pauta::layout::gateColumn $strips right]
+} -result {300 500}
+
+test layout-gate-2 {a finger one unit too narrow takes the gate via beside the outer strip} -body {
+    set strips {{-10 0 10 100} {157 0 177 100}}
+    list [::pauta::layout::gateColumn $strips left] [::pauta::layout::gateColumn $strips right]
+} -result {-100 267}
+
+test layout-gate-3 {a finger just wide enough takes the gate via over it} -body {
+    ::pauta::layout::gateColumn {{-10 0 10 100} {158 0 178 100}} left
+} -result 84
+
+test layout-fingers-1 {a gate just under the limit is split into single-finger instances} -body {
+    list [::pauta::layout::fingers {l 0.259 units 3}] [::pauta::layout::fingers {l 0.26 units 3}]
+} -result {1 3}
+
+# Magic files
+test layout-mag-1 {a cell without magscale is read in lambda, two internal units each} -body {
+    set path [writeText plain.mag "magic\ntech sky130A\n<< metal1 >>\nrect 0 0 10 5\n<< checkpaint >>\nrect -99 -99 99 99\n"]
+    dict get [::pauta::layout::readMag $path] layers
+} -result {metal1 {{0 0 20 10}}}
+
+test layout-mag-2 {magscale 1 2 is read as it stands} -body {
+    set path [writeText scaled.mag "magic\ntech sky130A\nmagscale 1 2\n<< metal1 >>\nrect 0 0 10 5\n"]
+    dict get [::pauta::layout::readMag $path] layers
+} -result {metal1 {{0 0 10 5}}}
+
+test layout-mag-garbled {a file that is no Magic cell fails} -body {
+    ::pauta::layout::readMag [writeText garbled.mag "<< metal1 >>\nrect 0 0 10 5\n"]
+} -returnCodes error -match glob -result {*garbled.mag is not a Magic cell}
+
+test layout-mag-missing {a missing cell file fails} -body {
+    ::pauta::layout::readMag [file join $scratch nosuch.mag]
+} -returnCodes error -match glob -result {cell file *nosuch.mag is missing}
+
+# Device geometry as the generator draws it: strips over the diffusion, gate pads beyond it
+set device {
+    ndiff {{-100 -200 100 200}}
+    metal1 {{-95 -190 -50 190} {50 -190 95 190} {-40 220 40 260}}
+}
+
+test layout-device-1 {one finger gives two strips and a gate pad above them} -body {
+    ::pauta::layout::deviceGeometry [dict create layers $device] 1
+} -result {box {-100 -200 100 260} strips {{-95 -190 -50 190} {50 -190 95 190}} gate {-40 220 40 260}}
+
+test layout-device-both-sides {gate pads above and below the diffusion fail} -body {
+    set layers $device
+    dict set layers metal1 {{-95 -190 -50 190} {50 -190 95 190} {-40 220 40 260} {110 -260 190 -220}}
+    dict set layers ndiff {{-100 -200 200 200}}
+    dict lappend layers metal1 {195 -190 240 190}
+    ::pauta::layout::deviceGeometry [dict create layers $layers] 2
+} -returnCodes error -result {generated device has gate contacts on both sides of its diffusion}
+
+test layout-device-count {a strip count that does not fit the fingers fails} -body {
+    ::pauta::layout::deviceGeometry [dict create layers $device] 2
+} -returnCodes error -match glob -result {generated device with 2 fingers has 2 diffusion strips and 1 gate pads*}
+
+# Magic status
+test layout-status-garbled {a garbled status file fails} -body {
+    ::pauta::layout::readStatus [writeText garbled.status "drc \{1 2\n"]
+} -returnCodes error -match glob -result {unreadable Magic status in *}
+
+test layout-status-count {a status with a count that is not a number fails} -body {
+    ::pauta::layout::readStatus [writeText word.status "drc none why {} failures {}\n"]
+} -returnCodes error -match glob -result {unreadable Magic status in *}
+
+test layout-status-missing {a missing status file fails} -body {
+    ::pauta::layout::readStatus [file join $scratch nosuch.status]
+} -returnCodes error -match glob -result {Magic wrote no status file *}
+
+# Magic stand-ins
+proc buildWith {program} {
+    set project [file join $::scratch standin]
+    file mkdir [file join $project design]
+    set channel [open [file join $project design inv.tcl] w]
+    puts -nonewline $channel $::inverter
+    close $channel
+    set saved [pwd]
+    set savedProgram $::pauta::layout::magic
+    set ::pauta::layout::magic $program
+    cd $project
+    try {
+        ::pauta::layout::build design/inv.tcl
+    } finally {
+        cd $saved
+        set ::pauta::layout::magic $savedProgram
+    }
+}
+
+test layout-magic-exit {a Magic that exits with an error fails the layout} -body {
+    buildWith {sh -c {exit 3}}
+} -returnCodes error -match glob -result {Magic exited with 3 on probe.tcl *}
+
+test layout-magic-silent {a Magic that writes nothing fails the layout} -body {
+    buildWith true
+} -returnCodes error -match glob -result {the device probe wrote no *devices.txt}
+
+# One Magic run: an inverter, drawn and checked
+test layout-magic-1 {an inverter is drawn with no Magic DRC error and every port labelled} -body {
+    set project [file join $scratch project]
+    file mkdir [file join $project design]
+    set path [file join $project design inv.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel $inverter
+    close $channel
+    set saved [pwd]
+    cd $project
+    try {
+        set result [::pauta::layout::build design/inv.tcl]
+    } finally {
+        cd $saved
+    }
+    set channel [open [file join $project build mag inv.mag]]
+    set mag [read $channel]
+    close $channel
+    list [dict get $result drc] [dict get $result failures] [regexp -all -line {^port \d+ } $mag] \
+        [expr {[file size [file join $project build gds inv.gds]] > 0}] [expr {[dict get $result area] > 10}]
+} -result {0 {} 4 1 1}
+
+file delete -force $scratch
+cleanupTests
