@@ -8,13 +8,18 @@ NETLIST_LIB := lib/pauta/design.tcl lib/pauta/netlist.tcl
 LAYOUT_LIB := $(wildcard lib/pauta/*.tcl)
 DESIGNS := signoff/pauta_osc signoff/pauta_ls
 
-.PHONY: all test clean
+.PHONY: all cells test clean
 
-all: cells/pauta_cmp.spice build/gds/pauta_cmp.gds
+all: build/cells/pauta_cmp.spice build/gds/pauta_cmp.gds
 
-# Netlists
-cells/pauta_cmp.spice: design/pauta_cmp.tcl $(PAUTA) $(NETLIST_LIB)
+# Netlists, built fresh; the committed copies in cells/ are checked against them by [[rebuilt]]
+build/cells/pauta_cmp.spice: design/pauta_cmp.tcl $(PAUTA) $(NETLIST_LIB)
+	@mkdir -p build/cells
 	$(TCLSH) bin/pauta netlist design/pauta_cmp.tcl -o $@
+
+# Refresh the committed netlists after a design change
+cells: build/cells/pauta_cmp.spice
+	cp build/cells/pauta_cmp.spice cells/pauta_cmp.spice
 
 # Layouts
 build/gds/pauta_cmp.gds: design/pauta_cmp.tcl $(PAUTA) $(LAYOUT_LIB)

@@ -2,26 +2,29 @@
 
 cell pauta_cmp {vdd vss inp inn ibias out}
 
-# Bias and tail
-device mbias nfet_01v8_lvt {ibias ibias vss vss} -w 4 -l 1
-device mtail nfet_01v8_lvt {tail ibias vss vss} -w 4 -l 1
+# Bias mirror
+device mbias pfet_01v8_lvt {ibias ibias vdd vdd} -w 1 -l 2 -units 2
+device mtail pfet_01v8_lvt {tail ibias vdd vdd} -w 1 -l 2 -units 6
+device mhys pfet_01v8_lvt {hys ibias vdd vdd} -w 0.6 -l 2
 
-# Input pair in weak inversion
-device min1 nfet_01v8_lvt {a inp tail vss} -w 5 -l 0.5 -units 4
-device min2 nfet_01v8_lvt {b inn tail vss} -w 5 -l 0.5 -units 4
+# Input pair with diode loads
+device min1 pfet_01v8_lvt {a inp tail vdd} -w 4 -l 0.35 -units 2
+device min2 pfet_01v8_lvt {b inn tail vdd} -w 4 -l 0.35 -units 2
+device mla nfet_01v8_lvt {a a vss vss} -w 0.5 -l 0.35
+device mlb nfet_01v8_lvt {b b vss vss} -w 0.5 -l 0.35
 
-# Diode loads and cross-coupled pair for the hysteresis
-device mda pfet_01v8_lvt {a a vdd vdd} -w 1.5 -l 1 -units 3
-device mxa pfet_01v8_lvt {a b vdd vdd} -w 1.5 -l 1 -units 4
-device mxb pfet_01v8_lvt {b a vdd vdd} -w 1.5 -l 1 -units 4
-device mdb pfet_01v8_lvt {b b vdd vdd} -w 1.5 -l 1 -units 3
+# Hysteresis current steered by the output
+device msa pfet_01v8_lvt {a out hys vdd} -w 0.42 -l 0.35
+device msb pfet_01v8_lvt {b outb hys vdd} -w 0.42 -l 0.35
 
-# Output stage
-device mca pfet_01v8_lvt {c a vdd vdd} -w 1.5 -l 1 -units 3
-device mcb pfet_01v8_lvt {o b vdd vdd} -w 1.5 -l 1 -units 3
-device mnc nfet_01v8_lvt {c c vss vss} -w 2 -l 1
-device mno nfet_01v8_lvt {o c vss vss} -w 2 -l 1
+# Push-pull gain stage
+device mca nfet_01v8_lvt {c a vss vss} -w 1 -l 0.35
+device mpc pfet_01v8_lvt {c c vdd vdd} -w 1 -l 1
+device mpo pfet_01v8_lvt {n2 c vdd vdd} -w 1 -l 1
+device mnb nfet_01v8_lvt {n2 b vss vss} -w 1 -l 0.35
 
-# Output inverter
-device mon nfet_01v8_lvt {out o vss vss} -w 0.42 -l 0.35
-device mop pfet_01v8_lvt {out o vdd vdd} -w 0.84 -l 0.35
+# Output inverter and its complement
+device mon nfet_01v8_lvt {out n2 vss vss} -w 0.42 -l 0.35
+device mop pfet_01v8_lvt {out n2 vdd vdd} -w 0.42 -l 0.5
+device mbn nfet_01v8_lvt {outb out vss vss} -w 0.42 -l 0.35
+device mbp pfet_01v8_lvt {outb out vdd vdd} -w 0.42 -l 1

@@ -22,11 +22,12 @@ proc loadText {name text} {
 set header "cell c {a b}\n"
 
 # Good designs
-test design-good-1 {the comparator loads with its ports and devices} -body {
+test design-good-1 {the comparator loads with its ports and uses only low-threshold devices} -body {
     set design [::pauta::design::load [file join $root design pauta_cmp.tcl]]
-    list [dict get $design name] [dict get $design ports] [dict size [dict get $design devices]] \
-        [dict get $design devices min1]
-} -result {pauta_cmp {vdd vss inp inn ibias out} 14 {model nfet_01v8_lvt pins {a inp tail vss} units 4 w 5.0 l 0.5}}
+    set models [lsort -unique [lmap {name device} [dict get $design devices] {dict get $device model}]]
+    list [dict get $design name] [dict get $design ports] \
+        [expr {[llength [lsearch -all -not -glob $models *_01v8_lvt]] == 0}]
+} -result {pauta_cmp {vdd vss inp inn ibias out} 1}
 
 test design-good-2 {variables set by the design are kept as values} -body {
     dict get [loadText values "set target 1.0\n${header}device m1 nfet_01v8 {a a b b} -w 1 -l 0.15\n"] values

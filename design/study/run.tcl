@@ -61,6 +61,10 @@ namespace eval ::study {
         d_w50_l0.5_200n       pfet_pair   {ibias 200n win 50   lin 0.5  wload 1    lload 0.5  delay 1}
         d_w100_l0.5_100n      pfet_pair   {ibias 100n win 100  lin 0.5  wload 1    lload 0.5  delay 1}
         d_w100_l0.5_200n      pfet_pair   {ibias 200n win 100  lin 0.5  wload 1    lload 0.5  delay 1}
+        d_w8_l0.35_100n       pfet_pair   {ibias 100n win 8    lin 0.35 wload 1    lload 0.5  delay 1}
+        d_w8_l0.35_200n       pfet_pair   {ibias 200n win 8    lin 0.35 wload 1    lload 0.5  delay 1}
+        d_w16_l0.35_100n      pfet_pair   {ibias 100n win 16   lin 0.35 wload 1    lload 0.5  delay 1}
+        d_w16_l0.35_200n      pfet_pair   {ibias 200n win 16   lin 0.35 wload 1    lload 0.5  delay 1}
     }
 }
 

@@ -6,7 +6,7 @@ set workspace [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp
 file mkdir $workspace
 configure -verbose {start pass error} -tmpdir $workspace {*}$argv
 
-source [file join [file dirname [file normalize [info script]]] run.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] design study run.tcl]
 
 set scratch [makeDirectory study_scratch]
 # Deck check

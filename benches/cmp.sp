@@ -1,0 +1,132 @@
+* pauta_cmp: delay, hysteresis, supply current and input noise
+
+* Every quantity is measured on two copies side by side, one at 0.9 VDD and
+* one at 1.1 VDD, so that the change of delay over supply comes from one run.
+.param vlo={0.9*vdd} vhi={1.1*vdd}
+
+* Bias at 1.0 V; it follows the supply, as the VDD-proportional reference will
+.param ibias0=50n
+
+* Ramp at VDD x 1 MHz through VDD/2, spanning 100 mV either side
+.param span=100m
+.param tramplo={2*span/vlo*1u} tramphi={2*span/vhi*1u}
+.param thold=300n
+.param tend={3*thold+2*tramplo}
+
+* Supplies, references and bias
+vsuplo slo 0 {vlo}
+vsuphi shi 0 {vhi}
+vstaticlo sslo 0 {vlo}
+vstatichi sshi 0 {vhi}
+vinnlo innlo 0 {vlo/2}
+vinnhi innhi 0 {vhi/2}
+ibiaslo biaslo 0 {ibias0*vlo}
+ibiashi biashi 0 {ibias0*vhi}
+
+* Delay: ramp up, hold, ramp down
+vinplo inplo 0 pwl(0 {vlo/2-span} {thold} {vlo/2-span} {thold+tramplo} {vlo/2+span}
++ {2*thold+tramplo} {vlo/2+span} {2*thold+2*tramplo} {vlo/2-span})
+vinphi inphi 0 pwl(0 {vhi/2-span} {thold} {vhi/2-span} {thold+tramphi} {vhi/2+span}
++ {2*thold+tramphi} {vhi/2+span} {2*thold+2*tramphi} {vhi/2-span})
+xlo slo 0 inplo innlo biaslo outlo pauta_cmp
+xhi shi 0 inphi innhi biashi outhi pauta_cmp
+cloadlo outlo 0 5f
+cloadhi outhi 0 5f
+
+* Trip points: the output is held, which opens the hysteresis loop, and a
+* servo moves inp until the gain node n2 sits at VDD/2
+vheldlo0 heldlo0 0 0
+vheldlo1 heldlo1 0 {vlo}
+vheldhi0 heldhi0 0 0
+vheldhi1 heldhi1 0 {vhi}
+* The servo is a transconductor into 1 Mohm and 1 nF, so it holds still in the transient
+bupl 0 upinlo i={1e-4*(v(xuplo.n2)-vlo/2)}
+bdnl 0 dninlo i={1e-4*(v(xdnlo.n2)-vlo/2)}
+buph 0 upinhi i={1e-4*(v(xuphi.n2)-vhi/2)}
+bdnh 0 dninhi i={1e-4*(v(xdnhi.n2)-vhi/2)}
+rupl upinlo innlo 1meg
+rdnl dninlo innlo 1meg
+ruph upinhi innhi 1meg
+rdnh dninhi innhi 1meg
+cupl upinlo 0 1n
+cdnl dninlo 0 1n
+cuph upinhi 0 1n
+cdnh dninhi 0 1n
+xuplo sslo 0 upinlo innlo biasuplo heldlo0 pauta_cmp
+xdnlo sslo 0 dninlo innlo biasdnlo heldlo1 pauta_cmp
+xuphi sshi 0 upinhi innhi biasuphi heldhi0 pauta_cmp
+xdnhi sshi 0 dninhi innhi biasdnhi heldhi1 pauta_cmp
+ibiasuplo biasuplo 0 {ibias0*vlo}
+ibiasdnlo biasdnlo 0 {ibias0*vlo}
+ibiasuphi biasuphi 0 {ibias0*vhi}
+ibiasdnhi biasdnhi 0 {ibias0*vhi}
+
+* Noise: output held low, inp set to the rising trip point found above
+vnoiselo noiselo 0 {vlo/2} ac 1
+vnoisehi noisehi 0 {vhi/2} ac 1
+xnoiselo sslo 0 noiselo innlo biasnoiselo heldlo0 pauta_cmp
+xnoisehi sshi 0 noisehi innhi biasnoisehi heldhi0 pauta_cmp
+ibiasnoiselo biasnoiselo 0 {ibias0*vlo}
+ibiasnoisehi biasnoisehi 0 {ibias0*vhi}
+
+.csparam vlo={vlo}
+.csparam vhi={vhi}
+.csparam tend={tend}
+.control
+* Find the trip points and the hysteresis
+op
+set up_lo = $&v(upinlo)
+set dn_lo = $&v(dninlo)
+set up_hi = $&v(upinhi)
+set dn_hi = $&v(dninhi)
+let hyst_lo = (v(upinlo) - v(dninlo))*1e3
+let hyst_hi = (v(upinhi) - v(dninhi))*1e3
+let offset_lo = ((v(upinlo) + v(dninlo))/2 - vlo/2)*1e3
+let offset_hi = ((v(upinhi) + v(dninhi))/2 - vhi/2)*1e3
+echo "hyst_mv = $&hyst_lo"
+echo "hyst_mv = $&hyst_hi"
+echo "offset_mv = $&offset_lo"
+echo "offset_mv = $&offset_hi"
+
+* Input-referred noise from 10 kHz to 10 MHz at the rising trip point
+alter vnoiselo dc = $up_lo
+alter vnoisehi dc = $up_hi
+noise v(xnoiselo.n2) vnoiselo dec 10 10k 10meg
+let noise_lo = inoise_total*1e3
+echo "noise_mv = $&noise_lo"
+noise v(xnoisehi.n2) vnoisehi dec 10 10k 10meg
+let noise_hi = inoise_total*1e3
+echo "noise_mv = $&noise_hi"
+
+* Delay from each trip point to out at VDD/2, and the mean supply current
+tran 0.2n $&tend
+let half = vlo/2
+meas tran tin_up_lo when v(inplo)=$up_lo rise=1
+meas tran tout_up_lo when v(outlo)=half rise=1
+meas tran tin_dn_lo when v(inplo)=$dn_lo fall=1
+meas tran tout_dn_lo when v(outlo)=half fall=1
+let half = vhi/2
+meas tran tin_up_hi when v(inphi)=$up_hi rise=1
+meas tran tout_up_hi when v(outhi)=half rise=1
+meas tran tin_dn_hi when v(inphi)=$dn_hi fall=1
+meas tran tout_dn_hi when v(outhi)=half fall=1
+meas tran iavg_lo avg i(vsuplo) from=0 to=$&tend
+meas tran iavg_hi avg i(vsuphi) from=0 to=$&tend
+let delay_rise_lo = (tout_up_lo - tin_up_lo)*1e9
+let delay_rise_hi = (tout_up_hi - tin_up_hi)*1e9
+let delay_fall_lo = (tout_dn_lo - tin_dn_lo)*1e9
+let delay_fall_hi = (tout_dn_hi - tin_dn_hi)*1e9
+let ddelay_rise = abs(delay_rise_hi - delay_rise_lo)
+let ddelay_fall = abs(delay_fall_hi - delay_fall_lo)
+let idd_lo = -iavg_lo*1e6
+let idd_hi = -iavg_hi*1e6
+echo "delay_rise_ns = $&delay_rise_lo"
+echo "delay_rise_ns = $&delay_rise_hi"
+echo "delay_fall_ns = $&delay_fall_lo"
+echo "delay_fall_ns = $&delay_fall_hi"
+echo "ddelay_rise_ns = $&ddelay_rise"
+echo "ddelay_fall_ns = $&ddelay_fall"
+echo "idd_ua = $&idd_lo"
+echo "idd_ua = $&idd_hi"
+.endc
+.end
