@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and
+a second review of the plan added three cases (entries 9, 10 and 12). The
+table keeps each finding with its failing case, its severity, the fix and what
+covers it now. A finding whose part is not built yet is covered by its row in
+``signoff/pending``, which CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A 5 ns comparator delay needs a tail of 1.3 uA to 1.6 uA, which breaks
+       the 2 uA supply row.
+     - high
+     - The comparator runs at 0.2 uA to 0.5 uA and its delay, up to 40 ns, is
+       budgeted as dead time in the predicted period and the phase map.
+     - Rows ``cmp_current`` (met) and ``cmp_delay_rise``, ``cmp_delay_fall``
+       (pending with the best figure) of bench ``cmp``; the dead time in the
+       prediction is ``brief:sizing``.
+   * - 2
+     - The planned bench times run 71 to 77 minutes on two cores before
+       extraction and the level shifter.
+     - high
+     - Every bench, proof and fault has a budget in core-seconds, measured at
+       each issue under ``taskset -c 0,1``.
+     - The CI budget (CI budget, Measured runs).
+   * - 3
+     - A jitter bench with only the comparator's noise source shows the 0.3 %
+       stretch row met while the circuit has about 0.35 %.
+     - medium
+     - ``pauta noise`` also sizes a trnoise current at ``vc`` from the charge
+       mirrors' .noise.
+     - ``pauta_osc:spec:jitter`` (not built yet).
+   * - 4
+     - A resistor sized from 2 kohm per square runs 29 % slow, the tables were
+       tied to 27 C, and ngspice drops the resistor's temperature
+       coefficients.
+     - high
+     - Tables at -20 C, 27 C and 85 C, sizing with the kit's coefficients
+       applied, and a row on the corrected frequency.
+     - ``brief:tables`` and ``pauta_osc:spec:freq_tc`` (not built yet).
+   * - 5
+     - A native nfet_03v3_nvt diode sits at 2.4 mV to 6.4 mV and does not
+       mirror.
+     - high
+     - The native device is kept out of diode positions, and V_x is regulated
+       or cancelled by the swing.
+     - ``brief:sizing`` (not built yet). The comparator uses no native device.
+   * - 6
+     - Table lookups clamp at the edge, and a table cut short by a crash
+       survives.
+     - high
+     - Sweeps stay in the model bins, a lookup outside a table is an error,
+       and tables are written to a temporary file and renamed.
+     - ``brief:tables`` (not built yet).
+   * - 7
+     - The level shifter's static current measured on a toggling input reads
+       about 22 nA with no leakage at all.
+     - high
+     - The static figure is taken with ``in`` held at 0 V and at VDD, on the
+       shifter's own supplies.
+     - ``pauta_ls:spec:static`` (not built yet); the rule is in the level
+       shifter note.
+   * - 8
+     - A resistor divider for V_ref needs about 12 Mohm and most of the area
+       and current left.
+     - medium
+     - A stacked-device divider of a few nanoamps, in both budgets.
+     - ``brief:sizing`` (not built yet).
+   * - 9
+     - Transistors make no noise in an ngspice transient, so a level-shifter
+       jitter bench without its own source reads about 0 % and passes.
+     - high
+     - The shifter's bench carries a trnoise source in series with its input,
+       sized from the shifter's own .noise, and reports the rms of the
+       edge-to-edge delay.
+     - Shown by ``design/review/transient_noise.sp`` (ss, -20 C, 0.9 V):
+       0.46 ps rms over 30 edges from a clean source against 19.6 ps and
+       23.0 ps in two runs with a 2 mV trnoise source (``tclsh
+       design/review/run.tcl``; trnoise does not repeat from run to run). ``pauta_ls:spec:jitter`` (not built yet); the rule
+       is in the level shifter note.
+   * - 10
+     - Without hysteresis the oscillator has a DC rest point with ``vc`` at
+       V_ref and the comparator output at mid level, and no bench starts from
+       0 V.
+     - high
+     - The comparator has 10 mV to 30 mV of hysteresis, and a start-up bench
+       ramps VDD from 0 V over 100 us.
+     - Row ``cmp_hyst`` (met). ``design/review/rest_point.sp`` closes the loop
+       that would rest at V_ref around ``pauta_cmp`` and ramps VDD over
+       100 us with no initial condition: the tenth output period ends 1.56 us
+       to 1.74 us after the ramp at ss/-20 C, tt/27 C and ff/85 C (``tclsh
+       design/review/run.tcl``). The start-up bench is
+       ``pauta_osc:spec:startup`` (not built yet).
+   * - 11
+     - The noise check compares clipped or bandwidth-blind rms values, so a
+       step off by a factor of 2 passes.
+     - medium
+     - The source is sized as NA^2 = S_n / (2 NT), and the check compares the
+       density below 1/(4 NT) at the linear first-stage output.
+     - ``pauta_osc:spec:noisecheck`` (not built yet).
+   * - 12
+     - A level-shifter jitter bench that simulates the oscillator at every
+       point adds 9,720 core-seconds.
+     - medium
+     - The level shifter's three rows come from one bench driven by a source
+       shaped like the oscillator's output. The locked rows span 24 points,
+       not 81.
+     - The CI budget (CI budget, Planned runs).
+
+Two risks were named without a failing case. The comparator's input headroom
+at ss, -20 C and 0.9 V is covered by the input-stage study (Comparator
+input-stage study) and by bench ``cmp``, which runs at that crossing. The
+leakage of the level shifter's pull-downs at ff, 85 C and 1.98 V is covered by
+``pauta_ls:spec:static`` (not built yet).

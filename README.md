@@ -1,0 +1,62 @@
+# PAUTA
+
+PAUTA sizes the clock of a passive RF transponder on SKY130. The clock is a
+single-capacitor relaxation oscillator at 1.0 V (`pauta_osc`) that locks to a
+current injected into its timing capacitor, followed by a level shifter
+(`pauta_ls`) that carries it to 1.8 V logic. The circuit method is the one of
+N. Soltani, "Radio-Frequency Power Harvest and Remote Clock Frequency
+Calibration of Passive Wireless Microsystems" (Chapter 4). The tool is written
+in Tcl. It runs ngspice for the device figures, writes the netlists, draws the
+layouts in Magic with the kit's own device generators and hands every block to
+`signoff`.
+
+The first cell built is the comparator `pauta_cmp`, which sets the
+oscillator's dead time and start-up. It is netlisted, laid out, extracted and
+measured at every corner in CI. The oscillator, the device tables, the sizing
+run and the level shifter follow (see `signoff/pending`).
+
+## Setting up and running
+
+On a fresh machine, from the repository root:
+
+    make          # netlists and layouts from source, into build/
+    make test     # unit tests, then every signoff run
+
+`make` writes `build/cells/*.spice` and `build/gds/*.gds`. After a change to a
+design file, `make cells` copies the fresh netlists into `cells/`, where they
+are committed and compared with a fresh build by signoff's `rebuilt` check.
+`.ci/run` installs the Debian packages it needs, runs `make test` with an empty
+HOME and prints `signoff/pending`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcllib | the tool (`bin/pauta`) and its tests |
+| ngspice 45 | benches and the tool's own runs |
+| Magic | layout, with the sky130A device generators under `$PDK_ROOT` |
+| sky130A (`$PDK_ROOT`) | models (`libs.tech/combined/sky130.lib.spice`) and Magic technology |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the benches on the extracted netlists, the lock, rebuilt views and faults |
+
+`signoff` is a tool the project needs and does not contain. `make test` runs
+`signoff run` on `signoff/pauta_osc.toml` and `signoff/pauta_ls.toml`, whole.
+Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`, which `make test`
+accepts while the project is being built. `SIGNOFF FAIL` or `SIGNOFF ERROR`
+fails the test.
+
+tcllib has no TOML reader, so the small one in `lib/pauta/toml.tcl` reads the
+limits files. Every other package named by the statement of work is used as
+named.
+
+## Layout of the repository
+
+| path | content |
+|---|---|
+| `bin/pauta`, `lib/pauta/` | the tool: `pauta netlist DESIGN`, `pauta layout DESIGN` |
+| `design/` | design intent of each cell, and the studies behind it |
+| `cells/` | generated SPICE subcircuits, committed |
+| `benches/` | ngspice testbenches that signoff runs |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `tests/` | tcltest files; `tests/cases/` holds inputs the project writes |
+| `doc/` | the comparator note, the design review table, the CI budget |
