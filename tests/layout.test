@@ -39,33 +39,21 @@ set inverter "cell inv {vdd vss in out}\n"
 append inverter "device mn nfet_01v8_lvt {out in vss vss} -w 1 -l 0.5\n"
 append inverter "device mp pfet_01v8_lvt {out in vdd vdd} -w 1 -l 0.5\n"
 
-# Routes and tracks
-test layout-routes-1 {an inverter routes in and out through both channels and ties nothing} -body {
+# Routes
+test layout-routes-1 {an inverter routes in and out through the channel and ties nothing} -body {
     set routes [::pauta::layout::routes [loadText inverter $inverter]]
-    list [dict get $routes rings] [dict get $routes nets in tracks] [dict get $routes nets out tie] \
-        [dict get $routes nets vss tracks] [::pauta::layout::tracks $routes]
-} -result {{n vss p vdd} {n p} {} {} {n {out in} p {out in}}}
+    list [dict get $routes rings] [dict get $routes nets in] [dict get $routes nets out tie] \
+        [dict get $routes nets vss]
+} -result {{n vss p vdd} {n {{mn g}} p {{mp g}} tie {}} {} {n {} p {} tie {}}}
 
-test layout-routes-2 {a gate on a rail gets a track tied to that rail's ring} -body {
+test layout-routes-2 {a gate on a rail is tied to that rail's ring} -body {
     set design [designOf {vdd vss out} {
         mn nfet_01v8_lvt {out vdd vss vss}
         mp pfet_01v8_lvt {out vss vdd vdd}
     }]
     set routes [::pauta::layout::routes $design]
-    list [dict get $routes nets vdd] [dict get $routes nets vss tie] [::pauta::layout::tracks $routes]
-} -result {{n {{mn g}} p {} tie p tracks {n p}} n {n {vss out vdd} p {out vss vdd}}}
-
-test layout-routes-3 {tracks go tie, local, shared in the nfet channel and the reverse in the pfet one} -body {
-    set design [designOf {vdd vss in out bias} {
-        m1 nfet_01v8_lvt {mid bias vss vss}
-        m2 nfet_01v8_lvt {out in mid vss}
-        m3 nfet_01v8_lvt {vss vss vss vss}
-        m4 pfet_01v8_lvt {out out vdd vdd}
-        m5 pfet_01v8_lvt {up out vdd vdd}
-        m6 pfet_01v8_lvt {up vdd vdd vdd}
-    }]
-    ::pauta::layout::tracks [::pauta::layout::routes $design]
-} -result {n {vss mid bias in out} p {out up vdd}}
+    list [dict get $routes nets vdd] [dict get $routes nets vss tie]
+} -result {{n {{mn g}} p {} tie p} n}
 
 test layout-routes-unknown {a model without a generator fails and names the device} -body {
     ::pauta::layout::routes [designOf {vdd vss a} {m1 nfet_nokit {a a vss vss} m2 nfet_01v8_lvt {a a vss vss}}]
@@ -90,6 +78,124 @@ test layout-routes-same-bulk {nfets and pfets on one bulk net fail} -body {
 test layout-design-missing {a missing design file fails before Magic runs} -body {
     ::pauta::layout::build [file join $scratch nosuch.tcl]
 } -returnCodes error -result "design file [file join $scratch nosuch.tcl] is missing or unreadable"
+
+# Pairs and net classes
+set pairText "cell pair {vdd vss inp inn ibias out}\n"
+append pairText "device mbias pfet_01v8_lvt {ibias ibias vdd vdd} -w 1 -l 2\n"
+append pairText "device mtail pfet_01v8_lvt {tail ibias vdd vdd} -w 1 -l 2\n"
+append pairText "device min1 pfet_01v8_lvt {a inp tail vdd} -w 4 -l 0.35\n"
+append pairText "device min2 pfet_01v8_lvt {b inn tail vdd} -w 4 -l 0.35\n"
+append pairText "device mla nfet_01v8_lvt {a a vss vss} -w 0.5 -l 0.35\n"
+append pairText "device mlb nfet_01v8_lvt {b b vss vss} -w 0.5 -l 0.35\n"
+append pairText "device msa pfet_01v8_lvt {a out hys vdd} -w 0.42 -l 0.35\n"
+append pairText "device msb pfet_01v8_lvt {b outb hys vdd} -w 0.42 -l 0.35\n"
+append pairText "device mhys pfet_01v8_lvt {hys ibias vdd vdd} -w 1 -l 2\n"
+append pairText "device mon nfet_01v8_lvt {out b vss vss} -w 0.42 -l 0.35\n"
+append pairText "device mop pfet_01v8_lvt {out b vdd vdd} -w 0.42 -l 0.35\n"
+append pairText "device mbn nfet_01v8_lvt {outb out vss vss} -w 0.42 -l 0.35\n"
+append pairText "device mbp pfet_01v8_lvt {outb out vdd vdd} -w 0.42 -l 0.35\n"
+
+test layout-pairs-1 {equal devices on one source other than a rail pair up, in design order} -body {
+    set design [loadText pair $pairText]
+    ::pauta::layout::pairs $design [::pauta::layout::routes $design]
+} -result {{min1 min2} {msa msb}}
+
+test layout-pairs-width {devices that differ in width do not pair, in either order} -body {
+    set results {}
+    foreach widths {{4 4.01} {4.01 4}} {
+        lassign $widths first second
+        set text "cell w {vdd vss x y}\n"
+        append text "device m1 pfet_01v8_lvt {x x s vdd} -w $first -l 0.35\n"
+        append text "device m2 pfet_01v8_lvt {y y s vdd} -w $second -l 0.35\n"
+        append text "device m3 pfet_01v8_lvt {s s vdd vdd} -w 1 -l 1\n"
+        append text "device m4 nfet_01v8_lvt {x y vss vss} -w 1 -l 1\n"
+        append text "device m5 nfet_01v8_lvt {y x vss vss} -w 1 -l 1\n"
+        set design [loadText width $text]
+        lappend results [::pauta::layout::pairs $design [::pauta::layout::routes $design]]
+    }
+    set results
+} -result {{} {}}
+
+test layout-nets-quiet {rails, the bias input and the input pair's tail are quiet; the hysteresis source is not} -body {
+    set design [loadText pair $pairText]
+    set routes [::pauta::layout::routes $design]
+    ::pauta::layout::quietNets $design $routes [::pauta::layout::pairs $design $routes]
+} -result {ibias tail vdd vss}
+
+test layout-nets-driven {an inverter output is driven; a diode node is not} -body {
+    set design [loadText pair $pairText]
+    ::pauta::layout::drivenNets $design [::pauta::layout::routes $design]
+} -result {out outb}
+
+# Placement helpers
+test layout-clump-1 {two blocks that want one place share it, keeping their order} -body {
+    ::pauta::layout::clump {{100 50 x x} {100 50 x x}} 0 1000
+} -result {40 160}
+
+test layout-clump-edge {a block that wants to start left of the row starts at its edge} -body {
+    ::pauta::layout::clump {{-30 50 x x} {500 50 x x}} 0 1000
+} -result {0 500}
+
+test layout-clump-right {a block that wants to end right of the row ends at its edge} -body {
+    ::pauta::layout::clump {{980 50 x x}} 0 1000
+} -result 950
+
+test layout-conflicts-1 {stubs of different nets meet one unit inside the reach and pass at the reach} -body {
+    list [::pauta::layout::Conflicts {{100 a}} {{183 b}} 84] [::pauta::layout::Conflicts {{100 a}} {{184 b}} 84] \
+        [::pauta::layout::Conflicts {{183 a}} {{100 b}} 84] [::pauta::layout::Conflicts {{100 a}} {{150 a}} 84]
+} -result {1 0 1 0}
+
+test layout-runs-1 {vias of one net join up to the reach and split just past it} -body {
+    list [::pauta::layout::runs {{0 5 a 0} {260 5 a 1}} 260] [::pauta::layout::runs {{0 5 a 0} {261 5 a 1}} 260]
+} -result {{{{0 5 a 0} {260 5 a 1}}} {{{0 5 a 0}} {{261 5 a 1}}}}
+
+test layout-runs-between {a via of another net between two of one net keeps them apart} -body {
+    llength [::pauta::layout::runs {{200 5 a 2} {0 5 a 0} {100 5 b 1}} 260]
+} -result 3
+
+# Channel
+proc channelNet {lo hi {n 1} {p 1} {weight 1}} {
+    dict create lo $lo hi $hi weight $weight sensitive [expr {$weight > 0.3}] n $n p $p xs [dict create n {} p {}]
+}
+
+test layout-channel-legal {tracks on one row may stand exactly the spacing apart, not one unit less} -body {
+    set nets [dict create a [channelNet 0 100] b [channelNet 160 300] c [channelNet 159 300]]
+    list [::pauta::layout::ChannelLegal $nets {} {{a b} c}] [::pauta::layout::ChannelLegal $nets {} {{a c} b}]
+} -result {1 0}
+
+test layout-channel-order {a net whose stubs meet another's must sit below it} -body {
+    set nets [dict create a [channelNet 0 100] b [channelNet 500 600]]
+    list [::pauta::layout::ChannelLegal $nets {{a b}} {b a}] [::pauta::layout::ChannelLegal $nets {{a b}} {a b}] \
+        [lsearch [::pauta::layout::channel $nets {{b a}} {} 0] *a*]
+} -result {0 1 1}
+
+test layout-channel-loop {stubs that block each other both ways fail} -body {
+    ::pauta::layout::channel [dict create a [channelNet 0 100] b [channelNet 0 100]] {{a b} {b a}} {} 0
+} -returnCodes error -result {the channel cannot route a, b: their stubs block each other}
+
+test layout-channel-apart {two long sensitive tracks are not put on neighbouring rows} -body {
+    set nets [dict create a [channelNet 0 4000 1 0] b [channelNet 0 4000 1 0] q [channelNet 0 4000 1 0 0.3]]
+    set rows [::pauta::layout::channel $nets {} {} 0]
+    expr {abs([lsearch $rows *a*] - [lsearch $rows *b*]) > 1}
+} -result 1
+
+test layout-estimate-neighbours {tracks one row apart couple equally, whichever comes first} -body {
+    set nets [dict create a [channelNet 0 2000 0 0] b [channelNet 1000 3000 0 0]]
+    lassign [::pauta::layout::ChannelEstimate $nets {a b} {} 0] capacitance first
+    lassign [::pauta::layout::ChannelEstimate $nets {b a} {} 0] -> second
+    list [format %.3f [dict get $first {a b}]] [format %.3f [dict get $second {a b}]]
+} -result {0.520 0.520}
+
+test layout-estimate-shield {a track between two others shields part of their coupling} -body {
+    set nets [dict create a [channelNet 0 2000 0 0] b [channelNet 0 2000 0 0] q [channelNet 0 1000 0 0 0.3]]
+    set open [dict get [lindex [::pauta::layout::ChannelEstimate $nets {a {} b} {} 0] 1] {a b}]
+    set shielded [dict get [lindex [::pauta::layout::ChannelEstimate $nets {a q b} {} 0] 1] {a b}]
+    list [format %.3f $open] [format %.3f $shielded]
+} -result {0.540 0.351}
+
+test layout-pack-1 {spans that do not overlap share a row} -body {
+    ::pauta::layout::packRows [dict create a {lo 0 hi 100} b {lo 160 hi 300} c {lo 50 hi 200}]
+} -result {{a b} c}
 
 # Rings
 test layout-ring-1 {four sides of a ring close} -body {
@@ -185,6 +291,19 @@ test layout-device-count {a strip count that does not fit the fingers fails} -bo
     ::pauta::layout::deviceGeometry [dict create layers $device] 2
 } -returnCodes error -match glob -result {generated device with 2 fingers has 2 diffusion strips and 1 gate pads*}
 
+test layout-variants-mirror {each way to connect a device mirrors back to itself, and swap moves the drain} -body {
+    set geometry [::pauta::layout::deviceGeometry [dict create layers $device] 1]
+    set ways [::pauta::layout::variants $geometry {d g s b} "" n {}]
+    list [llength $ways] [lmap way $ways {dict get [lindex $ways [dict get $way mirror]] mirror}] \
+        [dict get [lindex $ways 0] nets] [dict get [lindex $ways end] nets]
+} -result {4 {0 1 2 3} {d s} {s d}}
+
+test layout-variants-outer {a net sent beyond the row has its via at the far end of its strip} -body {
+    set geometry [::pauta::layout::deviceGeometry [dict create layers $device] 1]
+    set way [lindex [::pauta::layout::variants $geometry {d g s b} "" n s] 0]
+    list [dict get $way terminals] [lrange [dict get $way vias] 0 1]
+} -result {{d -73 g -173} {{d -73 158} {s 72 -158}}}
+
 # Magic status
 test layout-status-garbled {a garbled status file fails} -body {
     ::pauta::layout::readStatus [writeText garbled.status "drc \{1 2\n"]
@@ -246,6 +365,22 @@ test layout-magic-1 {an inverter is drawn with no Magic DRC error and every port
     list [dict get $result drc] [dict get $result failures] [regexp -all -line {^port \d+ } $mag] \
         [expr {[file size [file join $project build gds inv.gds]] > 0}] [expr {[dict get $result area] > 10}]
 } -result {0 {} 4 1 1}
+
+test layout-magic-pair {a comparator core with pairs, a tail beyond its row and logic nets is drawn with no Magic DRC error} -body {
+    set project [file join $scratch pairproject]
+    file mkdir [file join $project design]
+    set channel [open [file join $project design pair.tcl] w]
+    puts -nonewline $channel $pairText
+    close $channel
+    set saved [pwd]
+    cd $project
+    try {
+        set result [::pauta::layout::build design/pair.tcl]
+    } finally {
+        cd $saved
+    }
+    list [dict get $result drc] [dict get $result failures]
+} -result {0 {}}
 
 file delete -force $scratch
 cleanupTests

@@ -20,7 +20,8 @@ namespace eval ::pauta::layout {
         ring_cut 34
         ring_corner 40
         well_enclosure 60
-        clearance 100
+        tap_space 30
+        clearance 60
         gap 70
         gap_mixed 120
         gate_offset 100
@@ -28,15 +29,47 @@ namespace eval ::pauta::layout {
         via1 52
         via1_pad 64
         stub 56
+        stub_space 28
         via2 56
         via2_pad 74
         track 68
+        track_space 60
         pitch 130
-        margin 100
         track_end 40
         track_min 160
-        connector_pitch 120
+        join_reach 260
         label 68
+    }
+
+    # Weights of the placement cost, against one internal unit of sensitive wire, and the number of
+    # restarts of the channel search
+    variable costs {
+        quiet_weight 0.3
+        driven_weight 0.5
+        terminal_cost 500
+        parallel_reach 400
+        parallel_cost 4
+        density_cost 2000
+        conflict_cost 400
+        channel_kicks 20
+    }
+
+    # Wiring capacitance in fF per internal unit of length, from Magic's extraction of lone wires
+    # in this kit: a metal3 track, a metal2 stub, and tracks one, two and three rows apart. Two
+    # stubs side by side couple by pair_cap over their distance apart. A stub that passes under a
+    # track couples cross_cap to it, and every stub runs stub_base beyond the rows it crosses.
+    variable wiring {
+        track_cap 0.00035
+        stub_cap 0.000415
+        row_caps {0.00052 0.00027 0.000185}
+        shielded 0.3
+        cross_cap 0.05
+        pair_cap 0.0485
+        stub_base 250
+        pair_limit 0.4
+        pair_penalty 20
+        worst_weight 2
+        row 0.05
     }
 
     # Gate length in um below which devices are drawn one finger an instance
@@ -124,40 +157,11 @@ proc ::pauta::layout::routes {design} {
         if {$routed && [llength $ringRows] == 1} {
             set tie [lindex $ringRows 0]
         }
-        set tracks [lmap row {n p} {
-            expr {[llength [dict get $channel $row]] > 0 || $tie eq $row ? $row : [continue]}
-        }]
-        dict set nets $net [dict create n [dict get $channel n] p [dict get $channel p] \
-            tie $tie tracks $tracks]
+        dict set nets $net [dict create n [dict get $channel n] p [dict get $channel p] tie $tie]
     }
     return [dict create rows $rowOf rings $rings nets $nets]
 }
 
-# Order the tracks of each channel from the bottom up
-proc ::pauta::layout::tracks {routes} {
-    set order [dict create n {} p {}]
-    set groups [dict create n {tie local shared} p {shared local tie}]
-    foreach row {n p} {
-        foreach group [dict get $groups $row] {
-            dict for {net route} [dict get $routes nets] {
-                set tracks [dict get $route tracks]
-                if {$row ni $tracks} {
-                    continue
-                }
-                set kind local
-                if {[dict get $route tie] eq $row} {
-                    set kind tie
-                } elseif {[llength $tracks] == 2} {
-                    set kind shared
-                }
-                if {$kind eq $group} {
-                    dict lappend order $row $net
-                }
-            }
-        }
-    }
-    return $order
-}
 
 # Return the four sides of a ring around a centre-line rectangle, each side a band of the given width
 proc ::pauta::layout::ringSides {left bottom right top width} {
@@ -439,19 +443,890 @@ proc ::pauta::layout::gateColumn {strips side} {
     return [expr {[lindex $centres end] + $gate_offset}]
 }
 
+
+# Find the differential pairs: equal devices of one row whose common source is not a rail
+proc ::pauta::layout::pairs {design routes} {
+    set devices [dict get $design devices]
+    set rails [dict values [dict get $routes rings]]
+    set taken {}
+    set found {}
+    dict for {first one} $devices {
+        lassign [dict get $one pins] drain -> source
+        if {$first in $taken || $source in $rails} {
+            continue
+        }
+        dict for {second other} $devices {
+            if {$second eq $first || $second in $taken
+                    || [dict get $routes rows $second] ne [dict get $routes rows $first]
+                    || [lindex [dict get $other pins] 2] ne $source
+                    || [lindex [dict get $other pins] 0] eq $drain
+                    || [dict get $other model] ne [dict get $one model]} {
+                continue
+            }
+            if {[dict get $other w] == [dict get $one w] && [dict get $other l] == [dict get $one l]
+                    && [dict get $other units] == [dict get $one units]} {
+                lappend found [list $first $second]
+                lappend taken $first $second
+                break
+            }
+        }
+    }
+    return $found
+}
+
+# Return the nets that barely move: rails, bias inputs (a port on the drain and gate of a device
+# whose source is a rail) and the tail of an input pair (one whose gates are both ports)
+proc ::pauta::layout::quietNets {design routes pairs} {
+    set rails [dict values [dict get $routes rings]]
+    set devices [dict get $design devices]
+    set ports [dict get $design ports]
+    set quiet $rails
+    foreach pair $pairs {
+        lassign $pair first second
+        lassign [dict get $devices $first pins] -> firstGate source
+        set secondGate [lindex [dict get $devices $second pins] 1]
+        if {$firstGate in $ports && $secondGate in $ports} {
+            lappend quiet $source
+        }
+    }
+    dict for {device properties} $devices {
+        lassign [dict get $properties pins] drain gate source
+        if {$drain eq $gate && $drain in $ports && $source in $rails} {
+            lappend quiet $drain
+        }
+    }
+    return [lsort -unique $quiet]
+}
+
+# Return the logic nets: outputs of an inverter, an nfet and a pfet that share drain and gate
+# with their sources on the rails. Their own capacitance costs less than that of an analogue node.
+proc ::pauta::layout::drivenNets {design routes} {
+    set rails [dict values [dict get $routes rings]]
+    set found {}
+    dict for {device properties} [dict get $design devices] {
+        lassign [dict get $properties pins] drain gate source
+        if {[dict get $routes rows $device] ne "n" || $source ni $rails} {
+            continue
+        }
+        dict for {other otherProperties} [dict get $design devices] {
+            lassign [dict get $otherProperties pins] otherDrain otherGate otherSource
+            if {[dict get $routes rows $other] eq "p" && $otherDrain eq $drain && $otherGate eq $gate
+                    && $otherSource in $rails && $drain ne $gate} {
+                lappend found $drain
+            }
+        }
+    }
+    return [lsort -unique $found]
+}
+
+# Return the ways to connect one generated device: the drain on the even strips (swap 0) or the
+# odd ones (swap 1), and the gate via over a middle finger or beside either outer strip. Each way
+# names the way that mirrors it left to right. Terminals are {net x} and vias {net x y}, in the
+# cell's own coordinates; nets in outerNets have vias at the far end of their strips and no terminal.
+proc ::pauta::layout::variants {geometry pins ringNet row outerNets} {
+    variable sizes
+    dict with sizes {}
+    lassign $pins drain gate source
+    set strips [dict get $geometry strips]
+    lassign [dict get $geometry box] boxX0 -> boxX1
+    lassign [dict get $geometry gate] -> gateY0 -> gateY1
+    set gateY [expr {($gateY0 + $gateY1) / 2}]
+    set columns [lsort -integer -unique [list [gateColumn $strips left] [gateColumn $strips right] \
+        [expr {[Centre [lindex $strips 0]] - $gate_offset}] [expr {[Centre [lindex $strips end]] + $gate_offset}]]]
+    set result {}
+    foreach swap {0 1} {
+        foreach gateX $columns {
+            set footprint [bound [dict get $geometry box] \
+                [list [expr {$gateX - $via1_pad / 2}] [expr {$gateY - $via1 / 2}] \
+                    [expr {$gateX + $via1_pad / 2}] [expr {$gateY + $via1 / 2}]]]
+            set nets {}
+            set terminals {}
+            set vias {}
+            foreach strip $strips {
+                lassign $strip x0 y0 x1 y1
+                set net [expr {[llength $nets] % 2 == $swap ? $drain : $source}]
+                lappend nets $net
+                set x [expr {($x0 + $x1) / 2}]
+                if {$net in $outerNets} {
+                    lappend vias [list $net $x [expr {$row eq "n" ? $y0 + $via1_pad / 2 : $y1 - $via1_pad / 2}]]
+                } elseif {$net ne $ringNet} {
+                    lappend terminals $net $x
+                    lappend vias [list $net $x [expr {$row eq "n" ? $y1 - $via1_pad / 2 : $y0 + $via1_pad / 2}]]
+                }
+            }
+            lappend terminals $gate $gateX
+            lappend vias [list $gate $gateX $gateY]
+            set mirrorSwap [expr {[llength $strips] % 2 ? $swap : 1 - $swap}]
+            # Allow a unit either way, because strip centres are rounded down
+            set mirrorX [expr {$boxX0 + $boxX1 - $gateX}]
+            set mirrorColumn [lsearch -exact [lmap column $columns {expr {abs($column - $mirrorX) <= 1}}] 1]
+            if {$mirrorColumn < 0} {
+                error "generated device is not symmetric: no gate column mirrors $gateX in $boxX0 to $boxX1"
+            }
+            set mirrorIndex [expr {$mirrorSwap * [llength $columns] + $mirrorColumn}]
+            lappend result [dict create nets $nets gateX $gateX gateY $gateY footprint $footprint \
+                terminals $terminals vias $vias mirror $mirrorIndex]
+        }
+    }
+    return $result
+}
+
+proc ::pauta::layout::Gap {previous next} {
+    variable sizes
+    expr {$previous eq $next ? [dict get $sizes gap] : [dict get $sizes gap_mixed]}
+}
+
+# Lay out one block in one state from x = 0: width, first and last model, terminals, placements
+proc ::pauta::layout::BlockShape {items block state} {
+    set cursor 0
+    set previous ""
+    set terminals {}
+    set placements {}
+    foreach entry $block {
+        lassign $entry item mirrored
+        set record [lindex $items $item]
+        set variant [expr {$mirrored ? [dict get [lindex [dict get $record variants] $state] mirror] : $state}]
+        set chosen [lindex [dict get $record variants] $variant]
+        lassign [dict get $chosen footprint] x0 -> x1
+        set model [dict get $record model]
+        if {$previous ne ""} {
+            incr cursor [Gap $previous $model]
+        }
+        set shift [expr {$cursor - $x0}]
+        lappend placements [list $item $variant $shift]
+        foreach {net x} [dict get $chosen terminals] {
+            lappend terminals $net [expr {$x + $shift}]
+        }
+        set cursor [expr {$x1 + $shift}]
+        set previous $model
+    }
+    set first [dict get [lindex $items [lindex $block 0 0]] model]
+    return [list $cursor $first $previous $terminals $placements]
+}
+
+# Place clusters of blocks as near their targets as the row allows, keeping their order.
+# Each entry is {target width first last}; the result is the left edge of each.
+proc ::pauta::layout::clump {entries left right} {
+    set clusters {}
+    set index 0
+    foreach entry $entries {
+        lassign $entry target width first last
+        set cluster [list $target 1 $width $first $last [list [list $index 0]]]
+        incr index
+        while {[llength $clusters]} {
+            lassign [lindex $clusters end] sum count span head tail members
+            set spacing [Gap $tail [lindex $cluster 3]]
+            if {[ClusterStart [lindex $clusters end] $left $right] + $span + $spacing
+                    <= [ClusterStart $cluster $left $right]} {
+                break
+            }
+            set shift [expr {$span + $spacing}]
+            lassign $cluster otherSum otherCount otherSpan -> otherTail otherMembers
+            foreach member $otherMembers {
+                lassign $member position offset
+                lappend members [list $position [expr {$offset + $shift}]]
+            }
+            set cluster [list [expr {$sum + $otherSum - $otherCount * $shift}] [expr {$count + $otherCount}] \
+                [expr {$shift + $otherSpan}] $head $otherTail $members]
+            set clusters [lrange $clusters 0 end-1]
+        }
+        lappend clusters $cluster
+    }
+    set starts [lrepeat $index 0]
+    foreach cluster $clusters {
+        set start [ClusterStart $cluster $left $right]
+        foreach member [lindex $cluster 5] {
+            lassign $member position offset
+            lset starts $position [expr {$start + $offset}]
+        }
+    }
+    return $starts
+}
+
+proc ::pauta::layout::ClusterStart {cluster left right} {
+    lassign $cluster sum count span
+    set start [expr {round(double($sum) / $count)}]
+    expr {max($left, min($start, $right - $span))}
+}
+
+# Score one arrangement: the packed lead row in the given order, the other row slid under its
+# connections. Nets are numbered; weights holds the weight of each. Returns the cost and each
+# row's blocks as {block state x}.
+proc ::pauta::layout::Score {shapes weights leadRow leadOrder followRow followStates left conflictCost} {
+    variable sizes
+    variable costs
+    set terminalCost [dict get $costs terminal_cost]
+    set reach [dict get $costs parallel_reach]
+    set quiet [dict get $costs quiet_weight]
+    set parallelCost [dict get $costs parallel_cost]
+    set densityCost [dict get $costs density_cost]
+    set trackGap [expr {2 * [dict get $sizes track_end] + [dict get $sizes track_space]}]
+    set joinReach [dict get $sizes join_reach]
+    set passing [expr {[dict get $sizes stub] + [dict get $sizes stub_space]}]
+    set netCount [llength $weights]
+    set leadShapes [dict get $shapes $leadRow]
+    set followShapes [dict get $shapes $followRow]
+
+    # Pack the lead row
+    set cursor $left
+    set previous ""
+    set leadPlaced {}
+    set leadTotal [lrepeat $netCount 0.0]
+    set leadCount [lrepeat $netCount 0]
+    foreach entry $leadOrder {
+        lassign $entry block state
+        lassign [lindex $leadShapes $block $state] width first last terminals
+        if {$previous ne ""} {
+            incr cursor [Gap $previous $first]
+        }
+        lappend leadPlaced [list $block $state $cursor]
+        foreach {net x} $terminals {
+            lset leadTotal $net [expr {[lindex $leadTotal $net] + $x + $cursor}]
+            lset leadCount $net [expr {[lindex $leadCount $net] + 1}]
+        }
+        set cursor [expr {$cursor + $width}]
+        set previous $last
+    }
+    set right $cursor
+
+    # Slide the other row's blocks to the mean of the terminals they connect to, first those of
+    # the lead row, then those of both rows
+    set blockCount [llength $followStates]
+    set starts {}
+    set cursor $left
+    set previous ""
+    set chosen {}
+    for {set block 0} {$block < $blockCount} {incr block} {
+        set shape [lindex $followShapes $block [lindex $followStates $block]]
+        lappend chosen $shape
+        lassign $shape width first last
+        if {$previous ne ""} {
+            incr cursor [Gap $previous $first]
+        }
+        lappend starts $cursor
+        set cursor [expr {$cursor + $width}]
+        set previous $last
+    }
+    set right [expr {max($right, $cursor)}]
+    foreach round {lead both} {
+        set total $leadTotal
+        set count $leadCount
+        if {$round eq "both"} {
+            foreach shape $chosen start $starts {
+                foreach {net x} [lindex $shape 3] {
+                    lset total $net [expr {[lindex $total $net] + $x + $start}]
+                    lset count $net [expr {[lindex $count $net] + 1}]
+                }
+            }
+        }
+        set entries {}
+        set block 0
+        foreach shape $chosen start $starts {
+            lassign $shape width first last terminals
+            set pull 0.0
+            set weight 0.0
+            foreach {net x} $terminals {
+                set netTotal [lindex $total $net]
+                set others [lindex $count $net]
+                if {$round eq "both"} {
+                    foreach {other otherX} $terminals {
+                        if {$other == $net} {
+                            set netTotal [expr {$netTotal - $otherX - $start}]
+                            incr others -1
+                        }
+                    }
+                }
+                if {$others > 0} {
+                    set netWeight [lindex $weights $net]
+                    set pull [expr {$pull + $netWeight * ($netTotal / $others - $x)}]
+                    set weight [expr {$weight + $netWeight}]
+                }
+            }
+            lappend entries [list [expr {$weight > 0 ? $pull / $weight : $start}] $block $width $first $last]
+            incr block
+        }
+        set entries [lsort -real -index 0 $entries]
+        foreach entry $entries start [clump [lmap entry $entries {lreplace $entry 1 1}] $left $right] {
+            lset starts [lindex $entry 1] $start
+        }
+    }
+
+    # Add up spans, the most spans over one place, terminals, neighbouring stubs of different
+    # sensitive nets, and stubs that meet
+    set low [lrepeat $netCount ""]
+    set high [lrepeat $netCount ""]
+    set count [lrepeat $netCount 0]
+    set followPlaced {}
+    set leadList {}
+    foreach entry $leadPlaced {
+        lassign $entry block state start
+        foreach {net x} [lindex $leadShapes $block $state 3] {
+            lappend leadList [list [expr {$x + $start}] $net]
+        }
+    }
+    set followList {}
+    set block 0
+    foreach shape $chosen start $starts {
+        lappend followPlaced [list $block [lindex $followStates $block] $start]
+        foreach {net x} [lindex $shape 3] {
+            lappend followList [list [expr {$x + $start}] $net]
+        }
+        incr block
+    }
+    set cost 0.0
+    foreach list [list $leadList $followList] {
+        foreach entry $list {
+            lassign $entry x net
+            if {[lindex $low $net] eq "" || $x < [lindex $low $net]} {
+                lset low $net $x
+            }
+            if {[lindex $high $net] eq "" || $x > [lindex $high $net]} {
+                lset high $net $x
+            }
+            lset count $net [expr {[lindex $count $net] + 1}]
+        }
+    }
+    set events {}
+    foreach weight $weights lo $low hi $high number $count {
+        if {$number} {
+            set cost [expr {$cost + $weight * ($hi - $lo)}]
+            lappend events [list $lo 1] [list [expr {$hi + $trackGap}] -1]
+        }
+    }
+    set depth 0
+    set deepest 0
+    foreach event [lsort -integer -index 0 [lsort -integer -index 1 $events]] {
+        incr depth [lindex $event 1]
+        set deepest [expr {max($deepest, $depth)}]
+    }
+    set cost [expr {$cost + $densityCost * $deepest}]
+    set leadList [lsort -integer -index 0 $leadList]
+    set followList [lsort -integer -index 0 $followList]
+    foreach list [list $leadList $followList] {
+        set lastX ""
+        foreach entry $list {
+            lassign $entry x net
+            if {$lastX eq "" || $net != $lastNet || $x - $lastX > $joinReach} {
+                set cost [expr {$cost + [lindex $weights $net] * $terminalCost}]
+            }
+            if {$lastX ne "" && $net != $lastNet && [lindex $weights $net] > $quiet && [lindex $weights $lastNet] > $quiet} {
+                set cost [expr {$cost + $parallelCost * max(0, $reach - ($x - $lastX))}]
+            }
+            set lastX $x
+            set lastNet $net
+        }
+    }
+    if {$leadRow eq "n"} {
+        set conflicts [Conflicts $leadList $followList $passing]
+    } else {
+        set conflicts [Conflicts $followList $leadList $passing]
+    }
+    set cost [expr {$cost + $conflictCost * $conflicts}]
+    return [list $cost [dict create $leadRow $leadPlaced $followRow $followPlaced]]
+}
+
+# Count the pairs of an nfet stub and a pfet stub of different nets that stand too close to pass
+# each other. Both lists hold {x net} sorted by x.
+proc ::pauta::layout::Conflicts {lower upper reach} {
+    set count 0
+    set start 0
+    foreach entry $lower {
+        lassign $entry x net
+        while {$start < [llength $upper] && [lindex $upper $start 0] <= $x - $reach} {
+            incr start
+        }
+        for {set index $start} {$index < [llength $upper]} {incr index} {
+            lassign [lindex $upper $index] otherX otherNet
+            if {$otherX >= $x + $reach} {
+                break
+            }
+            if {$otherNet ne $net} {
+                incr count
+            }
+        }
+    }
+    return $count
+}
+
+# Order and place the blocks of both rows so that every net spans as little as it can. The
+# wider row is packed from the left; blocks of the other row are slid under their connections.
+# Returns {variant dx} for each item.
+proc ::pauta::layout::arrange {items blocks weights left conflictCost} {
+    variable costs
+
+    # Number the nets and lay out every block in each of its states
+    set numbers [dict create]
+    set weightList {}
+    dict for {net weight} $weights {
+        dict set numbers $net [llength $weightList]
+        lappend weightList $weight
+    }
+    set shapes [dict create]
+    set widths [dict create]
+    foreach row {n p} {
+        set total 0
+        set rowShapes {}
+        foreach block [dict get $blocks $row] {
+            set states {}
+            set leader [lindex $items [lindex $block 0 0]]
+            for {set state 0} {$state < [llength [dict get $leader variants]]} {incr state} {
+                lassign [BlockShape $items $block $state] width first last terminals placements
+                set numbered {}
+                foreach {net x} $terminals {
+                    lappend numbered [dict get $numbers $net] $x
+                }
+                lappend states [list $width $first $last $numbered $placements]
+            }
+            lappend rowShapes $states
+            incr total [lindex $states 0 0]
+        }
+        dict set shapes $row $rowShapes
+        dict set widths $row $total
+    }
+    set leadRow [expr {[dict get $widths p] > [dict get $widths n] ? "p" : "n"}]
+    set followRow [expr {$leadRow eq "p" ? "n" : "p"}]
+    set leadCount [llength [dict get $blocks $leadRow]]
+    set followCount [llength [dict get $blocks $followRow]]
+    set score [list Score $shapes $weightList $leadRow]
+    set leadStates [lmap states [dict get $shapes $leadRow] {llength $states}]
+    set followStateCounts [lmap states [dict get $shapes $followRow] {llength $states}]
+
+    # Improve from the design order. Restarts from shaken orders are left out because this cost
+    # ranked some of them better although they extracted worse.
+    set leadOrder {}
+    for {set block 0} {$block < $leadCount} {incr block} {
+        lappend leadOrder [list $block 0]
+    }
+    set followStates [lrepeat $followCount 0]
+    lassign [Descend $score $leadStates $followStateCounts $leadOrder $followRow $followStates $left $conflictCost] best placed
+
+    # Give each item its variant and shift
+    set result [lrepeat [llength $items] {}]
+    dict for {row list} $placed {
+        foreach entry $list {
+            lassign $entry block state start
+            foreach placement [lindex [dict get $shapes $row] $block $state 4] {
+                lassign $placement item variant shift
+                lset result $item [list $variant [expr {$start + $shift}]]
+            }
+        }
+    }
+    return $result
+}
+
+# Return a number from 0 to limit - 1 and advance the seed (a linear congruential generator)
+proc ::pauta::layout::Random {seedName limit} {
+    upvar 1 $seedName seed
+    set seed [expr {($seed * 1103515245 + 12345) % 2147483648}]
+    expr {($seed >> 16) % $limit}
+}
+
+# Change one block's state or place, or one slid block's state, while that lowers the cost.
+# Returns the cost, the placement, the lead order and the slid blocks' states.
+proc ::pauta::layout::Descend {score leadStates followStateCounts leadOrder followRow followStates left conflictCost} {
+    lassign [{*}$score $leadOrder $followRow $followStates $left $conflictCost] best placed
+    set leadCount [llength $leadOrder]
+    set followCount [llength $followStates]
+    set improved 1
+    while {$improved} {
+        set improved 0
+        set candidates {}
+        for {set i 0} {$i < $leadCount} {incr i} {
+            for {set state 0} {$state < [lindex $leadStates [lindex $leadOrder $i 0]]} {incr state} {
+                if {$state != [lindex $leadOrder $i 1]} {
+                    lappend candidates [list [lreplace $leadOrder $i $i [list [lindex $leadOrder $i 0] $state]] $followStates]
+                }
+            }
+            for {set j 0} {$j < $leadCount} {incr j} {
+                if {$j == $i} {
+                    continue
+                }
+                set moved [lreplace $leadOrder $i $i]
+                lappend candidates [list [linsert $moved $j [lindex $leadOrder $i]] $followStates]
+                if {$j > $i + 1} {
+                    set swapped $leadOrder
+                    lset swapped $i [lindex $leadOrder $j]
+                    lset swapped $j [lindex $leadOrder $i]
+                    lappend candidates [list $swapped $followStates]
+                }
+            }
+        }
+        for {set i 0} {$i < $followCount} {incr i} {
+            for {set state 0} {$state < [lindex $followStateCounts $i]} {incr state} {
+                if {$state != [lindex $followStates $i]} {
+                    lappend candidates [list $leadOrder [lreplace $followStates $i $i $state]]
+                }
+            }
+        }
+        foreach candidate $candidates {
+            lassign $candidate order states
+            lassign [{*}$score $order $followRow $states $left $conflictCost] cost layout
+            if {$cost < $best - 1e-6} {
+                set best $cost
+                set placed $layout
+                set leadOrder $order
+                set followStates $states
+                set improved 1
+            }
+        }
+    }
+    return [list $best $placed $leadOrder $followStates]
+}
+
+# Give every routed net a row of the channel, bottom row 0. Each net is a dict of lo, hi, weight,
+# sensitive, n and p (its stub counts from each device row); below lists {lower upper} pairs whose
+# stubs would meet; parallels lists {net net row} for neighbouring stubs of sensitive nets; floor is
+# the lowest row that the pfet ring may sit on. Returns the rows, bottom
+# first, each a list of nets; a row may be empty to space its neighbours apart.
+proc ::pauta::layout::channel {nets below parallels floor} {
+    variable sizes
+    variable costs
+    dict with sizes {}
+
+    # Fill rows from the bottom, left edge first, taking a net once every net that must sit below it is placed
+    set rows {}
+    set placed {}
+    set waiting [lmap entry [lsort -integer -index 1 [lmap {net route} $nets {list $net [dict get $route lo]}]] {
+        lindex $entry 0
+    }]
+    while {[llength $waiting]} {
+        set row {}
+        set end ""
+        foreach net $waiting {
+            set ready 1
+            foreach pair $below {
+                if {[lindex $pair 1] eq $net && [lindex $pair 0] ni $placed} {
+                    set ready 0
+                }
+            }
+            if {$ready && ($end eq "" || [dict get $nets $net lo] >= $end + $track_space)} {
+                lappend row $net
+                set end [dict get $nets $net hi]
+            }
+        }
+        if {![llength $row]} {
+            return -code error -errorcode {PAUTA LAYOUT CHANNEL} \
+                "the channel cannot route [join $waiting {, }]: their stubs block each other"
+        }
+        lappend rows $row
+        lappend placed {*}$row
+        set waiting [lmap net $waiting {expr {$net in $row ? [continue] : $net}}]
+    }
+
+    # Improve from there, then from shaken copies of the best, with a fixed seed
+    lassign [ChannelDescend $nets $below $parallels $floor $rows] best rows
+    set seed 1
+    set netList [dict keys $nets]
+    for {set kick 0} {$kick < [dict get $costs channel_kicks]} {incr kick} {
+        set trial $rows
+        for {set change 0} {$change < 2} {incr change} {
+            set net [lindex $netList [Random seed [llength $netList]]]
+            set from [lsearch -index 0 [lmap row $trial {list [expr {$net in $row}]}] 1]
+            set trial [lreplace $trial $from $from [lsearch -all -inline -not -exact [lindex $trial $from] $net]]
+            set to [Random seed [expr {[llength $trial] + 1}]]
+            if {$to < [llength $trial] && [Random seed 2]} {
+                lset trial $to [concat [lindex $trial $to] $net]
+            } else {
+                set trial [linsert $trial $to [list $net]]
+            }
+        }
+        if {![ChannelLegal $nets $below $trial]} {
+            continue
+        }
+        lassign [ChannelDescend $nets $below $parallels $floor $trial] cost trial
+        if {$cost < $best - 1e-6} {
+            set best $cost
+            set rows $trial
+        }
+    }
+
+    # Drop empty rows at either end
+    while {[llength $rows] && ![llength [lindex $rows 0]]} {
+        set rows [lrange $rows 1 end]
+    }
+    while {[llength $rows] && ![llength [lindex $rows end]]} {
+        set rows [lrange $rows 0 end-1]
+    }
+    return $rows
+}
+
+# Move one net, or add or drop an empty row, while that lowers the cost. Returns the cost and rows.
+proc ::pauta::layout::ChannelDescend {nets below parallels floor rows} {
+    set best [ChannelCost $nets $rows $parallels $floor]
+    set improved 1
+    while {$improved} {
+        set improved 0
+        set candidates {}
+        set count [llength $rows]
+        for {set from 0} {$from < $count} {incr from} {
+            foreach net [lindex $rows $from] {
+                set without [lreplace $rows $from $from [lsearch -all -inline -not -exact [lindex $rows $from] $net]]
+                for {set to 0} {$to < $count} {incr to} {
+                    if {$to != $from} {
+                        lappend candidates [lreplace $without $to $to [concat [lindex $without $to] $net]]
+                    }
+                }
+                for {set to 0} {$to <= $count} {incr to} {
+                    lappend candidates [linsert $without $to [list $net]]
+                }
+            }
+        }
+        for {set at 0} {$at <= $count} {incr at} {
+            lappend candidates [linsert $rows $at {}]
+            if {$at < $count && ![llength [lindex $rows $at]]} {
+                lappend candidates [lreplace $rows $at $at]
+            }
+        }
+        foreach candidate $candidates {
+            set candidate [lmap row $candidate {lsort $row}]
+            if {![ChannelLegal $nets $below $candidate]} {
+                continue
+            }
+            set cost [ChannelCost $nets $candidate $parallels $floor]
+            if {$cost < $best - 1e-6} {
+                set best $cost
+                set rows $candidate
+                set improved 1
+            }
+        }
+    }
+    return [list $best $rows]
+}
+
+# Tell whether channel rows keep every net clear of its row mates and under the nets it must be below
+proc ::pauta::layout::ChannelLegal {nets below rows} {
+    variable sizes
+    set space [dict get $sizes track_space]
+    set index 0
+    foreach row $rows {
+        foreach net $row {
+            set at($net) $index
+        }
+        set spans [lsort -integer -index 0 [lmap net $row {list [dict get $nets $net lo] [dict get $nets $net hi]}]]
+        set end ""
+        foreach span $spans {
+            if {$end ne "" && [lindex $span 0] < $end + $space} {
+                return 0
+            }
+            set end [lindex $span 1]
+        }
+        incr index
+    }
+    foreach pair $below {
+        lassign $pair lower upper
+        if {$at($lower) >= $at($upper)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Cost of channel rows: the estimated wiring capacitance of every net, weighted, plus the worst
+# one of a sensitive net and every coupling between sensitive nets above the limit
+proc ::pauta::layout::ChannelCost {nets rows parallels floor} {
+    lassign [ChannelEstimate $nets $rows $parallels $floor] capacitance couplings
+    variable wiring
+    variable costs
+    set cost [expr {[dict get $wiring row] * [llength $rows]}]
+    set worst 0.0
+    dict for {net value} $capacitance {
+        set weight [dict get $nets $net weight]
+        set cost [expr {$cost + $weight * $value}]
+        if {$weight == 1} {
+            set worst [expr {max($worst, $value)}]
+        }
+    }
+    set cost [expr {$cost + [dict get $wiring worst_weight] * $worst}]
+    dict for {pair value} $couplings {
+        set cost [expr {$cost + [dict get $wiring pair_penalty] * max(0, $value - [dict get $wiring pair_limit])}]
+    }
+    return $cost
+}
+
+# Estimate the wiring capacitance of each net in fF, and the couplings between sensitive nets
+proc ::pauta::layout::ChannelEstimate {nets rows parallels floor} {
+    variable sizes
+    variable wiring
+    set pitch [dict get $sizes pitch]
+    dict with wiring {}
+    set top [expr {max([llength $rows] - 1, $floor)}]
+    set capacitance [dict create]
+    set couplings [dict create]
+    set index 0
+    set tracks {}
+    foreach row $rows {
+        foreach net $row {
+            set at($net) $index
+            set route [dict get $nets $net]
+            set length [expr {[dict get $route n] * ($stub_base + $index * $pitch)
+                + [dict get $route p] * ($stub_base + ($top - $index) * $pitch)}]
+            dict set capacitance $net [expr {$track_cap * ([dict get $route hi] - [dict get $route lo]) + $stub_cap * $length}]
+            lappend tracks [list $net $index [dict get $route lo] [dict get $route hi]]
+        }
+        incr index
+    }
+
+    # Stubs side by side
+    foreach entry $parallels {
+        lassign $entry first second row distance
+        set lengths [lmap net [list $first $second] {
+            expr {$stub_base + $pitch * ($row eq "n" ? $at($net) : $top - $at($net))}
+        }]
+        Couple capacitance couplings $first $second [expr {$pair_cap / double($distance) * [tcl::mathfunc::min {*}$lengths]}]
+    }
+
+    # Stubs that pass under other tracks on their way
+    foreach track $tracks {
+        lassign $track net row
+        foreach side {n p} {
+            foreach x [dict get $nets $net xs $side] {
+                foreach other $tracks {
+                    lassign $other otherNet otherRow otherLo otherHi
+                    if {$otherNet ne $net && $x > $otherLo && $x < $otherHi
+                            && ($side eq "n" ? $otherRow < $row : $otherRow > $row)} {
+                        Couple capacitance couplings $net $otherNet $cross_cap
+                    }
+                }
+            }
+        }
+    }
+
+    # Tracks up to three rows apart, less where tracks between them shield them
+    foreach first $tracks {
+        lassign $first net row lo hi
+        foreach second $tracks {
+            lassign $second other otherRow otherLo otherHi
+            set distance [expr {$otherRow - $row}]
+            set from [expr {max($lo, $otherLo)}]
+            set to [expr {min($hi, $otherHi)}]
+            if {$distance < 1 || $distance > [llength $row_caps] || $to <= $from} {
+                continue
+            }
+            set covered 0
+            for {set between [expr {$row + 1}]} {$between < $otherRow} {incr between} {
+                foreach middle [lindex $rows $between] {
+                    set shieldFrom [expr {max($from, [dict get $nets $middle lo])}]
+                    set shieldTo [expr {min($to, [dict get $nets $middle hi])}]
+                    if {$shieldTo > $shieldFrom} {
+                        incr covered [expr {$shieldTo - $shieldFrom}]
+                    }
+                }
+            }
+            set covered [expr {min($covered, $to - $from)}]
+            set length [expr {$to - $from - (1 - $shielded) * $covered}]
+            Couple capacitance couplings $net $other [expr {[lindex $row_caps $distance-1] * $length}]
+        }
+    }
+    dict for {key value} $couplings {
+        lassign $key first second
+        if {![dict get $nets $first sensitive] || ![dict get $nets $second sensitive]} {
+            dict unset couplings $key
+        }
+    }
+    return [list $capacitance $couplings]
+}
+
+proc ::pauta::layout::Couple {capacitanceName couplingsName first second value} {
+    upvar 1 $capacitanceName capacitance $couplingsName couplings
+    dict set capacitance $first [expr {[dict get $capacitance $first] + $value}]
+    dict set capacitance $second [expr {[dict get $capacitance $second] + $value}]
+    set pair [lsort [list $first $second]]
+    dict set couplings $pair [expr {([dict exists $couplings $pair] ? [dict get $couplings $pair] : 0) + $value}]
+}
+
+# Split one row's vias, each {x y net}, into runs of one net whose neighbours along the row are at
+# most reach apart. The first via of a run carries the stub to the channel, and the others are
+# joined to it on metal2 beside the row.
+proc ::pauta::layout::runs {vias reach} {
+    set result {}
+    set run {}
+    foreach via [lsort -integer -index 0 $vias] {
+        lassign $via x -> net
+        if {[llength $run] && [lindex $run end 2] eq $net && $x - [lindex $run end 0] <= $reach} {
+            lappend run $via
+            continue
+        }
+        if {[llength $run]} {
+            lappend result $run
+        }
+        set run [list $via]
+    }
+    if {[llength $run]} {
+        lappend result $run
+    }
+    return $result
+}
+
+# Pack spans into rows, left edge first; nets is a dict of net -> {lo hi}
+proc ::pauta::layout::packRows {nets} {
+    variable sizes
+    set rows {}
+    set waiting [lmap entry [lsort -integer -index 1 [lmap {net route} $nets {list $net [dict get $route lo]}]] {
+        lindex $entry 0
+    }]
+    while {[llength $waiting]} {
+        set row {}
+        set end ""
+        foreach net $waiting {
+            if {$end eq "" || [dict get $nets $net lo] >= $end + [dict get $sizes track_space]} {
+                lappend row $net
+                set end [dict get $nets $net hi]
+            }
+        }
+        lappend rows $row
+        set waiting [lmap net $waiting {expr {$net in $row ? [continue] : $net}}]
+    }
+    return $rows
+}
+
 # Place devices, rings, tracks and labels, and return the plan with every shape in internal units
 proc ::pauta::layout::plan {design routes devices} {
     variable sizes
+    variable costs
     dict with sizes {}
-    set order [tracks $routes]
     set rings [dict get $routes rings]
     set shapes {}
     set instances {}
     set halfDiff [expr {$ring_diff / 2}]
+    set left [expr {$halfDiff + $well_enclosure}]
+    set rowLeft [expr {$left + $halfDiff + $clearance}]
+    set reach [expr {$stub + $stub_space}]
 
-    # Collect each row's devices with their footprints
-    set members [dict create n {} p {}]
-    set index [dict create n 0 p 0]
+    # Weigh the nets that reach the channel
+    set pairs [pairs $design $routes]
+    set quiet [quietNets $design $routes $pairs]
+    set driven [drivenNets $design $routes]
+    set weights [dict create]
+    dict for {net route} [dict get $routes nets] {
+        if {[llength [dict get $route n]] + [llength [dict get $route p]] == 0} {
+            continue
+        }
+        if {$net in $quiet} {
+            dict set weights $net [dict get $costs quiet_weight]
+        } elseif {$net in $driven} {
+            dict set weights $net [dict get $costs driven_weight]
+        } else {
+            dict set weights $net 1
+        }
+    }
+
+    # Send each quiet net that reaches only strips of one row to a channel beyond that row
+    set outer [dict create n {} p {}]
+    dict for {net route} [dict get $routes nets] {
+        if {$net ni $quiet || [dict get $route tie] ne ""} {
+            continue
+        }
+        foreach row {n p} other {p n} {
+            set pins [dict get $route $row]
+            if {[llength $pins] && ![llength [dict get $route $other]] && [lsearch -index 1 $pins g] < 0} {
+                dict lappend outer $row $net
+            }
+        }
+    }
+
+    # Collect every generated instance with its ways to connect
+    set items {}
+    set copiesOf [dict create]
     dict for {device properties} [dict get $design devices] {
         set row [dict get $routes rows $device]
         set generator sky130::sky130_fd_pr__[dict get $properties model]
@@ -460,149 +1335,238 @@ proc ::pauta::layout::plan {design routes devices} {
             error "the device probe has no cell for $device ($generator $parameters)"
         }
         set geometry [dict get $devices [list $generator $parameters]]
-        set strips [dict get $geometry strips]
-        set side [expr {[dict get $index $row] % 2 ? "right" : "left"}]
-        dict incr index $row
-        set gateX [gateColumn $strips $side]
-        lassign [dict get $geometry gate] -> gateY0 -> gateY1
-        set gateY [expr {($gateY0 + $gateY1) / 2}]
-        set footprint [bound [dict get $geometry box] \
-            [list [expr {$gateX - $via1_pad / 2}] [expr {$gateY - $via1 / 2}] \
-                [expr {$gateX + $via1_pad / 2}] [expr {$gateY + $via1 / 2}]]]
+        set ringNet [expr {[dict exists $rings $row] ? [dict get $rings $row] : ""}]
+        set choices [variants $geometry [dict get $properties pins] $ringNet $row [dict get $outer $row]]
         set copies [expr {[dict get $properties units] / [fingers $properties]}]
         for {set copy 1} {$copy <= $copies} {incr copy} {
-            set instance [expr {$copies > 1 ? "${device}_$copy" : $device}]
-            dict lappend members $row [dict create name $instance properties $properties \
-                generator $generator parameters $parameters geometry $geometry \
-                gateX $gateX gateY $gateY footprint $footprint]
+            dict lappend copiesOf $device [llength $items]
+            lappend items [dict create name [expr {$copies > 1 ? "${device}_$copy" : $device}] \
+                row $row model [dict get $properties model] fingers [fingers $properties] \
+                properties $properties generator $generator parameters $parameters \
+                geometry $geometry variants $choices]
         }
     }
 
-    # Stack the p-tap ring, the nfet row, the channels, the n-tap ring and the pfet row
-    set left [expr {$halfDiff + $well_enclosure}]
-    set rowLeft [expr {$left + $halfDiff + $clearance}]
-    set ringBottom [dict create n $halfDiff]
-    set rowBottom [dict create n [expr {$halfDiff * 2 + $clearance}]]
-    set rowTop [dict create n [dict get $rowBottom n]]
-    set rowRight $rowLeft
-    set placed [dict create n {} p {}]
-    foreach row {n p} {
-        if {$row eq "p"} {
-            set trackCount [expr {[llength [dict get $order n]] + [llength [dict get $order p]]}]
-            set channelTop [expr {$firstTrack + ($trackCount - 1) * $pitch + $track / 2}]
-            if {$trackCount == 0} {
-                set channelTop [expr {[dict get $ringTop n] + $halfDiff + $margin}]
+    # Keep each pair side by side, the second mirrored
+    set seconds [lmap pair $pairs {lindex $pair 1}]
+    set blocks [dict create n {} p {}]
+    dict for {device properties} [dict get $design devices] {
+        set row [dict get $routes rows $device]
+        set pair [lsearch -inline -index 0 $pairs $device]
+        if {$pair ne ""} {
+            set block [lmap item [dict get $copiesOf $device] {list $item 0}]
+            foreach item [lreverse [dict get $copiesOf [lindex $pair 1]]] {
+                lappend block [list $item 1]
             }
-            dict set ringBottom p [expr {$channelTop + $margin + $well_enclosure + $halfDiff}]
-            dict set rowBottom p [expr {[dict get $ringBottom p] + $halfDiff + $clearance}]
-            dict set rowTop p [dict get $rowBottom p]
-        }
-        set cursor $rowLeft
-        set previous ""
-        foreach member [dict get $members $row] {
-            lassign [dict get $member footprint] x0 y0 x1 y1
-            set model [dict get $member properties model]
-            if {$previous ne ""} {
-                incr cursor [expr {$model eq $previous ? $gap : $gap_mixed}]
+            dict lappend blocks $row $block
+        } elseif {$device ni $seconds} {
+            foreach item [dict get $copiesOf $device] {
+                dict lappend blocks $row [list [list $item 0]]
             }
-            set previous $model
-            set dx [expr {$cursor - $x0}]
-            set dy [expr {[dict get $rowBottom $row] - $y0}]
-            dict set member dx $dx
-            dict set member dy $dy
-            set cursor [expr {$x1 + $dx}]
-            dict set rowTop $row [expr {max([dict get $rowTop $row], $y1 + $dy)}]
-            dict lappend placed $row $member
-        }
-        set rowRight [expr {max($rowRight, $cursor)}]
-        dict set ringTop $row [expr {[dict get $rowTop $row] + $clearance + $halfDiff}]
-        if {$row eq "n"} {
-            set firstTrack [expr {[dict get $ringTop n] + $halfDiff + $margin + $track / 2}]
         }
     }
 
-    # Give each track its height
-    set trackY [dict create]
-    set position 0
-    foreach row {n p} {
-        foreach net [dict get $order $row] {
-            dict set trackY $row $net [expr {$firstTrack + $position * $pitch}]
-            incr position
+    # Order and place both rows, then give each net a channel row over the rings and between them.
+    # Stubs of two nets that meet force one track under the other; when such rules form a loop, the
+    # rows are arranged again with a dearer price on stubs that meet.
+    set ringGap [expr {2 * $halfDiff + $well_enclosure + $tap_space}]
+    set floor [expr {($ringGap + $pitch - 1) / $pitch}]
+    foreach factor {1 10 100} {
+        set arrangement [arrange $items $blocks $weights $rowLeft [expr {$factor * [dict get $costs conflict_cost]}]]
+
+        # Join neighbouring vias of one net, and collect the stubs of every net with ties at the
+        # left side of the rings
+        set vias [dict create n {} p {}]
+        set outerVias [dict create n {} p {}]
+        set index 0
+        foreach item $items placement $arrangement {
+            lassign $placement variant dx
+            foreach via [dict get [lindex [dict get $item variants] $variant] vias] {
+                lassign $via net x y
+                set row [dict get $item row]
+                dict lappend [expr {$net in [dict get $outer $row] ? "outerVias" : "vias"}] $row \
+                    [list [expr {$x + $dx}] $y $net $index]
+            }
+            incr index
         }
-    }
+        set runs [dict create]
+        set stubs [dict create]
+        foreach row {n p} {
+            dict set runs $row [runs [dict get $vias $row] $join_reach]
+            foreach run [dict get $runs $row] {
+                dict lappend stubs [lindex $run 0 2] [list $row [lindex $run 0 0]]
+            }
+        }
+        dict for {net route} [dict get $routes nets] {
+            if {[dict get $route tie] ne ""} {
+                dict lappend stubs $net [list [dict get $route tie] $left]
+            }
+        }
 
-    # Route every device terminal
-    set attach [dict create]
-    set stubRight $rowLeft
-    foreach row {n p} {
-        set ringNet [expr {[dict exists $rings $row] ? [dict get $rings $row] : ""}]
-        foreach member [dict get $placed $row] {
-            set dx [dict get $member dx]
-            set dy [dict get $member dy]
-            set geometry [dict get $member geometry]
-            lassign [dict get $member properties pins] drain gate source
-            lassign [Shift [dict get $geometry box] $dx $dy] bx0 by0
-            lappend instances [dict create name [dict get $member name] \
-                generator [dict get $member generator] parameters [dict get $member parameters] \
-                x $bx0 y $by0 box [Shift [dict get $geometry box] $dx $dy]]
-
-            # Drain and source strips
-            set strip 0
-            foreach one [dict get $geometry strips] {
-                lassign [Shift $one $dx $dy] x0 y0 x1 y1
-                set net [expr {$strip % 2 ? $source : $drain}]
-                incr strip
-                set x [expr {($x0 + $x1) / 2}]
-                if {$net eq $ringNet} {
-                    if {$row eq "n"} {
-                        lappend shapes [list m1 $x0 [dict get $ringBottom n] $x1 $y1]
-                    } else {
-                        lappend shapes [list m1 $x0 $y0 $x1 [dict get $ringTop p]]
-                    }
+        # Find each net's span and the stubs that would meet
+        set nets [dict create]
+        set below {}
+        dict for {net list} $stubs {
+            set xs [lmap entry $list {lindex $entry 1}]
+            set lo [expr {[tcl::mathfunc::min {*}$xs] - $track_end}]
+            set hi [expr {max([tcl::mathfunc::max {*}$xs] + $track_end, $lo + $track_min)}]
+            set xs [dict create n {} p {}]
+            foreach entry $list {
+                dict lappend xs {*}$entry
+            }
+            dict set nets $net [dict create lo $lo hi $hi weight [dict get $weights $net] \
+                sensitive [expr {[dict get $weights $net] > [dict get $costs quiet_weight]}] \
+                n [llength [dict get $xs n]] p [llength [dict get $xs p]] xs $xs]
+            foreach entry $list {
+                lassign $entry row x
+                if {$row ne "n"} {
                     continue
                 }
-                set trackCentre [dict get $trackY $row $net]
-                if {$row eq "n"} {
-                    set viaY [expr {$y1 - $via1_pad / 2}]
-                    lappend shapes [list m1 [expr {$x - $via1 / 2}] [expr {$y1 - $via1_pad}] [expr {$x + $via1 / 2}] $y1]
-                } else {
-                    set viaY [expr {$y0 + $via1_pad / 2}]
-                    lappend shapes [list m1 [expr {$x - $via1 / 2}] $y0 [expr {$x + $via1 / 2}] [expr {$y0 + $via1_pad}]]
+                dict for {other otherList} $stubs {
+                    foreach otherEntry $otherList {
+                        lassign $otherEntry otherRow otherX
+                        if {$other ne $net && $otherRow eq "p" && abs($otherX - $x) < $reach} {
+                            lappend below [list $net $other]
+                        }
+                    }
                 }
-                lappend shapes {*}[Stub $x $viaY $trackCentre]
-                dict lappend attach [list $row $net] $x
-                set stubRight [expr {max($stubRight, $x)}]
             }
+        }
+        # List neighbouring stubs of sensitive nets
+        set parallels {}
+        foreach row {n p} {
+            set previous ""
+            foreach run [lsort -integer -index {0 0} [dict get $runs $row]] {
+                lassign [lindex $run 0] x -> net
+                if {$previous ne ""} {
+                    lassign $previous lastX lastNet
+                    if {$net ne $lastNet && $x - $lastX < [dict get $costs parallel_reach]
+                            && [dict get $nets $net sensitive] && [dict get $nets $lastNet sensitive]} {
+                        lappend parallels [list $lastNet $net $row [expr {$x - $lastX}]]
+                    }
+                }
+                set previous [list $x $net]
+            }
+        }
+        try {
+            set channelRows [channel $nets [lsort -unique $below] $parallels $floor]
+            set failure ""
+            break
+        } trap {PAUTA LAYOUT CHANNEL} {message} {
+            set failure $message
+        }
+    }
+    if {$failure ne ""} {
+        error $failure
+    }
 
-            # Gate bar and its via
-            set gateX [expr {[dict get $member gateX] + $dx}]
-            set gateY [expr {[dict get $member gateY] + $dy}]
-            lassign [Shift [dict get $geometry gate] $dx $dy] x0 y0 x1 y1
-            lappend shapes [list m1 [expr {min($x0, $gateX - $via1_pad / 2)}] $y0 \
-                [expr {max($x1, $gateX + $via1_pad / 2)}] $y1]
-            lappend shapes [list m1 [expr {$gateX - $via1_pad / 2}] [expr {$gateY - $via1 / 2}] \
-                [expr {$gateX + $via1_pad / 2}] [expr {$gateY + $via1 / 2}]]
-            lappend shapes {*}[Stub $gateX $gateY [dict get $trackY $row $gate]]
-            dict lappend attach [list $row $gate] $gateX
-            set stubRight [expr {max($stubRight, $gateX)}]
+    # Stack the p-tap ring, the nfets aligned at the top so that their stubs are short, the channel,
+    # the n-tap ring and the pfets aligned at the bottom
+    set heights [dict create n 0 p 0]
+    set rowRight $rowLeft
+    foreach item $items placement $arrangement {
+        lassign $placement variant dx
+        lassign [dict get [lindex [dict get $item variants] $variant] footprint] x0 y0 x1 y1
+        set rowRight [expr {max($rowRight, $x1 + $dx)}]
+        dict set heights [dict get $item row] [expr {max([dict get $heights [dict get $item row]], $y1 - $y0)}]
+    }
+    set ringBottom [dict create n $halfDiff]
+    set rowBottom [dict create n [expr {$halfDiff * 2 + $clearance}]]
+    set rowTop [dict create n [expr {[dict get $rowBottom n] + [dict get $heights n]}]]
+    set ringTop [dict create n [expr {[dict get $rowTop n] + $clearance + $halfDiff}]]
+    set trackY [dict create]
+    set index 0
+    foreach row $channelRows {
+        foreach net $row {
+            dict set trackY $net [expr {[dict get $ringTop n] + $index * $pitch}]
+        }
+        incr index
+    }
+    set channelTop [expr {[dict get $ringTop n] + max(0, [llength $channelRows] - 1) * $pitch}]
+    dict set ringBottom p [expr {max($channelTop, [dict get $ringTop n] + $ringGap)}]
+    dict set rowBottom p [expr {[dict get $ringBottom p] + $halfDiff + $clearance}]
+    dict set rowTop p [expr {[dict get $rowBottom p] + [dict get $heights p]}]
+    dict set ringTop p [expr {[dict get $rowTop p] + $clearance + $halfDiff}]
+
+    # Give the outer nets rows beyond the rings, the first over the ring itself
+    set outerRuns [dict create]
+    foreach row {n p} {
+        dict set outerRuns $row [runs [dict get $outerVias $row] $join_reach]
+        set spans [dict create]
+        foreach run [dict get $outerRuns $row] {
+            dict lappend spans [lindex $run 0 2] [lindex $run 0 0]
+        }
+        dict for {net xs} $spans {
+            set lo [expr {[tcl::mathfunc::min {*}$xs] - $track_end}]
+            dict set nets $net [dict create lo $lo hi [expr {max([tcl::mathfunc::max {*}$xs] + $track_end, $lo + $track_min)}]]
+        }
+        set index 0
+        foreach outerRow [packRows [dict filter $nets script {net route} {dict exists $spans $net}]] {
+            foreach net $outerRow {
+                dict set trackY $net [expr {$row eq "n" ? $halfDiff - $index * $pitch : [dict get $ringTop p] + $index * $pitch}]
+            }
+            incr index
         }
     }
 
-    # Join the two tracks of a shared net with a connector right of every stub
-    set connectorX [expr {$stubRight + $connector_pitch}]
-    set right [expr {$rowRight + $clearance + $halfDiff}]
-    dict for {net route} [dict get $routes nets] {
-        if {[llength [dict get $route tracks]] != 2} {
-            continue
+    # Place the devices and draw their metal1: rails, via pads and gate bars
+    set shifts {}
+    foreach item $items placement $arrangement {
+        lassign $placement variant dx
+        set row [dict get $item row]
+        set chosen [lindex [dict get $item variants] $variant]
+        set geometry [dict get $item geometry]
+        lassign [dict get $chosen footprint] -> y0 -> y1
+        set dy [expr {$row eq "n" ? [dict get $rowTop n] - $y1 : [dict get $rowBottom p] - $y0}]
+        lappend shifts $dy
+        set ringNet [expr {[dict exists $rings $row] ? [dict get $rings $row] : ""}]
+        set box [Shift [dict get $geometry box] $dx $dy]
+        lappend instances [dict create name [dict get $item name] \
+            generator [dict get $item generator] parameters [dict get $item parameters] \
+            x [lindex $box 0] y [lindex $box 1] box $box]
+        foreach one [dict get $geometry strips] net [dict get $chosen nets] {
+            lassign [Shift $one $dx $dy] x0 y0 x1 y1
+            set x [expr {($x0 + $x1) / 2}]
+            if {$net eq $ringNet && $row eq "n"} {
+                lappend shapes [list m1 $x0 [dict get $ringBottom n] $x1 $y1]
+            } elseif {$net eq $ringNet} {
+                lappend shapes [list m1 $x0 $y0 $x1 [dict get $ringTop p]]
+            } elseif {($row eq "n") != ($net in [dict get $outer $row])} {
+                lappend shapes [list m1 [expr {$x - $via1 / 2}] [expr {$y1 - $via1_pad}] [expr {$x + $via1 / 2}] $y1]
+            } else {
+                lappend shapes [list m1 [expr {$x - $via1 / 2}] $y0 [expr {$x + $via1 / 2}] [expr {$y0 + $via1_pad}]]
+            }
         }
-        set lower [dict get $trackY n $net]
-        set upper [dict get $trackY p $net]
-        lappend shapes {*}[Via2 $connectorX $lower] {*}[Via2 $connectorX $upper]
-        lappend shapes [list m2 [expr {$connectorX - $stub / 2}] $lower [expr {$connectorX + $stub / 2}] $upper]
-        dict lappend attach [list n $net] $connectorX
-        dict lappend attach [list p $net] $connectorX
-        set right [expr {max($right, $connectorX + $stub)}]
-        incr connectorX $connector_pitch
+        set gateX [expr {[dict get $chosen gateX] + $dx}]
+        set gateY [expr {[dict get $chosen gateY] + $dy}]
+        lassign [Shift [dict get $geometry gate] $dx $dy] x0 y0 x1 y1
+        lappend shapes [list m1 [expr {min($x0, $gateX - $via1_pad / 2)}] $y0 \
+            [expr {max($x1, $gateX + $via1_pad / 2)}] $y1]
+        lappend shapes [list m1 [expr {$gateX - $via1_pad / 2}] [expr {$gateY - $via1 / 2}] \
+            [expr {$gateX + $via1_pad / 2}] [expr {$gateY + $via1 / 2}]]
+    }
+
+    # Take the first via of each run to its track, and join the others to it beside the row
+    set ends [dict create]
+    foreach row {n p n p} list [list {*}[dict values $runs] {*}[dict values $outerRuns]] {
+        foreach run $list {
+            set run [lmap via $run {
+                lassign $via x y net item
+                list $x [expr {$y + [lindex $shifts $item]}] $net
+            }]
+            lassign [lindex $run 0] anchorX anchorY net
+            set ys [lmap via $run {lindex $via 1}]
+            set toward [expr {[dict get $trackY $net] > $anchorY}]
+            set joinY [expr {$toward ? [tcl::mathfunc::max {*}$ys] : [tcl::mathfunc::min {*}$ys]}]
+            lappend shapes {*}[Stub $anchorX $anchorY [dict get $trackY $net]]
+            dict lappend ends $net $anchorX
+            foreach via [lrange $run 1 end] {
+                lassign $via x y
+                lappend shapes {*}[Stub $x $y $joinY] \
+                    [list m2 [expr {$anchorX - $stub / 2}] [expr {$joinY - $stub / 2}] \
+                        [expr {$x + $stub / 2}] [expr {$joinY + $stub / 2}]]
+            }
+        }
     }
 
     # Tie a ring net's track to its ring at the left side
@@ -611,35 +1575,42 @@ proc ::pauta::layout::plan {design routes devices} {
         if {$row eq ""} {
             continue
         }
-        set centre [dict get $trackY $row $net]
         if {$row eq "n"} {
-            set ringY [dict get $ringTop n]
+            set ringY [expr {[dict get $ringTop n] - $pitch}]
         } else {
-            set ringY [dict get $ringBottom p]
+            set ringY [expr {[dict get $ringBottom p] + $pitch}]
         }
-        lappend shapes {*}[Via2 $left $centre]
-        lappend shapes [list via1 [expr {$left - $via1 / 2}] [expr {$ringY - $via1 / 2}] \
-            [expr {$left + $via1 / 2}] [expr {$ringY + $via1 / 2}]]
-        lappend shapes [list m2 [expr {$left - $stub / 2}] [expr {min($ringY, $centre) - $via1_pad / 2}] \
-            [expr {$left + $stub / 2}] [expr {max($ringY, $centre) + $via1_pad / 2}]]
-        dict lappend attach [list $row $net] $left
+        lappend shapes {*}[Stub $left $ringY [dict get $trackY $net]]
+        dict lappend ends $net $left
+    }
+
+    # Put one via2 where each stub meets its track. Stubs of one net that land too close for two
+    # vias share the via of the leftmost, joined to it on metal2.
+    dict for {net list} $ends {
+        set y [dict get $trackY $net]
+        set kept ""
+        foreach x [lsort -integer -unique $list] {
+            if {$kept ne "" && $x - $kept < $reach} {
+                lappend shapes [list m2 [expr {$kept - $stub / 2}] [expr {$y - $via2_pad / 2}] \
+                    [expr {$x + $stub / 2}] [expr {$y + $via2_pad / 2}]]
+                continue
+            }
+            lappend shapes [list via2 [expr {$x - $via2 / 2}] [expr {$y - $via2 / 2}] \
+                [expr {$x + $via2 / 2}] [expr {$y + $via2 / 2}]]
+            set kept $x
+        }
     }
 
     # Draw the tracks
     set trackBoxes [dict create]
-    foreach row {n p} {
-        foreach net [dict get $order $row] {
-            set xs [lsort -integer [dict get $attach [list $row $net]]]
-            set x0 [expr {[lindex $xs 0] - $track_end}]
-            set x1 [expr {max([lindex $xs end] + $track_end, $x0 + $track_min)}]
-            set y [dict get $trackY $row $net]
-            set box [list $x0 [expr {$y - $track / 2}] $x1 [expr {$y + $track / 2}]]
-            lappend shapes [list m3 {*}$box]
-            dict set trackBoxes $row $net $box
-        }
+    dict for {net y} $trackY {
+        set box [list [dict get $nets $net lo] [expr {$y - $track / 2}] [dict get $nets $net hi] [expr {$y + $track / 2}]]
+        lappend shapes [list m3 {*}$box]
+        dict set trackBoxes $net $box
     }
 
     # Draw the rings, and the n-well around the pfets
+    set right [expr {$rowRight + $clearance + $halfDiff}]
     set ringBoxes [dict create]
     foreach row {n p} diffusion {psd nsd} contact {psc nsc} {
         if {![dict exists $rings $row]} {
@@ -668,9 +1639,9 @@ proc ::pauta::layout::plan {design routes devices} {
         }
         dict set ringBoxes $row [list $left $bottom $right $top]
         if {$row eq "p"} {
-            set reach [expr {$halfDiff + $well_enclosure}]
-            lappend shapes [list nwell [expr {$left - $reach}] [expr {$bottom - $reach}] \
-                [expr {$right + $reach}] [expr {$top + $reach}]]
+            set wellReach [expr {$halfDiff + $well_enclosure}]
+            lappend shapes [list nwell [expr {$left - $wellReach}] [expr {$bottom - $wellReach}] \
+                [expr {$right + $wellReach}] [expr {$top + $wellReach}]]
         }
     }
 
@@ -688,11 +1659,9 @@ proc ::pauta::layout::plan {design routes devices} {
                 set box [list m1 [expr {$middle - $half}] [expr {$y - $half}] [expr {$middle + $half}] [expr {$y + $half}]]
             }
         }
-        foreach row {n p} {
-            if {$box eq "" && [dict exists $trackBoxes $row $port]} {
-                lassign [dict get $trackBoxes $row $port] x0 y0 x1 y1
-                set box [list m3 $x0 $y0 [expr {$x0 + $label}] $y1]
-            }
+        if {$box eq "" && [dict exists $trackBoxes $port]} {
+            lassign [dict get $trackBoxes $port] x0 y0 x1 y1
+            set box [list m3 $x0 $y0 [expr {$x0 + $label}] $y1]
         }
         if {$box eq ""} {
             error "port $port has no metal to carry its label"
@@ -709,7 +1678,7 @@ proc ::pauta::layout::plan {design routes devices} {
         set bounds [bound $bounds [dict get $instance box]]
     }
     return [dict create name [dict get $design name] instances $instances shapes $shapes \
-        labels $labels bounds $bounds tracks $trackBoxes rings $ringBoxes order $order]
+        labels $labels bounds $bounds tracks $trackBoxes rings $ringBoxes channel $channelRows]
 }
 
 proc ::pauta::layout::Centre {box} {
@@ -722,23 +1691,14 @@ proc ::pauta::layout::Shift {box dx dy} {
     list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]
 }
 
-# Return the via1, metal2 stub and via2 that take a terminal at (x, y) to a track
+# Return the via1 and metal2 stub that take a terminal at (x, y) to a track
 proc ::pauta::layout::Stub {x y trackCentre} {
     variable sizes
     dict with sizes {}
-    set shapes [list [list via1 [expr {$x - $via1 / 2}] [expr {$y - $via1 / 2}] \
-        [expr {$x + $via1 / 2}] [expr {$y + $via1 / 2}]]]
     set low [expr {min($y - $via1_pad / 2, $trackCentre - $via2_pad / 2)}]
     set high [expr {max($y + $via1_pad / 2, $trackCentre + $via2_pad / 2)}]
-    lappend shapes [list m2 [expr {$x - $stub / 2}] $low [expr {$x + $stub / 2}] $high]
-    lappend shapes {*}[Via2 $x $trackCentre]
-}
-
-proc ::pauta::layout::Via2 {x y} {
-    variable sizes
-    dict with sizes {}
-    list [list m2 [expr {$x - $stub / 2}] [expr {$y - $via2_pad / 2}] [expr {$x + $stub / 2}] [expr {$y + $via2_pad / 2}]] \
-        [list via2 [expr {$x - $via2 / 2}] [expr {$y - $via2 / 2}] [expr {$x + $via2 / 2}] [expr {$y + $via2 / 2}]]
+    list [list via1 [expr {$x - $via1 / 2}] [expr {$y - $via1 / 2}] [expr {$x + $via1 / 2}] [expr {$y + $via1 / 2}]] \
+        [list m2 [expr {$x - $stub / 2}] $low [expr {$x + $stub / 2}] $high]
 }
 
 # Write the Magic script that draws a plan, checks it and writes .mag and GDS
