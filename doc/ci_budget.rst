@@ -11,7 +11,9 @@ Measured runs
 -------------
 
 The figures below come from ``taskset -c 0,1 bash .ci/run`` with ``CI=true`` in
-a fresh clone, with the Debian packages already installed. The per-run times
+a fresh clone of commit 5817904, with the Debian packages already installed.
+``make all`` was timed apart, with ``taskset -c 0,1 make all`` after removing
+its outputs. The per-run times
 of a bench are the spans between the timestamps of its run folders under
 ``build/signoff/pauta_osc/spec``, with two runs side by side.
 
@@ -24,31 +26,31 @@ of a bench are the spans between the timestamps of its run folders under
      - core-seconds
    * - unit tests (``tclsh tests/all.tcl``)
      - 1
-     - MEASURE_UNIT
-     - MEASURE_UNIT
+     - 14.7
+     - 14.7
    * - ``make all`` (netlist and Magic layout of ``pauta_cmp``)
      - 1
-     - MEASURE_MAKE
-     - MEASURE_MAKE
+     - 8.1
+     - 8.1
    * - ``signoff run signoff/pauta_osc.toml``, whole
      - 1
-     - MEASURE_OSC
+     - 31
      -
    * - of which bench ``cmp`` on the extracted netlist
      - 6
-     - MEASURE_CMP_WALL
-     - MEASURE_CMP_CORE
+     - 25
+     - 47.5
    * - of which DRC, LVS and extraction of ``pauta_cmp``
      - 1
-     - MEASURE_DRC
+     - 5.3
      -
    * - ``signoff run signoff/pauta_ls.toml``, whole
      - 1
-     - MEASURE_LS
+     - under 1
      -
    * - the whole ``.ci/run``
      - 1
-     - MEASURE_CI
+     - 52
      -
 
 Planned runs
@@ -61,7 +63,7 @@ locked rows span 24 points (3 corners x 2 temperatures x 2 VDD x 2 VDDH).
 ========================================  ====  =====================  ============  ===========
 item                                      runs  core-seconds a run     planned       measured
 ========================================  ====  =====================  ============  ===========
-``cmp`` (this issue)                      6     MEASURE_CMP_RUN        not planned   MEASURE_CMP_CORE
+``cmp``                                   6     7.1 to 9.4             not planned   47.5
 ``freq`` with ``pauta predict``           65    12                     780           not built
 ``supply``                                9     15                     135           not built
 ``current``                               27    11                     297           not built

@@ -68,10 +68,11 @@ figure             how it is measured
                    the hysteresis loop, and a slow servo moves ``inp`` until
                    ``n2`` sits at VDD/2.
 ``offset_mv``      Centre of the two trip points against VDD/2.
-``delay_rise_ns``  ``inp`` ramps at VDD x 1 MHz (about 1 V/us) from VDD/2
-``delay_fall_ns``  - 100 mV to VDD/2 + 100 mV and back. Each delay runs from
-                   the ramp crossing its static trip point to ``out``
+``delay_rise_ns``  ``inp`` ramps at VDD x 1 MHz (about 1 V/us) from 100 mV
+                   below VDD/2 to 100 mV above it and back. Each delay runs
+                   from the ramp crossing its static trip point to ``out``
                    crossing VDD/2.
+``delay_fall_ns``  As ``delay_rise_ns``, for the falling output.
 ``ddelay_*_ns``    Change of each delay from 0.9 V to 1.1 V.
 ``idd_ua``         Mean supply current with the bias, over the whole
                    transient (one rising and one falling decision).
@@ -100,12 +101,76 @@ row                  figure                          limit
 ``cmp_noise``        ``cmp.noise_mv``                <= 1.5 mV
 ===================  ==============================  =========
 
+Results
+-------
+
+The worst value of each row over its 12 points, from ``bash .ci/run`` in a
+fresh clone of commit 5817904 (extracted netlist, capacitance only) and from
+``signoff sim signoff/pauta_osc.toml cmp --schematic`` on the same sizes:
+
+===================  ====================  =============  ============  ==========
+row                  worst point           schematic      extracted     limit
+===================  ====================  =============  ============  ==========
+``cmp_delay_rise``   ss, -20 C, 0.9 V      46.3 ns        94.8 ns       40 ns
+``cmp_delay_fall``   ss, -20 C, 0.9 V      39.5 ns        81.0 ns       40 ns
+``cmp_ddelay_rise``  ss, -20 C             11.7 ns        23.9 ns       5 ns
+``cmp_ddelay_fall``  ss, -20 C             9.7 ns         20.2 ns       5 ns
+``cmp_hyst``         ff, 85 C              12.3 to 28.8   12.3 to 28.8  10 to 30 mV
+``cmp_current``      ff, 85 C, 1.1 V       0.493 uA       0.530 uA      0.5 uA
+``cmp_noise``        ff, 85 C              1.39 mV        1.48 mV       1.5 mV
+===================  ====================  =============  ============  ==========
+
+The hysteresis and noise rows are met. The delay, delay-change and current
+rows are not, and they stand in ``signoff/pending`` with these figures.
+
+The delay is set by the gain node ``n2``. When ``inp`` crosses the trip point,
+``n2`` is still near its rail, and the current that moves it grows with the
+ramp's overdrive at about 1.8 uS. At ss and -20 C the nfet_01v8_lvt and
+pfet_01v8_lvt thresholds (about 0.62 V and 0.56 V) add up to more than the
+0.9 V supply, so both devices of the output inverter are below threshold at
+mid level, and ``n2`` must travel on to about 0.28 V or 0.6 V before ``out``
+moves. That dead zone costs 16 ns to 18 ns at 0.9 V against 8 ns to 11 ns at
+1.1 V, which is most of the change of delay over supply. The extracted
+layout adds 3.7 fF to 5.7 fF of wiring to ``a``, ``b``, ``c`` and ``n2``, each of
+which is only a few fF of device capacitance, and so about doubles every
+delay. The slower extracted edges also lengthen the output inverter's crowbar
+current, which takes the mean current at ff, 85 C and 1.1 V over 0.5 uA.
+
+Designs tried
+-------------
+
+Each line gives the worst figures on the schematic over the points it was run
+at, from the comparator's testbench or its earlier form with a slow ramp for
+the trip points.
+
+* Allstot first stage (nfet_01v8_lvt pair, pfet cross-coupled loads, L 1 um):
+  275 ns at tt. The latched side collapses to a rail and must recover.
+* pfet pair with a single-ended mirror and two inverters, hysteresis steered
+  by the output: 20 ns at tt, 41 ns at ss, -20 C, 0.9 V, and no switching at
+  ff, 85 C, where the short pair's low output resistance leaves a gain of
+  about 8 and the mirror output cannot reach the inverter's threshold.
+* the same with a common-source second stage: falling output 70 ns to 83 ns,
+  limited by its 50 nA pull-up.
+* pfet pair into diodes with a push-pull gain stage (this design): with a pfet
+  mirror at L 0.5 um, 60 mV to 125 mV of false hysteresis at ff, 85 C; at L
+  1 um it works, and its sizings gave 40 ns to 62 ns at ss, -20 C against 0.43
+  uA to 0.81 uA at ff, 85 C, with a delay change of 10 ns to 14 ns whatever
+  the sizing.
+* hysteresis steered by ``n2`` against ``inn`` instead of by ``out``: 5 mV to
+  11 mV of hysteresis and 46 ns to 76 ns of delay.
+
 Layout
 ------
 
 ``pauta layout design/pauta_cmp.tcl`` writes a Magic script that draws every
 device with the kit's own generator, nfets in the lower row and pfets in the
 upper row inside one n-well, in a closed p-tap ring tied to ``vss`` and a
-closed n-tap ring tied to ``vdd``. Wires run on metal2 stubs and metal3
-tracks, and every port is labelled on metal in the top cell. ``make`` runs it
-with ``magic -dnull -noconsole`` into ``build/``.
+closed n-tap ring tied to ``vdd``. Matched devices that share a source are
+placed side by side, the second mirrored. Each net rises on metal2 stubs to
+one metal3 track in a single channel between the rows, and the track rows are
+chosen against an estimate of the coupling between sensitive nets. Every port
+is labelled on metal in the top cell. ``make`` runs it with ``magic -dnull
+-noconsole`` into ``build/``. The cell is 43.96 um x 13.25 um (588 um2 as
+signoff measures it, with the implants), clean in Magic's full DRC and the
+kit's KLayout deck, and matches its schematic in LVS. Its extracted wiring is
+82.4 fF, of which 42 fF lies between ``vdd`` and ``vss``.

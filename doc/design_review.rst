@@ -22,9 +22,11 @@ covers it now. A finding whose part is not built yet is covered by its row in
      - high
      - The comparator runs at 0.2 uA to 0.5 uA and its delay, up to 40 ns, is
        budgeted as dead time in the predicted period and the phase map.
-     - Rows ``cmp_current`` (met) and ``cmp_delay_rise``, ``cmp_delay_fall``
-       (pending with the best figure) of bench ``cmp``; the dead time in the
-       prediction is ``brief:sizing``.
+     - Rows ``cmp_current``, ``cmp_delay_rise``, ``cmp_delay_fall`` and
+       ``cmp_ddelay_*`` of bench ``cmp``, all unmet after extraction and in
+       ``signoff/pending`` with their figures (0.530 uA, 94.8 ns, 81.0 ns,
+       23.9 ns); the finding holds, see Comparator pauta_cmp, Results. The dead
+       time in the prediction is ``brief:sizing``.
    * - 2
      - The planned bench times run 71 to 77 minutes on two cores before
        extraction and the level shifter.
