@@ -6,10 +6,10 @@
 vdd vdd 0 0.9
 vclean clean 0 pulse(0 0.9 0 20n 20n 480n 1u)
 vnoisy noisy clean trnoise(2m 1n 0 0)
-xnc outc clean vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
-xnn outc clean 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
-xpc outn noisy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
-xpn outn noisy 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+xpclean outc clean vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
+xnclean outc clean 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+xpnoisy outn noisy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
+xnnoisy outn noisy 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 cc outc 0 5f
 cn outn 0 5f
 

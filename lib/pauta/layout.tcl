@@ -984,34 +984,7 @@ proc ::pauta::layout::channel {nets below parallels floor} {
     dict with sizes {}
 
     # Fill rows from the bottom, left edge first, taking a net once every net that must sit below it is placed
-    set rows {}
-    set placed {}
-    set waiting [lmap entry [lsort -integer -index 1 [lmap {net route} $nets {list $net [dict get $route lo]}]] {
-        lindex $entry 0
-    }]
-    while {[llength $waiting]} {
-        set row {}
-        set end ""
-        foreach net $waiting {
-            set ready 1
-            foreach pair $below {
-                if {[lindex $pair 1] eq $net && [lindex $pair 0] ni $placed} {
-                    set ready 0
-                }
-            }
-            if {$ready && ($end eq "" || [dict get $nets $net lo] >= $end + $track_space)} {
-                lappend row $net
-                set end [dict get $nets $net hi]
-            }
-        }
-        if {![llength $row]} {
-            return -code error -errorcode {PAUTA LAYOUT CHANNEL} \
-                "the channel cannot route [join $waiting {, }]: their stubs block each other"
-        }
-        lappend rows $row
-        lappend placed {*}$row
-        set waiting [lmap net $waiting {expr {$net in $row ? [continue] : $net}}]
-    }
+    set rows [packRows $nets $below]
 
     # Improve from there, then from shaken copies of the best, with a fixed seed
     lassign [ChannelDescend $nets $below $parallels $floor $rows] best rows
@@ -1257,10 +1230,12 @@ proc ::pauta::layout::runs {vias reach} {
     return $result
 }
 
-# Pack spans into rows, left edge first; nets is a dict of net -> {lo hi}
-proc ::pauta::layout::packRows {nets} {
+# Pack spans into rows, left edge first; nets is a dict of net -> {lo hi ...}, and below lists
+# {lower upper} pairs, where upper waits until lower sits in an earlier row
+proc ::pauta::layout::packRows {nets {below {}}} {
     variable sizes
     set rows {}
+    set placed {}
     set waiting [lmap entry [lsort -integer -index 1 [lmap {net route} $nets {list $net [dict get $route lo]}]] {
         lindex $entry 0
     }]
@@ -1268,12 +1243,23 @@ proc ::pauta::layout::packRows {nets} {
         set row {}
         set end ""
         foreach net $waiting {
-            if {$end eq "" || [dict get $nets $net lo] >= $end + [dict get $sizes track_space]} {
+            set ready 1
+            foreach pair $below {
+                if {[lindex $pair 1] eq $net && [lindex $pair 0] ni $placed} {
+                    set ready 0
+                }
+            }
+            if {$ready && ($end eq "" || [dict get $nets $net lo] >= $end + [dict get $sizes track_space])} {
                 lappend row $net
                 set end [dict get $nets $net hi]
             }
         }
+        if {![llength $row]} {
+            return -code error -errorcode {PAUTA LAYOUT CHANNEL} \
+                "the channel cannot route [join $waiting {, }]: their stubs block each other"
+        }
         lappend rows $row
+        lappend placed {*}$row
         set waiting [lmap net $waiting {expr {$net in $row ? [continue] : $net}}]
     }
     return $rows
