@@ -4,13 +4,18 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 
 PAUTA := bin/pauta lib/pauta/main.tcl
-NETLIST_LIB := lib/pauta/design.tcl lib/pauta/netlist.tcl
+NETLIST_LIB := lib/pauta/design.tcl lib/pauta/netlist.tcl lib/pauta/files.tcl
 LAYOUT_LIB := $(wildcard lib/pauta/*.tcl)
+TABLE_LIB := lib/pauta/tables.tcl lib/pauta/spice.tcl lib/pauta/files.tcl
 DESIGNS := signoff/pauta_osc signoff/pauta_ls
 
-.PHONY: all cells test clean
+# Every table, and the ones that CI rebuilds for signoff's [[rebuilt]] check
+TABLES = $(shell $(TCLSH) bin/pauta tables -names)
+REBUILT_TABLES := nfet_01v8_lvt/ss_m20 pfet_01v8_lvt/ff_85 nfet_03v3_nvt/tt_27 passives/tt_27
 
-all: build/cells/pauta_cmp.spice build/gds/pauta_cmp.gds
+.PHONY: all cells tables test clean
+
+all: build/cells/pauta_cmp.spice build/gds/pauta_cmp.gds $(REBUILT_TABLES:%=build/tables/%.csv)
 
 # Netlists, built fresh; the committed copies in cells/ are checked against them by [[rebuilt]]
 build/cells/pauta_cmp.spice: design/pauta_cmp.tcl $(PAUTA) $(NETLIST_LIB)
@@ -20,6 +25,19 @@ build/cells/pauta_cmp.spice: design/pauta_cmp.tcl $(PAUTA) $(NETLIST_LIB)
 # Refresh the committed netlists after a design change
 cells: build/cells/pauta_cmp.spice
 	cp build/cells/pauta_cmp.spice cells/pauta_cmp.spice
+
+# Device and passive tables, one ngspice run each, so make -j runs them side by side
+build/tables/%.csv: $(PAUTA) $(TABLE_LIB)
+	$(TCLSH) bin/pauta tables -dir build/tables $*
+
+# Rebuild every table and refresh the committed copies in tables/
+tables:
+	@test -n "$(TABLES)" || { echo "make tables: bin/pauta tables -names listed no tables"; exit 1; }
+	$(MAKE) $(TABLES:%=build/tables/%.csv)
+	@for name in $(TABLES); do \
+		mkdir -p tables/$$(dirname $$name) && cp build/tables/$$name.csv tables/$$name.csv || exit 1; \
+	done
+	@echo "make tables: copied $(words $(TABLES)) tables into tables/"
 
 # Layouts
 build/gds/pauta_cmp.gds: design/pauta_cmp.tcl $(PAUTA) $(LAYOUT_LIB)

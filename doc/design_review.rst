@@ -48,21 +48,36 @@ covers it now. A finding whose part is not built yet is covered by its row in
      - high
      - Tables at -20 C, 27 C and 85 C, sizing with the kit's coefficients
        applied, and a row on the corrected frequency.
-     - ``brief:tables`` and ``pauta_osc:spec:freq_tc`` (not built yet).
+     - The tables hold every process corner at -20 C, 27 C and 85 C, and
+       the passive tables show R flat over temperature beside
+       ``r_tc_ohm_per_um``, which has the kit's body coefficients applied
+       (Device tables, Passive tables). The kit's card gives tc1 =
+       -1.47e-3 - 5e-7 x 2000 = -2.47e-3 per K, so R moves by +12.2 % at
+       -20 C and -13.4 % at 85 C against 27 C, more than the plan's +7 % and
+       -8 %. ``pauta tablecheck`` holds R at tt and 27 C to the plan's
+       7.37 kohm per um. ``pauta_osc:spec:freq_tc`` (not built yet).
    * - 5
      - A native nfet_03v3_nvt diode sits at 2.4 mV to 6.4 mV and does not
        mirror.
      - high
      - The native device is kept out of diode positions, and V_x is regulated
        or cancelled by the swing.
-     - ``brief:sizing`` (not built yet). The comparator uses no native device.
+     - ``pauta tablecheck`` reads the native diode at 200 nA from the tables
+       as 2.45 mV (tt, 27 C), 1.45 mV (ff, 85 C) and 6.43 mV (ss, -20 C),
+       against the plan's 2.4 mV, 1.5 mV and 6.4 mV. ``brief:sizing`` (not
+       built yet). The comparator uses no native device.
    * - 6
      - Table lookups clamp at the edge, and a table cut short by a crash
        survives.
      - high
      - Sweeps stay in the model bins, a lookup outside a table is an error,
        and tables are written to a temporary file and renamed.
-     - ``brief:tables`` (not built yet).
+     - ``pauta tables`` sweeps the native from L 0.5 um to 0.9 um only, and
+       a lookup refuses to interpolate across the step of its models at
+       L 0.6 um. ``tests/tables.test`` holds a lookup just past each edge, a
+       missing, garbled, truncated and miscounted table, a missing column
+       and a grid with a hole, each of which fails, and a build whose
+       ngspice run fails, which leaves no table.
    * - 7
      - The level shifter's static current measured on a toggling input reads
        about 22 nA with no leakage at all.

@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root lib pauta design.tcl]
+source [file join $root lib pauta files.tcl]
 source [file join $root lib pauta netlist.tcl]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] pauta-netlist-test-[pid]]
 file delete -force $scratch

@@ -31,24 +31,7 @@ proc ::pauta::netlist::text {design source} {
 
 # Write the subcircuit through a temporary file, so a failed run leaves no half file
 proc ::pauta::netlist::write {design source path} {
-    set text [text $design $source]
-    if {[file isdirectory $path]} {
-        error "cannot write $path: it is a folder"
-    }
-    set folder [file dirname $path]
-    file mkdir $folder
-    set temporary [file join $folder .[file tail $path].[pid].tmp]
-    try {
-        set channel [open $temporary w]
-        fconfigure $channel -translation lf -encoding utf-8
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force -- $temporary $path
-    } on error {message options} {
-        catch {close $channel}
-        file delete -- $temporary
-        return -options $options "cannot write $path: $message"
-    }
+    ::pauta::files::write $path [text $design $source]
 }
 
 # Print a size in um without float noise (0.30000000000000004 becomes 0.3)

@@ -1,0 +1,207 @@
+Device tables
+=============
+
+The sizing run reads every device figure from tables that ``pauta tables``
+builds in ngspice from the kit's ``sky130.lib.spice``. There is a table for
+each of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at tt, ss and ff, each
+at -20 C, 27 C and 85 C, which are the processes and temperatures that the
+specification's rows span. A passive table at the same nine points holds
+res_xhigh_po_0p35 and cap_mim_m3_1. The tables are generated files and are
+committed in ``tables/DEVICE/PROCESS_TEMP.csv`` (for example
+``tables/nfet_01v8_lvt/ss_m20.csv``).
+
+Building the tables
+-------------------
+
+From the repository root::
+
+    make -j2 tables
+
+This builds all 36 tables in ``build/tables/`` and copies them into
+``tables/``. Each table is one ngspice process with one thread, so ``make -j``
+runs them side by side. On two cores (``taskset -c 0,1 make -j2 tables``) the
+whole set took 72 s, 137 core-seconds. A table takes about 4 s, most of it
+spent loading the kit's models. To build one table somewhere else, name it::
+
+    bin/pauta tables -dir build/tables nfet_01v8_lvt/ss_m20
+
+``bin/pauta tables -names`` lists every name. A table is written to a
+temporary file and renamed, so a run that is cut short or fails leaves no
+table behind. ``make`` builds four of them (``nfet_01v8_lvt/ss_m20``,
+``pfet_01v8_lvt/ff_85``, ``nfet_03v3_nvt/tt_27`` and ``passives/tt_27``), and
+signoff's ``rebuilt`` check compares them with the committed copies.
+
+What a device table holds
+-------------------------
+
+Each device is swept with its bulk on its source at W 1 um, at a set of
+lengths and drain voltages, against V_GS. For the pfet every voltage and
+current is a magnitude (V_SG, V_SD, and the current out of its drain).
+
+==============  ======================================  ================================
+device          L (um)                                  V_GS (V), in steps of 25 mV
+==============  ======================================  ================================
+nfet_01v8_lvt   0.35, 0.5, 0.7, 1, 1.4, 2, 4, 8          0 to 1.2
+pfet_01v8_lvt   0.35, 0.5, 0.7, 1, 1.4, 2, 4, 8          0 to 2.0
+nfet_03v3_nvt   0.5, 0.55, 0.59, 0.6, 0.7, 0.8, 0.9      -0.4 to 1.2
+==============  ======================================  ================================
+
+The drain voltages are 0.05 V, 0.1 V, 0.2 V, 0.4 V, 1 V and 2 V. Each length
+also has a diode sweep, with drain on gate, at forced currents of 1e-4 uA/um
+to 10 uA/um in ten steps a decade. Its rows carry the word ``vgs`` in the
+``vds_v`` column, and their V_GS is the result.
+
+====================  =======  ==================================================
+column                unit     meaning
+====================  =======  ==================================================
+``l_um``              um       drawn length
+``vds_v``             V        drain voltage, or ``vgs`` on a diode row
+``vgs_v``             V        gate voltage
+``id_w_ua_per_um``    uA/um    drain current per width; at V_GS = 0 the off current
+``gm_id_per_v``       1/V      gm/ID
+``gds_id_per_v``      1/V      gds/ID
+``cgg_w_ff_per_um``   fF/um    gate capacitance per width
+====================  =======  ==================================================
+
+The first line names the device, the corner, the generator and the kit
+section, and the last line counts the rows (``# end: N rows``). A table whose
+last line is missing or counts other rows is truncated and is refused.
+
+The native nfet_03v3_nvt is modelled only for L from 0.5 um to 0.908 um, in
+two bins that do not join. At tt, 27 C, V_DS 0.4 V and V_GS 0.1 V its table
+gives 9.29 uA/um at L 0.59 um and 3.71 uA/um at 0.6 um. The table has 0.59 um
+and 0.6 um on either side of the step, and a lookup between them is an error. The lvt devices are continuous
+across their bins.
+
+The kit's models are binned in W as well (at 0.42, 0.55, 1, 3, 5 and 7 um for
+the lvt devices, and 0.42, 0.7, 1 and 4 um for the native). A device whose W
+lies in another bin than the table's 1 um can differ from the table by a few
+percent, so run such a device in ngspice where that matters.
+
+Looking up a figure
+-------------------
+
+``pauta lookup`` prints one figure, interpolated from the table of a device,
+process and temperature. You give the length and the drain voltage and one of
+V_GS, gm/ID or I_D/W, or the length and I_D/W of a diode::
+
+    $ bin/pauta lookup nfet_01v8_lvt tt 27 vgs -l 1 -vds 0.4 -gm_id 20
+    vgs = 0.51362
+    $ bin/pauta lookup nfet_01v8_lvt tt 27 id_w -l 1 -vds 0.4 -gm_id 20
+    id_w = 0.41158
+    $ bin/pauta lookup nfet_01v8_lvt ff 85 id_w -l 0.5 -vds 1.98 -vgs 0
+    id_w = 3.5517e-05
+    $ bin/pauta lookup nfet_03v3_nvt tt 27 vgs -l 0.5 -diode -id_w 0.2
+    vgs = 0.0024477
+
+So an nfet_01v8_lvt of L 1 um at gm/ID 20 needs 0.41 uA per um of width and
+sits at 514 mV, and a native diode of W 1 um and L 0.5 um carrying 200 nA sits
+at 2.4 mV, deep in triode, which is why it cannot be a mirror diode. In Tcl
+the same lookups are ``::pauta::tables::lookup DEVICE PROCESS TEMP FIGURE
+-l L -vds V -gm_id X`` and so on, and ``::pauta::tables::peak`` returns the
+largest value of a figure over V_GS with the V_GS where it lies.
+
+The lookup interpolates in ln L across lengths. Across drain voltages, ln I_D
+is a cubic whose slopes at the two grid voltages are gds/ID, and gds/ID is
+read from its slope, because gds bends sharply where the device saturates and
+a straight line misses that by tens of percent. Along V_GS, I_D/W is
+interpolated in its logarithm and every other figure linearly. A lookup by
+gm/ID uses the part of the curve above the peak gm/ID, where gm/ID falls as
+V_GS rises.
+
+A lookup outside a table is an error, never the edge value. So are a missing
+table, a garbled line, a missing column, a grid with a hole, a truncated
+table, a gm/ID above the curve's peak and a kit other than sky130::
+
+    $ bin/pauta lookup nfet_01v8_lvt tt 27 gm_id -l 1 -vds 0.4 -vgs 1.3
+    pauta: V_GS 1.3 V is outside table tables/nfet_01v8_lvt/tt_27.csv (0 to 1.2 V)
+
+Accuracy
+--------
+
+``bin/pauta tablecheck`` compares the committed tables with a second ngspice
+run and with hand calculation, and fails when a figure is outside its limit.
+The figures below are from that command on the committed tables.
+
+=====================================================  =============  =============  ======
+check                                                  worst error    limit          result
+=====================================================  =============  =============  ======
+operating point between gate steps, at a grid L and    0.41 %         1 %            met
+V_DS, each figure of each device (tt, 27 C)
+operating point between the steps of L, V_DS and       2.40 %         10 %           met
+V_GS, each figure of each device (tt, 27 C)
+peak gm/ID of nfet_01v8_lvt (L 1 um, V_DS 0.4 V, tt,   0.36 %         10 %           met
+27 C) against 1/(n U_T)
+diode V_GS at 200 nA against the plan's figures        3.19 %         5 %            met
+R of res_xhigh_po_0p35 (tt, 27 C) against 7.37 kohm    0.08 %         1 %            met
+per um
+=====================================================  =============  =============  ======
+
+The peak gm/ID is 29.12 per V, at V_GS 0.175 V. The subthreshold slope of the
+same table's drain current over the 100 mV around that point gives n = 1.332,
+so 1/(n U_T) is 29.02 per V at 27 C. The two come from different columns (the
+model's gm and the drain current), so a factor of 2 or a swapped axis in
+either fails the check. The diode figures are read at W 1 um and L 0.5 um:
+
+=============  =======  ============  ==============
+device         corner   table         plan
+=============  =======  ============  ==============
+nfet_03v3_nvt  tt 27 C  2.45 mV       2.4 mV
+nfet_03v3_nvt  ff 85 C  1.45 mV       1.5 mV
+nfet_03v3_nvt  ss -20 C 6.43 mV       6.4 mV
+nfet_01v8_lvt  tt 27 C  478.1 mV      478 mV
+nfet_01v8_lvt  ff 85 C  403.3 mV      403 mV
+nfet_01v8_lvt  ss -20 C 546.2 mV      546 mV
+=============  =======  ============  ==============
+
+Between grid lengths the interpolation is weaker than along V_GS. The worst
+figure at L 0.6 um, between the grid's 0.5 um and 0.7 um, is 2.4 % off. Size
+at a grid length where a figure matters to a few percent.
+
+Passive tables
+--------------
+
+``tables/passives/PROCESS_TEMP.csv`` holds one row:
+
+=====================  =======  ========================================================
+column                 unit     meaning
+=====================  =======  ========================================================
+``r_ohm_per_um``       ohm/um   res_xhigh_po_0p35 body, as ngspice simulates it
+``r_ends_ohm``         ohm      R at zero drawn length, so R = r_ends + r L
+``r_tc_ohm_per_um``    ohm/um   the body with the kit's temperature coefficients applied
+``c_ff_per_um2``       fF/um2   cap_mim_m3_1, with C = c (W + dw) (L + dw)
+``c_dw_um``            um       dw of the same
+=====================  =======  ========================================================
+
+R comes from two resistors of 50 um and 250 um at 1 mV per um, and C from two
+squares of 10 um and 20 um in an AC run at 1 MHz. ``r_ends_ohm`` is negative
+(about -213 ohm), because the kit's effective length is 0.059 um shorter than
+the drawn one, which takes off 437 ohm, while its two heads add about 224 ohm.
+
+ngspice drops the kit's temperature coefficients of the res_xhigh_po body,
+because the body's resistance is an expression of its own voltage. The tables
+therefore show 7,375.9 ohm per um at every corner and temperature, while
+``r_ends_ohm`` moves a little, because the heads are plain resistors whose
+coefficients ngspice does apply. ``r_tc_ohm_per_um`` is the body multiplied
+by the factor of a plain resistor that carries the kit's own body model card,
+read from the kit's model file at build time:
+
+============  ================  ===================
+temperature   r_tc_ohm_per_um   against 27 C
+============  ================  ===================
+-20 C         8,236.1           +12.2 %
+27 C          7,339.6
+85 C          6,354.5           -13.4 %
+============  ================  ===================
+
+The kit's card gives tc1 = -1.47e-3 - 5e-7 x 2000 = -2.47e-3 per K (the sheet
+resistance of 2,000 ohm enters the coefficient) and tc2 = 2.7e-6 per K2, about
+tnom = 25 C. This moves R further over temperature than the +7 % and -8 % of
+the plan, which took tc1 as -1.47e-3 per K. A resistor-defined current moves
+the other way, so the frequency corrected by these coefficients falls by
+about 11 % at -20 C and rises by about 15 % at 85 C against 27 C.
+
+The capacitor has no temperature coefficient in the kit, and tt, ss and ff use
+the nominal resistor and capacitor, so every passive table holds the same R per
+um and C per um2. The resistor and capacitor ends (sections ``hh`` and ``ll``
+of the library) are not tabled yet.

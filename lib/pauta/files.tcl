@@ -1,0 +1,24 @@
+# File writer
+
+namespace eval ::pauta::files {}
+
+# Write through a temporary file and rename it, so a failed run leaves no half file
+proc ::pauta::files::write {path text} {
+    if {[file isdirectory $path]} {
+        error "cannot write $path: it is a folder"
+    }
+    set folder [file dirname $path]
+    file mkdir $folder
+    set temporary [file join $folder .[file tail $path].[pid].tmp]
+    try {
+        set channel [open $temporary w]
+        fconfigure $channel -translation lf -encoding utf-8
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force -- $temporary $path
+    } on error {message options} {
+        catch {close $channel}
+        file delete -- $temporary
+        return -options $options "cannot write $path: $message"
+    }
+}

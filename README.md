@@ -12,8 +12,10 @@ layouts in Magic with the kit's own device generators and hands every block to
 
 The first cell built is the comparator `pauta_cmp`, which sets the
 oscillator's dead time and start-up. It is netlisted, laid out, extracted and
-measured at every corner in CI. The oscillator, the device tables, the sizing
-run and the level shifter follow (see `signoff/pending`).
+measured at every corner in CI. The device tables, from which the sizing run
+reads every device figure, are built and committed (`doc/tables.rst`). The
+oscillator, the sizing run and the level shifter follow (see
+`signoff/pending`).
 
 ## Setting up and running
 
@@ -22,9 +24,12 @@ On a fresh machine, from the repository root:
     make          # netlists and layouts from source, into build/
     make test     # unit tests, then every signoff run
 
-`make` writes `build/cells/*.spice` and `build/gds/*.gds`. After a change to a
-design file, `make cells` copies the fresh netlists into `cells/`, where they
-are committed and compared with a fresh build by signoff's `rebuilt` check.
+`make` writes `build/cells/*.spice`, `build/gds/*.gds` and four of the device
+tables in `build/tables/`. After a change to a design file, `make cells`
+copies the fresh netlists into `cells/`, where they are committed and compared
+with a fresh build by signoff's `rebuilt` check. In the same way,
+`make -j2 tables` builds every table and copies them into `tables/`, and
+`rebuilt` compares the four that `make` builds with their committed copies.
 `.ci/run` installs the Debian packages it needs, runs `make test` with an empty
 HOME and prints `signoff/pending`.
 
@@ -53,10 +58,11 @@ named.
 
 | path | content |
 |---|---|
-| `bin/pauta`, `lib/pauta/` | the tool: `pauta netlist DESIGN`, `pauta layout DESIGN` |
+| `bin/pauta`, `lib/pauta/` | the tool: `pauta netlist DESIGN`, `pauta layout DESIGN`, `pauta tables`, `pauta lookup`, `pauta tablecheck` |
+| `tables/` | generated device and passive tables, committed |
 | `design/` | design intent of each cell, and the studies behind it |
 | `cells/` | generated SPICE subcircuits, committed |
 | `benches/` | ngspice testbenches that signoff runs |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | tcltest files; `tests/cases/` holds inputs the project writes |
-| `doc/` | the comparator note, the design review table, the CI budget |
+| `doc/` | the comparator note, the device tables, the design review table, the CI budget |
