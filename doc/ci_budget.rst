@@ -10,12 +10,13 @@ counts as much as their length.
 Measured runs
 -------------
 
-The figures below come from ``taskset -c 0,1 bash .ci/run`` with ``CI=true`` in
-a fresh clone of commit 5817904, with the Debian packages already installed.
-``make all`` was timed apart, with ``taskset -c 0,1 make all`` after removing
-its outputs. The per-run times
-of a bench are the spans between the timestamps of its run folders under
-``build/signoff/pauta_osc/spec``, with two runs side by side.
+The figures below come from ``CI=true taskset -c 0,1 bash .ci/run`` in a fresh
+clone of commit fbe19ee with a copy of ``shared/`` beside it and the Debian
+packages already installed. ``make all`` and ``signoff run
+signoff/pauta_osc.toml`` were timed apart in the same clone, under
+``taskset -c 0,1``, after removing ``build/``. The per-run times of bench
+``cmp`` are from the run of commit 5817904, whose comparator and bench are
+unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -26,32 +27,39 @@ of a bench are the spans between the timestamps of its run folders under
      - core-seconds
    * - unit tests (``tclsh tests/all.tcl``)
      - 1
-     - 14.7
-     - 14.7
-   * - ``make all`` (netlist and Magic layout of ``pauta_cmp``)
+     - 20.5
+     - 20.5
+   * - of which ``tests/tables.test``, with one ngspice run of ``pauta tablecheck``
      - 1
-     - 8.1
-     - 8.1
+     - 5.8
+     - 5.8
+   * - ``make all`` (netlist and Magic layout of ``pauta_cmp``, four tables)
+     - 1
+     - 23.8
+     - 23.0
+   * - of which the four tables that ``rebuilt`` compares
+     - 4
+     - 15.5
+     - 15.5
    * - ``signoff run signoff/pauta_osc.toml``, whole
      - 1
-     - 31
+     - 28
      -
    * - of which bench ``cmp`` on the extracted netlist
      - 6
      - 25
      - 47.5
-   * - of which DRC, LVS and extraction of ``pauta_cmp``
-     - 1
-     - 5.3
-     -
    * - ``signoff run signoff/pauta_ls.toml``, whole
      - 1
      - under 1
      -
    * - the whole ``.ci/run``
      - 1
-     - 52
+     - 78
      -
+
+``make -j2 tables``, which rebuilds all 36 tables, is not part of CI. It took
+72 s and 137 core-seconds under ``taskset -c 0,1``.
 
 Planned runs
 ------------

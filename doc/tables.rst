@@ -70,13 +70,12 @@ last line is missing or counts other rows is truncated and is refused.
 The native nfet_03v3_nvt is modelled only for L from 0.5 um to 0.908 um, in
 two bins that do not join. At tt, 27 C, V_DS 0.4 V and V_GS 0.1 V its table
 gives 9.29 uA/um at L 0.59 um and 3.71 uA/um at 0.6 um. The table has 0.59 um
-and 0.6 um on either side of the step, and a lookup between them is an error. The lvt devices are continuous
-across their bins.
+and 0.6 um on either side of the step, and a lookup between them is an error.
 
-The kit's models are binned in W as well (at 0.42, 0.55, 1, 3, 5 and 7 um for
-the lvt devices, and 0.42, 0.7, 1 and 4 um for the native). A device whose W
-lies in another bin than the table's 1 um can differ from the table by a few
-percent, so run such a device in ngspice where that matters.
+The kit's models are binned in W as well, with edges at 1, 3, 5 and 7 um for
+the lvt devices (and 0.55 um for the pfet) and at 0.7, 1 and 4 um for the
+native. A device whose W lies in another bin than the table's 1 um can differ
+from the table, so run such a device in ngspice where that matters.
 
 Looking up a figure
 -------------------

@@ -275,6 +275,25 @@ test tables-build-3 {a passive build without printed figures fails and leaves no
     list $code [string match "*figures not printed*" $message] $files
 } -result {1 1 passives}
 
+test tables-kitmodel-1 {the kit's own body model card of res_xhigh_po is found, with its tc1 and tc2} -body {
+    set card [::pauta::tables::KitBodyModel]
+    list [regexp {tc1 = } $card] [regexp {tc2 = } $card] [regexp {tnom = 25} $card]
+} -result {1 1 1}
+
+test tables-kitmodel-2 {a kit without its resistor model file fails, rather than leaving the factor out} -body {
+    set saved $env(PDK_ROOT)
+    set fake [file join $scratch fakekit]
+    file mkdir [file join $fake sky130A libs.tech combined]
+    close [open [file join $fake sky130A libs.tech combined sky130.lib.spice] w]
+    set env(PDK_ROOT) $fake
+    try {
+        catch {::pauta::tables::KitBodyModel} message
+    } finally {
+        set env(PDK_ROOT) $saved
+    }
+    string match "the kit's resistor models * are missing" $message
+} -result 1
+
 # Compare in percent
 puts "tables: tablecheck compare"
 

@@ -315,7 +315,6 @@ proc ::pauta::tables::PassiveDeck {} {
     variable resistorLengths
     variable capacitorSides
     set lines [list "* pauta tables passives"]
-    set prints {}
     foreach length $resistorLengths {
         lappend lines "Vr$length r$length 0 [expr {$length * 1e-3}]"
         lappend lines "Xr$length r$length 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=$length"
@@ -344,7 +343,8 @@ proc ::pauta::tables::PassiveDeck {} {
 
 # The parameters of the model card of res_xhigh_po's body in the kit, such as its tc1 and tc2
 proc ::pauta::tables::KitBodyModel {} {
-    set path [file join [KitRoot] libs.tech combined continuous models_resistors.spice]
+    set library [::pauta::spice::KitLibrary $::pauta::tables::kit]
+    set path [file join [file dirname $library] continuous models_resistors.spice]
     if {![file readable $path]} {
         error "the kit's resistor models $path are missing"
     }
@@ -359,14 +359,6 @@ proc ::pauta::tables::KitBodyModel {} {
         }
     }
     error "no .model resbody line with tc1 in sky130_fd_pr__res_xhigh_po of $path"
-}
-
-proc ::pauta::tables::KitRoot {} {
-    global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set, so the kit's models cannot be found"
-    }
-    return [file join $env(PDK_ROOT) sky130A]
 }
 
 # Run the passive deck at one corner and return the table text
