@@ -1,4 +1,4 @@
-# File writer
+# File helpers
 
 namespace eval ::pauta::files {}
 
@@ -21,4 +21,13 @@ proc ::pauta::files::write {path text} {
         file delete -- $temporary
         return -options $options "cannot write $path: $message"
     }
+}
+
+# Print a value to six decimals without float noise (0.30000000000000004 becomes 0.3)
+proc ::pauta::files::decimal {value} {
+    set text [string trimright [string trimright [format %.6f $value] 0] .]
+    if {$text in {"" -0}} {
+        return 0
+    }
+    return $text
 }

@@ -34,11 +34,10 @@ proc ::pauta::netlist::write {design source path} {
     ::pauta::files::write $path [text $design $source]
 }
 
-# Print a size in um without float noise (0.30000000000000004 becomes 0.3)
+# Print a size in um without float noise
 proc ::pauta::netlist::Size {value} {
-    set text [format %.6f $value]
-    set text [string trimright [string trimright $text 0] .]
-    if {$text in {"" 0 -0}} {
+    set text [::pauta::files::decimal $value]
+    if {$text eq "0"} {
         error "size $value um is too small to print"
     }
     return $text

@@ -54,10 +54,10 @@ proc ::pauta::tables::names {} {
 
 # tt and -20 give tt_m20
 proc ::pauta::tables::CornerName {process temp} {
-    if {![IsNumber $temp] || [regexp {^[+-]?0[0-9]} $temp]} {
+    if {![::pauta::spice::IsNumber $temp] || [regexp {^[+-]?0[0-9]} $temp]} {
         error "temperature '$temp' is not a plain number"
     }
-    set text [Trim $temp]
+    set text [::pauta::files::decimal $temp]
     if {[string index $text 0] eq "-"} {
         set text m[string range $text 1 end]
     }
@@ -121,7 +121,7 @@ proc ::pauta::tables::Gates {device} {
     set count [expr {round(($stop - $start) / $step)}]
     set gates {}
     for {set index 0} {$index <= $count} {incr index} {
-        lappend gates [Trim [expr {$start + $index * $step}]]
+        lappend gates [::pauta::files::decimal [expr {$start + $index * $step}]]
     }
     return $gates
 }
@@ -297,7 +297,7 @@ proc ::pauta::tables::ReadData {path rows wanted} {
             error "sweep output $path: line [expr {$count + 2}] has [llength $line] values for [llength $names] names"
         }
         foreach name $names value $line {
-            if {![IsNumber $value]} {
+            if {![::pauta::spice::IsNumber $value]} {
                 error "sweep output $path: '$value' under $name is not a number"
             }
             dict lappend data $name $value
@@ -448,7 +448,7 @@ proc ::pauta::tables::Parse {path} {
         }
         lassign $fields length drain gate idw gmid gdsid cggw
         foreach value [list $length $gate $idw $gmid $gdsid $cggw] {
-            if {![IsNumber $value]} {
+            if {![::pauta::spice::IsNumber $value]} {
                 error "table $path: line [expr {$number + 1}] is garbled ('$value' is not a number): $line"
             }
         }
@@ -456,16 +456,16 @@ proc ::pauta::tables::Parse {path} {
             error "table $path: line [expr {$number + 1}] has a drain current per width that is not positive: $line"
         }
         if {$drain eq "vgs"} {
-            set key [Trim $length]
+            set key [::pauta::files::decimal $length]
             foreach name {id_w vgs gm_id gds_id cgg_w} value [list $idw $gate $gmid $gdsid $cggw] {
                 dict lappend diodeColumns [list $key $name] $value
             }
             continue
         }
-        if {![IsNumber $drain]} {
+        if {![::pauta::spice::IsNumber $drain]} {
             error "table $path: line [expr {$number + 1}] is garbled ('$drain' is neither a number nor vgs): $line"
         }
-        set key [list [Trim $length] [Trim $drain]]
+        set key [list [::pauta::files::decimal $length] [::pauta::files::decimal $drain]]
         foreach name {vgs id_w gm_id gds_id cgg_w} value [list $gate $idw $gmid $gdsid $cggw] {
             dict lappend curveColumns [list {*}$key $name] $value
         }
@@ -589,7 +589,7 @@ proc ::pauta::tables::passive {process temp args} {
     }
     set result [dict create]
     foreach name $passiveColumns value $values {
-        if {![IsNumber $value]} {
+        if {![::pauta::spice::IsNumber $value]} {
             error "table $path: the row is garbled ('$value' is not a number)"
         }
         dict set result $name $value
@@ -610,7 +610,7 @@ proc ::pauta::tables::lookup {device process temp figure args} {
     }
     set table [read [Path [dict get $options -dir] $device $process $temp]]
     set length [dict get $options -l]
-    if {![IsNumber $length]} {
+    if {![::pauta::spice::IsNumber $length]} {
         error "lookup of $device needs -l in um, not '$length'"
     }
     set given {}
@@ -629,7 +629,7 @@ proc ::pauta::tables::lookup {device process temp figure args} {
         }
         set curve [DiodeCurve $table $length]
         set value [dict get $options -id_w]
-        if {![IsNumber $value]} {
+        if {![::pauta::spice::IsNumber $value]} {
             error "-id_w '$value' is not a number"
         }
         set point [Locate $table [dict get $curve id_w] $value "I_D/W" uA/um log]
@@ -640,13 +640,13 @@ proc ::pauta::tables::lookup {device process temp figure args} {
         error "lookup of $device needs exactly one of -vgs, -gm_id and -id_w"
     }
     set drain [dict get $options -vds]
-    if {![IsNumber $drain]} {
+    if {![::pauta::spice::IsNumber $drain]} {
         error "lookup of $device needs -vds in V, not '$drain'"
     }
     set curve [Curve $table $length $drain]
     set by [lindex $given 0]
     set value [dict get $options -$by]
-    if {![IsNumber $value]} {
+    if {![::pauta::spice::IsNumber $value]} {
         error "-$by '$value' is not a number"
     }
     switch -- $by {
@@ -674,7 +674,7 @@ proc ::pauta::tables::peak {device process temp figure args} {
     }
     set table [read [Path [dict get $options -dir] $device $process $temp]]
     foreach name {-l -vds} {
-        if {![IsNumber [dict get $options $name]]} {
+        if {![::pauta::spice::IsNumber [dict get $options $name]]} {
             error "peak of $device needs $name, not '[dict get $options $name]'"
         }
     }
@@ -894,20 +894,6 @@ proc ::pauta::tables::Chunks {items size} {
 # A number to DIGITS significant digits
 proc ::pauta::tables::Number {value digits} {
     return [format %.${digits}g $value]
-}
-
-# A grid value without float noise (0.30000000000000004 becomes 0.3)
-proc ::pauta::tables::Trim {value} {
-    set text [format %.6f $value]
-    set text [string trimright [string trimright $text 0] .]
-    if {$text in {"" -0}} {
-        set text 0
-    }
-    return $text
-}
-
-proc ::pauta::tables::IsNumber {value} {
-    return [regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]
 }
 
 # --- Command line -----------------------------------------------------------
