@@ -4,8 +4,13 @@
 * one at 1.1 VDD, so that the change of delay over supply comes from one run.
 .param vlo={0.9*vdd} vhi={1.1*vdd}
 
-* Bias at 1.0 V; it follows the supply, as the VDD-proportional reference will
-.param ibias0=50n
+* Bias: a constant 25 nA at every supply, which the oscillator's reference will supply
+.param ibias0=25n
+
+* Load: the oscillator's pulse generator input, its two charge-current switches and its
+* output buffer, about 9 fF of gate (cgg from the device tables at L 0.35 um), and about
+* 5 fF of wiring in the top cell
+.param cload=15f
 
 * Ramp at VDD x 1 MHz through VDD/2, spanning 100 mV either side
 .param span=100m
@@ -20,8 +25,8 @@ vstaticlo sslo 0 {vlo}
 vstatichi sshi 0 {vhi}
 vinnlo innlo 0 {vlo/2}
 vinnhi innhi 0 {vhi/2}
-ibiaslo biaslo 0 {ibias0*vlo}
-ibiashi biashi 0 {ibias0*vhi}
+ibiaslo biaslo 0 {ibias0}
+ibiashi biashi 0 {ibias0}
 
 * Delay: ramp up, hold, ramp down
 vinplo inplo 0 pwl(0 {vlo/2-span} {thold} {vlo/2-span} {thold+tramplo} {vlo/2+span}
@@ -30,20 +35,20 @@ vinphi inphi 0 pwl(0 {vhi/2-span} {thold} {vhi/2-span} {thold+tramphi} {vhi/2+sp
 + {2*thold+tramphi} {vhi/2+span} {2*thold+2*tramphi} {vhi/2-span})
 xlo slo 0 inplo innlo biaslo outlo pauta_cmp
 xhi shi 0 inphi innhi biashi outhi pauta_cmp
-cloadlo outlo 0 5f
-cloadhi outhi 0 5f
+cloadlo outlo 0 {cload}
+cloadhi outhi 0 {cload}
 
 * Trip points: the output is held, which opens the hysteresis loop, and a
-* servo moves inp until the gain node n2 sits at VDD/2
+* servo moves inp until the gain node n2, which rises with inp, sits at VDD/2
 vheldlo0 heldlo0 0 0
 vheldlo1 heldlo1 0 {vlo}
 vheldhi0 heldhi0 0 0
 vheldhi1 heldhi1 0 {vhi}
 * The servo is a transconductor into 1 Mohm and 1 nF, so it holds still in the transient
-bupl 0 upinlo i={1e-4*(v(xuplo.n2)-vlo/2)}
-bdnl 0 dninlo i={1e-4*(v(xdnlo.n2)-vlo/2)}
-buph 0 upinhi i={1e-4*(v(xuphi.n2)-vhi/2)}
-bdnh 0 dninhi i={1e-4*(v(xdnhi.n2)-vhi/2)}
+bupl 0 upinlo i={1e-4*(vlo/2-v(xuplo.n2))}
+bdnl 0 dninlo i={1e-4*(vlo/2-v(xdnlo.n2))}
+buph 0 upinhi i={1e-4*(vhi/2-v(xuphi.n2))}
+bdnh 0 dninhi i={1e-4*(vhi/2-v(xdnhi.n2))}
 rupl upinlo innlo 1meg
 rdnl dninlo innlo 1meg
 ruph upinhi innhi 1meg
@@ -56,18 +61,18 @@ xuplo sslo 0 upinlo innlo biasuplo heldlo0 pauta_cmp
 xdnlo sslo 0 dninlo innlo biasdnlo heldlo1 pauta_cmp
 xuphi sshi 0 upinhi innhi biasuphi heldhi0 pauta_cmp
 xdnhi sshi 0 dninhi innhi biasdnhi heldhi1 pauta_cmp
-ibiasuplo biasuplo 0 {ibias0*vlo}
-ibiasdnlo biasdnlo 0 {ibias0*vlo}
-ibiasuphi biasuphi 0 {ibias0*vhi}
-ibiasdnhi biasdnhi 0 {ibias0*vhi}
+ibiasuplo biasuplo 0 {ibias0}
+ibiasdnlo biasdnlo 0 {ibias0}
+ibiasuphi biasuphi 0 {ibias0}
+ibiasdnhi biasdnhi 0 {ibias0}
 
 * Noise: output held low, inp set to the rising trip point found above
 vnoiselo noiselo 0 {vlo/2} ac 1
 vnoisehi noisehi 0 {vhi/2} ac 1
 xnoiselo sslo 0 noiselo innlo biasnoiselo heldlo0 pauta_cmp
 xnoisehi sshi 0 noisehi innhi biasnoisehi heldhi0 pauta_cmp
-ibiasnoiselo biasnoiselo 0 {ibias0*vlo}
-ibiasnoisehi biasnoisehi 0 {ibias0*vhi}
+ibiasnoiselo biasnoiselo 0 {ibias0}
+ibiasnoisehi biasnoisehi 0 {ibias0}
 
 .csparam vlo={vlo}
 .csparam vhi={vhi}
@@ -118,6 +123,10 @@ let delay_fall_lo = (tout_dn_lo - tin_dn_lo)*1e9
 let delay_fall_hi = (tout_dn_hi - tin_dn_hi)*1e9
 let ddelay_rise = abs(delay_rise_hi - delay_rise_lo)
 let ddelay_fall = abs(delay_fall_hi - delay_fall_lo)
+* Dead time of one period, a rising and a falling decision, as a share of 1 us
+let dead_lo = (delay_rise_lo + delay_fall_lo)/10
+let dead_hi = (delay_rise_hi + delay_fall_hi)/10
+let ddead = abs(dead_hi - dead_lo)
 let idd_lo = -iavg_lo*1e6
 let idd_hi = -iavg_hi*1e6
 echo "delay_rise_ns = $&delay_rise_lo"
@@ -126,6 +135,9 @@ echo "delay_fall_ns = $&delay_fall_lo"
 echo "delay_fall_ns = $&delay_fall_hi"
 echo "ddelay_rise_ns = $&ddelay_rise"
 echo "ddelay_fall_ns = $&ddelay_fall"
+echo "dead_pct = $&dead_lo"
+echo "dead_pct = $&dead_hi"
+echo "ddead_pct = $&ddead"
 echo "idd_ua = $&idd_lo"
 echo "idd_ua = $&idd_hi"
 .endc

@@ -23,10 +23,13 @@ covers it now. A finding whose part is not built yet is covered by its row in
      - The comparator runs at 0.2 uA to 0.5 uA and its delay, up to 40 ns, is
        budgeted as dead time in the predicted period and the phase map.
      - Rows ``cmp_current``, ``cmp_delay_rise``, ``cmp_delay_fall`` and
-       ``cmp_ddelay_*`` of bench ``cmp``, all unmet after extraction and in
-       ``signoff/pending`` with their figures (0.530 uA, 94.8 ns, 81.0 ns,
-       23.9 ns); the finding holds, see Comparator pauta_cmp, Results. The dead
-       time in the prediction is ``brief:sizing``.
+       ``cmp_ddelay_*`` of bench ``cmp``. After three recorded attempts the
+       current row is met (0.484 uA) and the delay rows stay unmet after
+       extraction, in ``signoff/pending`` with their figures (79.0 ns,
+       73.3 ns, 16.5 ns, 14.2 ns); the finding holds, see Comparator
+       pauta_cmp, Why the delay rows are out of reach. The dead time in the
+       prediction is ``brief:sizing``, and the comparator note gives it at
+       every corner.
    * - 2
      - The planned bench times run 71 to 77 minutes on two cores before
        extraction and the level shifter.
@@ -113,8 +116,9 @@ covers it now. A finding whose part is not built yet is covered by its row in
        ramps VDD from 0 V over 100 us.
      - Row ``cmp_hyst`` (met). ``design/review/rest_point.sp`` closes the loop
        that would rest at V_ref around ``pauta_cmp`` and ramps VDD over
-       100 us with no initial condition: the tenth output period ends 1.56 us
-       to 1.74 us after the ramp at ss/-20 C, tt/27 C and ff/85 C (``tclsh
+       100 us with no initial condition: with the present comparator and
+       its constant 25 nA bias, the tenth output period ends 1.45 us to
+       1.70 us after the ramp at ss/-20 C, tt/27 C and ff/85 C (``tclsh
        design/review/run.tcl``). The start-up bench is
        ``pauta_osc:spec:startup`` (not built yet).
    * - 11

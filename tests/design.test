@@ -33,6 +33,41 @@ test design-good-2 {variables set by the design are kept as values} -body {
     dict get [loadText values "set target 1.0\n${header}device m1 nfet_01v8 {a a b b} -w 1 -l 0.15\n"] values
 } -result {target 1.0}
 
+# Local nets
+set localHeader "cell c {a b}\ndevice m1 nfet_01v8 {x a y b} -w 1 -l 0.15\ndevice m2 pfet_01v8 {y x x a} -w 1 -l 0.15\n"
+
+test design-local-default {a design without local nets has an empty list of them and nothing else new} -body {
+    set design [::pauta::design::load [file join $root tests cases netlist_small.tcl]]
+    list [dict get $design local] [dict keys $design]
+} -result {{} {name ports devices local values}}
+
+test design-local-1 {local nets are kept in the order named, over several statements, and are no values} -body {
+    set design [loadText local "${localHeader}local y\nlocal x\n"]
+    list [dict get $design local] [dict get $design values]
+} -result {{y x} {}}
+
+test design-local-before-devices {a local net may be named before the devices that reach it} -body {
+    dict get [loadText early "cell c {a b}\nlocal x\ndevice m1 nfet_01v8 {x a x b} -w 1 -l 0.15\n"] local
+} -result x
+
+foreach {name text message} {
+    unknown     "local x z"                {local net z reaches no device}
+    port        "local x a"                {local net a is a port of cell c}
+    rail        "device m3 nfet_01v8 {a a y s} -w 1 -l 0.15\nlocal s"  {local net s is a rail, the bulk of m3}
+    twice       "local x y x"              {local net x is named twice}
+    twice-apart "local x\nlocal y\nlocal x" {local net x is named twice}
+    empty       "local"                    {local needs at least one net}
+    name        "local x b=1"              {local: net 'b=1' is not a plain net name}
+} {
+    test design-local-bad-$name "a bad local statement fails: $name" -body {
+        loadText local-$name "$localHeader$text\n"
+    } -returnCodes error -result "[file join $scratch local-$name.tcl]: $message"
+}
+
+test design-local-no-cell {a local statement before the cell fails} -body {
+    loadText local-nocell "local x\n$localHeader"
+} -returnCodes error -result "[file join $scratch local-nocell.tcl]: local comes before its cell"
+
 # Bad designs
 test design-bad-missing {a missing file fails} -body {
     ::pauta::design::load [file join $scratch nosuch.tcl]

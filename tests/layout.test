@@ -382,5 +382,130 @@ test layout-magic-pair {a comparator core with pairs, a tail beyond its row and 
     list [dict get $result drc] [dict get $result failures]
 } -result {0 {}}
 
+# Local nets
+set cases [file join $root tests cases]
+
+# Probe the devices of a design in Magic and plan it, with the local nets given if any
+proc planOf {path args} {
+    set design [::pauta::design::load $path]
+    if {[llength $args]} {
+        dict set design local [lindex $args 0]
+    }
+    set routes [::pauta::layout::routes $design]
+    set folder [file join $::scratch probe-[file rootname [file tail $path]]]
+    file mkdir $folder
+    ::pauta::layout::writeFile [file join $folder probe.tcl] [::pauta::layout::probeScript $design $routes]
+    ::pauta::layout::runMagic probe.tcl $folder [file join $folder magic.log]
+    ::pauta::layout::plan $design $routes [::pauta::layout::readProbe $folder]
+}
+
+# Return the metal2 wires that run from below the nfet ring's top to above the pfet ring's bottom at x
+proc crossingsAt {plan x} {
+    set low [lindex [dict get $plan rings n] 3]
+    set high [lindex [dict get $plan rings p] 1]
+    set half [expr {[dict get $::pauta::layout::sizes stub] / 2}]
+    lmap shape [dict get $plan shapes] {
+        lassign $shape layer x0 y0 x1 y1
+        expr {$layer eq "m2" && $x0 == $x - $half && $x1 == $x + $half && $y0 < $low && $y1 > $high ? $shape : [continue]}
+    }
+}
+
+test layout-local-reach {a local net's runs, ends and free stretch in one row} -body {
+    list [::pauta::layout::LocalReach {{100 a} {200 x} {300 x} {400 b} {500 x}} x 84] \
+        [::pauta::layout::LocalReach {{200 x} {300 y}} x 84] [::pauta::layout::LocalReach {{200 y}} x 84]
+} -result {{2 200 500 184 {}} {1 200 200 {} 216} {0 {} {} {} {}}}
+
+test layout-local-crossing-x {the crossing sits in the middle of where both rows overlap, inside both free stretches} -body {
+    list [::pauta::layout::Crossing {1 200 300 184 400} {1 350 500 250 600}] \
+        [::pauta::layout::Crossing {1 100 150 {} 200} {1 400 450 300 {}}] \
+        [::pauta::layout::Crossing {1 100 150 {} {}} {1 400 450 {} {}}]
+} -result {{0 325} {100 300} {0 275}}
+
+test layout-local-meet {two local nets that would wire into one gap of a row: the second goes to the channel} -body {
+    ::pauta::layout::localWiring {n {{100 a} {500 b}} p {{200 b} {400 a}}} {a b} 84
+} -result {{a 284} {{b meet {n a 52}}}}
+
+test layout-local-split-runs {another net's terminal splits a local net's run in its row} -body {
+    ::pauta::layout::localWiring {n {{100 a} {200 b} {300 a}} p {}} {a} 84
+} -result {{} {{a split {n 2}}}}
+
+test layout-runs-free {only another net's via splits a run of a free net, however far apart} -body {
+    list [llength [::pauta::layout::runs {{0 5 a 0} {400 5 a 1}} 260 a]] \
+        [llength [::pauta::layout::runs {{0 5 a 0} {400 5 a 1}} 260]] \
+        [llength [::pauta::layout::runs {{0 5 a 0} {200 5 b 2} {400 5 a 1}} 260 a]]
+} -result {1 2 3}
+
+test layout-block-states {the groups of a block turn apart, so their counts multiply} -body {
+    set items [list [dict create variants {v v v v}] [dict create variants {w w w w w w}]]
+    list [::pauta::layout::BlockStates $items {{0 0 0} {1 1 1}}] [::pauta::layout::BlockStates $items {{0 0} {1 1}}]
+} -result {{24 {0 4 1 6}} {4 {0 4}}}
+
+test layout-nests-1 {the hysteresis pair wraps the wider input pair when both sides share local nets} -body {
+    set design [::pauta::design::load [file join $cases local_cmp.tcl]]
+    set routes [::pauta::layout::routes $design]
+    set pairs [::pauta::layout::pairs $design $routes]
+    set widths {min1 900 min2 900 msa 300 msb 300}
+    list $pairs [::pauta::layout::nests $design $routes $pairs {a b} $widths] \
+        [::pauta::layout::nests $design $routes $pairs {a} $widths] \
+        [::pauta::layout::nests $design $routes $pairs {} $widths]
+} -result {{{min1 min2} {msa msb}} {{{msa msb} {min1 min2}}} {} {}}
+
+test layout-local-small {the local nets of a small design get no track, and each crosses the channel on one metal2 wire} -body {
+    set plan [planOf [file join $cases local_small.tcl]]
+    set tracks [dict get $plan tracks]
+    set result [list [dict keys [dict get $plan local]] [dict get $plan channelled] \
+        [lmap net {a c} {dict exists $tracks $net}] [expr {[dict size $tracks] > 0}]]
+    dict for {net x} [dict get $plan local] {
+        lappend result [llength [crossingsAt $plan $x]]
+    }
+    set result
+} -result {{a c} {} {0 0} 1 1 1}
+
+test layout-local-split {a local net that another local net splits goes to the channel and says why} -body {
+    set plan [planOf [file join $cases local_split.tcl]]
+    list [dict keys [dict get $plan local]] [dict get $plan channelled] \
+        [dict exists [dict get $plan tracks] x] [dict exists [dict get $plan tracks] y]
+} -result {x {{y {other nets split its nfet terminals into 2 runs}}} 0 1}
+
+test layout-local-none {a design without local nets plans exactly as before local nets existed} -body {
+    set plan [planOf [file join $cases local_cmp.tcl] {}]
+    set channel [open [file join $cases local_cmp_plan.txt]]
+    set expected [read $channel]
+    close $channel
+    regsub {^#[^\n]*\n} $expected {} expected
+    set differences {}
+    dict for {key value} $expected {
+        if {[lrange [dict get $plan $key] 0 end] ne [lrange $value 0 end]} {
+            lappend differences $key
+        }
+    }
+    list $differences [dict get $plan local] [dict get $plan channelled] \
+        [lsort [dict keys $plan]] [expr {[llength [dict get $plan shapes]] > 100}]
+} -result {{} {} {} {bounds channel channelled instances labels local name rings shapes tracks} 1}
+
+# Magic runs with local nets
+proc layoutIn {project path} {
+    file mkdir [file join $project design]
+    file copy -force $path [file join $project design]
+    set saved [pwd]
+    cd $project
+    try {
+        ::pauta::cli::layout [file join design [file tail $path]]
+    } finally {
+        cd $saved
+    }
+}
+
+test layout-magic-local {a small design with local nets is drawn with no Magic DRC error and none on the channel} -body {
+    layoutIn [file join $scratch localproject] [file join $cases local_small.tcl]
+} -match glob -output {*Magic full DRC count 0
+} -result {}
+
+test layout-magic-local-channel {a local net that falls back to the channel is named in the output} -body {
+    layoutIn [file join $scratch splitproject] [file join $cases local_split.tcl]
+} -match glob -output {*Magic full DRC count 0
+pauta layout: net y routed on the channel: other nets split its nfet terminals into 2 runs
+} -result {}
+
 file delete -force $scratch
 cleanupTests

@@ -10,7 +10,7 @@
 
 vdd vdd 0 pwl(0 0 100u 0.9 120u 0.9)
 einn inn 0 vdd 0 0.5
-gbias ibias 0 vdd 0 50n
+ibias ibias 0 25n
 bcharge 0 vc i = {150n*(1 - 2*v(out)/max(v(vdd), 0.1))}
 cvc vc 0 150f
 x1 vdd 0 vc inn ibias out pauta_cmp

@@ -8,6 +8,7 @@ set here [file dirname [file normalize [info script]]]
 set runs {
     transient_noise.sp {{ss -20}} {clean_rms_ps noisy_rms_ps}
     rest_point.sp {{ss -20} {tt 27} {ff 85}} {tenth_rise_us period_ns}
+    dead_zone.sp {{ss -20} {tt 27} {ff 85}} {n2_lo_ns n2_hi_ns buffer_lo_ns buffer_hi_ns}
 }
 
 set status 0

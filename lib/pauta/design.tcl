@@ -6,7 +6,7 @@ namespace eval ::pauta::design {
     }
 }
 
-# Read a design file into a dict: name, ports, devices, and any values it sets
+# Read a design file into a dict: name, ports, devices, local nets, and any values it sets
 proc ::pauta::design::load {path} {
     if {![file readable $path]} {
         error "design file $path is missing or unreadable"
@@ -16,9 +16,10 @@ proc ::pauta::design::load {path} {
     close $channel
 
     set interp [interp create -safe]
-    set state [dict create name "" ports {} devices {} values {}]
+    set state [dict create name "" ports {} devices {} local {} values {}]
     interp alias $interp cell {} ::pauta::design::Cell $interp
     interp alias $interp device {} ::pauta::design::Device $interp
+    interp alias $interp local {} ::pauta::design::Local $interp
     $interp eval [list set ::pauta_state $state]
     try {
         $interp eval $script
@@ -51,6 +52,22 @@ proc ::pauta::design::load {path} {
     foreach port [dict get $state ports] {
         if {[llength [lsearch -all -exact $nets $port]] < 2} {
             error "$path: port $port reaches no device"
+        }
+    }
+
+    # Check the local nets against the finished device list
+    foreach net [dict get $state local] {
+        set rails {}
+        dict for {name device} [dict get $state devices] {
+            if {[lindex [dict get $device pins] 3] eq $net} {
+                lappend rails $name
+            }
+        }
+        if {[llength $rails]} {
+            error "$path: local net $net is a rail, the bulk of [join $rails {, }]"
+        }
+        if {$net ni $nets} {
+            error "$path: local net $net reaches no device"
         }
     }
     return $state
@@ -132,5 +149,29 @@ proc ::pauta::design::Device {interp name model pins args} {
         }
     }
     dict set state devices $name $device
+    $interp eval [list set ::pauta_state $state]
+}
+
+# local NET ?NET ...?
+proc ::pauta::design::Local {interp args} {
+    set state [$interp eval {set ::pauta_state}]
+    if {[dict get $state name] eq ""} {
+        error "local comes before its cell"
+    }
+    if {[llength $args] == 0} {
+        error "local needs at least one net"
+    }
+    foreach net $args {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
+            error "local: net '$net' is not a plain net name"
+        }
+        if {$net in [dict get $state ports]} {
+            error "local net $net is a port of cell [dict get $state name]"
+        }
+        if {$net in [dict get $state local]} {
+            error "local net $net is named twice"
+        }
+        dict lappend state local $net
+    }
     $interp eval [list set ::pauta_state $state]
 }

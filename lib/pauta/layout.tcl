@@ -41,17 +41,21 @@ namespace eval ::pauta::layout {
         label 68
     }
 
-    # Weights of the placement cost, against one internal unit of sensitive wire, and the number of
-    # restarts of the channel search
+    # Weights of the placement cost, against one internal unit of sensitive wire, and the numbers
+    # of restarts of the channel and placement searches. A local net that cannot be wired beside
+    # its rows pays local_break on top of its weight.
     variable costs {
         quiet_weight 0.3
         driven_weight 0.5
+        local_weight 20
+        local_break 20000
         terminal_cost 500
         parallel_reach 400
         parallel_cost 4
         density_cost 2000
         conflict_cost 400
         channel_kicks 20
+        local_kicks 12
     }
 
     # Wiring capacitance in fF per internal unit of length, from Magic's extraction of lone wires
@@ -474,6 +478,53 @@ proc ::pauta::layout::pairs {design routes} {
     return $found
 }
 
+# Find the pairs that wrap another pair of their row: each side shares a local net with one side
+# of the other pair, and the other pair is wider, or as wide and named first. Returns {outer inner}
+# for each, with outer turned so that its first device shares with the first of inner.
+proc ::pauta::layout::nests {design routes pairs local widths} {
+    if {![llength $local]} {
+        return {}
+    }
+    set devices [dict get $design devices]
+    set sides [dict create]
+    foreach pair $pairs {
+        lassign $pair first second
+        set firstNets [lmap net [lrange [dict get $devices $first pins] 0 2] {expr {$net in $local ? $net : [continue]}}]
+        set secondNets [lmap net [lrange [dict get $devices $second pins] 0 2] {expr {$net in $local ? $net : [continue]}}]
+        dict set sides $first [lmap net $firstNets {expr {$net in $secondNets ? [continue] : $net}}]
+        dict set sides $second [lmap net $secondNets {expr {$net in $firstNets ? [continue] : $net}}]
+    }
+    set result {}
+    set used {}
+    foreach outer $pairs {
+        lassign $outer outerFirst outerSecond
+        set outerWidth [expr {[dict get $widths $outerFirst] + [dict get $widths $outerSecond]}]
+        foreach inner $pairs {
+            lassign $inner innerFirst innerSecond
+            set innerWidth [expr {[dict get $widths $innerFirst] + [dict get $widths $innerSecond]}]
+            if {$inner eq $outer || $outerFirst in $used || $innerFirst in $used
+                    || [dict get $routes rows $outerFirst] ne [dict get $routes rows $innerFirst]
+                    || $outerWidth > $innerWidth
+                    || ($outerWidth == $innerWidth && [lsearch $pairs $outer] < [lsearch $pairs $inner])} {
+                continue
+            }
+            set shares [lmap {one other} [list $outerFirst $innerFirst $outerSecond $innerSecond \
+                    $outerSecond $innerFirst $outerFirst $innerSecond] {
+                expr {[llength [lmap net [dict get $sides $one] {expr {$net in [dict get $sides $other] ? $net : [continue]}}]] > 0}
+            }]
+            if {[lindex $shares 0] && [lindex $shares 1]} {
+                lappend result [list $outer $inner]
+            } elseif {[lindex $shares 2] && [lindex $shares 3]} {
+                lappend result [list [lreverse $outer] $inner]
+            } else {
+                continue
+            }
+            lappend used {*}$outer {*}$inner
+        }
+    }
+    return $result
+}
+
 # Return the nets that barely move: rails, bias inputs (a port on the drain and gate of a device
 # whose source is a rail) and the tail of an input pair (one whose gates are both ports)
 proc ::pauta::layout::quietNets {design routes pairs} {
@@ -576,16 +627,49 @@ proc ::pauta::layout::Gap {previous next} {
     expr {$previous eq $next ? [dict get $sizes gap] : [dict get $sizes gap_mixed]}
 }
 
+# Count the states of a block: each of its groups of items, {item mirrored group} with group 0 if
+# left out, turns on its own, so the counts of the groups multiply
+proc ::pauta::layout::BlockStates {items block} {
+    set counts [dict create]
+    foreach entry $block {
+        lassign $entry item -> group
+        if {$group eq ""} {
+            set group 0
+        }
+        if {![dict exists $counts $group]} {
+            dict set counts $group [llength [dict get [lindex $items $item] variants]]
+        }
+    }
+    set total 1
+    foreach group [lsort -integer [dict keys $counts]] {
+        set total [expr {$total * [dict get $counts $group]}]
+    }
+    return [list $total $counts]
+}
+
 # Lay out one block in one state from x = 0: width, first and last model, terminals, placements
 proc ::pauta::layout::BlockShape {items block state} {
     set cursor 0
     set previous ""
     set terminals {}
     set placements {}
+
+    # Split the state into one for each group, group 0 turning fastest
+    set counts [lindex [BlockStates $items $block] 1]
+    set rest $state
+    set states [dict create]
+    foreach group [lsort -integer [dict keys $counts]] {
+        dict set states $group [expr {$rest % [dict get $counts $group]}]
+        set rest [expr {$rest / [dict get $counts $group]}]
+    }
     foreach entry $block {
-        lassign $entry item mirrored
+        lassign $entry item mirrored group
+        if {$group eq ""} {
+            set group 0
+        }
         set record [lindex $items $item]
-        set variant [expr {$mirrored ? [dict get [lindex [dict get $record variants] $state] mirror] : $state}]
+        set own [dict get $states $group]
+        set variant [expr {$mirrored ? [dict get [lindex [dict get $record variants] $own] mirror] : $own}]
         set chosen [lindex [dict get $record variants] $variant]
         lassign [dict get $chosen footprint] x0 -> x1
         set model [dict get $record model]
@@ -650,12 +734,14 @@ proc ::pauta::layout::ClusterStart {cluster left right} {
 }
 
 # Score one arrangement: the packed lead row in the given order, the other row slid under its
-# connections. Nets are numbered; weights holds the weight of each. Returns the cost and each
-# row's blocks as {block state x}.
-proc ::pauta::layout::Score {shapes weights leadRow leadOrder followRow followStates left conflictCost} {
+# connections. Nets are numbered; weights holds the weight of each, and locals the numbers of the
+# local nets. Returns the cost, each row's blocks as {block state x}, and the part of the cost that
+# the local nets pay.
+proc ::pauta::layout::Score {shapes weights locals leadRow leadOrder followRow followStates left conflictCost} {
     variable sizes
     variable costs
     set terminalCost [dict get $costs terminal_cost]
+    set localBreak [dict get $costs local_break]
     set reach [dict get $costs parallel_reach]
     set quiet [dict get $costs quiet_weight]
     set parallelCost [dict get $costs parallel_cost]
@@ -787,11 +873,15 @@ proc ::pauta::layout::Score {shapes weights leadRow leadOrder followRow followSt
         }
     }
     set events {}
+    set net 0
     foreach weight $weights lo $low hi $high number $count {
         if {$number} {
             set cost [expr {$cost + $weight * ($hi - $lo)}]
-            lappend events [list $lo 1] [list [expr {$hi + $trackGap}] -1]
+            if {$net ni $locals} {
+                lappend events [list $lo 1] [list [expr {$hi + $trackGap}] -1]
+            }
         }
+        incr net
     }
     set depth 0
     set deepest 0
@@ -806,7 +896,7 @@ proc ::pauta::layout::Score {shapes weights leadRow leadOrder followRow followSt
         set lastX ""
         foreach entry $list {
             lassign $entry x net
-            if {$lastX eq "" || $net != $lastNet || $x - $lastX > $joinReach} {
+            if {$lastX eq "" || $net != $lastNet || ($x - $lastX > $joinReach && $net ni $locals)} {
                 set cost [expr {$cost + [lindex $weights $net] * $terminalCost}]
             }
             if {$lastX ne "" && $net != $lastNet && [lindex $weights $net] > $quiet && [lindex $weights $lastNet] > $quiet} {
@@ -822,7 +912,149 @@ proc ::pauta::layout::Score {shapes weights leadRow leadOrder followRow followSt
         set conflicts [Conflicts $followList $leadList $passing]
     }
     set cost [expr {$cost + $conflictCost * $conflicts}]
-    return [list $cost [dict create $leadRow $leadPlaced $followRow $followPlaced]]
+
+    # Price the local nets that cannot be wired beside their rows
+    set localCost 0.0
+    if {[llength $locals]} {
+        set failures [lindex [localWiring [dict create $leadRow $leadList $followRow $followList] $locals $passing] 1]
+        foreach failure $failures {
+            lassign $failure net kind detail
+            switch -- $kind {
+                split {
+                    set localCost [expr {$localCost + $localBreak * ([lindex $detail 1] - 1)}]
+                }
+                miss {
+                    set localCost [expr {$localCost + $localBreak + $detail}]
+                }
+                meet {
+                    set localCost [expr {$localCost + $localBreak + [lindex $detail 2]}]
+                }
+            }
+        }
+    }
+    return [list [expr {$cost + $localCost}] [dict create $leadRow $leadPlaced $followRow $followPlaced] $localCost]
+}
+
+# Find where a local net sits in one row, given as {x net} sorted by x: the number of runs that
+# other nets split it into, its leftmost and rightmost x, and the stretch in which a wire may leave
+# it and stay the reach clear of every other net ("" where nothing bounds it)
+proc ::pauta::layout::LocalReach {list net reach} {
+    set runs 0
+    set lo ""
+    set hi ""
+    set left ""
+    set right ""
+    set previous ""
+    foreach entry $list {
+        lassign $entry x other
+        if {$other eq $net} {
+            if {$previous ne $net} {
+                incr runs
+            }
+            if {$lo eq ""} {
+                set lo $x
+            }
+            set hi $x
+            set right ""
+        } elseif {$lo eq ""} {
+            set left $x
+        } elseif {$right eq ""} {
+            set right $x
+        }
+        set previous $other
+    }
+    if {!$runs} {
+        return {0 {} {} {} {}}
+    }
+    set from [expr {$left eq "" ? "" : $left + $reach}]
+    set to [expr {$right eq "" ? "" : $right - $reach}]
+    return [list $runs $lo $hi $from $to]
+}
+
+# Decide which local nets can be wired beside their rows. Each row is a list of {x net} sorted by
+# x. A net qualifies when other nets leave it one run in each row it reaches, and when it reaches
+# both, one metal2 wire can join them across the channel at least the reach from every other net's
+# terminal. Its wire beside a row then runs from its terminals out to the crossing, and must also
+# stay the reach clear of the wire of every local net before it. Returns the crossing x of each net
+# that qualifies ("" for a net in one row), and {net kind detail} for each that does not: split
+# {row runs}, miss {distance} or meet {row net distance short}.
+proc ::pauta::layout::localWiring {lists locals reach} {
+    set crossings [dict create]
+    set failures {}
+    set taken [dict create n {} p {}]
+    foreach net $locals {
+        set found [dict create]
+        set failure ""
+        foreach row {n p} {
+            set place [LocalReach [dict get $lists $row] $net $reach]
+            if {[lindex $place 0] > 1} {
+                set failure [list $net split [list $row [lindex $place 0]]]
+            } elseif {[lindex $place 0]} {
+                dict set found $row $place
+            }
+        }
+        if {$failure ne ""} {
+            lappend failures $failure
+            continue
+        }
+        if {[dict size $found] == 0} {
+            continue
+        }
+        set x ""
+        if {[dict size $found] == 2} {
+            lassign [Crossing [dict get $found n] [dict get $found p]] miss x
+            if {$miss > 0} {
+                lappend failures [list $net miss $miss]
+                continue
+            }
+        }
+
+        # Keep clear of the wires of the local nets already taken
+        set spans [dict create]
+        dict for {row place} $found {
+            lassign $place -> lo hi
+            set span [list [expr {$x eq "" ? $lo : min($lo, $x)}] [expr {$x eq "" ? $hi : max($hi, $x)}]]
+            foreach other [dict get $taken $row] {
+                lassign $other otherNet otherLo otherHi
+                set distance [expr {max([lindex $span 0] - $otherHi, $otherLo - [lindex $span 1])}]
+                if {$distance < $reach && $failure eq ""} {
+                    set failure [list $net meet [list $row $otherNet [expr {$reach - $distance}]]]
+                }
+            }
+            dict set spans $row $span
+        }
+        if {$failure ne ""} {
+            lappend failures $failure
+            continue
+        }
+        dict for {row span} $spans {
+            dict lappend taken $row [list $net {*}$span]
+        }
+        dict set crossings $net $x
+    }
+    return [list $crossings $failures]
+}
+
+# Choose the x of the metal2 wire that joins a local net's two rows, from what LocalReach found in
+# each. Returns how far the rows miss a shared stretch (0 when they meet) and the x, as near the
+# middle of where the net's own terminals overlap as that stretch allows.
+proc ::pauta::layout::Crossing {first second} {
+    lassign $first -> firstLo firstHi firstFrom firstTo
+    lassign $second -> secondLo secondHi secondFrom secondTo
+    set from [lsort -integer [lsearch -all -inline -not -exact [list $firstFrom $secondFrom] ""]]
+    set to [lsort -integer [lsearch -all -inline -not -exact [list $firstTo $secondTo] ""]]
+    set x [expr {(max($firstLo, $secondLo) + min($firstHi, $secondHi)) / 2}]
+    if {[llength $to] && $x > [lindex $to 0]} {
+        set x [lindex $to 0]
+    }
+    if {[llength $from] && $x < [lindex $from end]} {
+        set x [lindex $from end]
+    }
+    set miss 0
+    if {[llength $from] && [llength $to]} {
+        set miss [expr {max(0, [lindex $from end] - [lindex $to 0])}]
+    }
+    return [list $miss $x]
 }
 
 # Count the pairs of an nfet stub and a pfet stub of different nets that stand too close to pass
@@ -851,13 +1083,17 @@ proc ::pauta::layout::Conflicts {lower upper reach} {
 # Order and place the blocks of both rows so that every net spans as little as it can. The
 # wider row is packed from the left; blocks of the other row are slid under their connections.
 # Returns {variant dx} for each item.
-proc ::pauta::layout::arrange {items blocks weights left conflictCost} {
+proc ::pauta::layout::arrange {items blocks weights left conflictCost {locals {}}} {
     variable costs
 
     # Number the nets and lay out every block in each of its states
     set numbers [dict create]
     set weightList {}
+    set localNumbers {}
     dict for {net weight} $weights {
+        if {$net in $locals} {
+            lappend localNumbers [llength $weightList]
+        }
         dict set numbers $net [llength $weightList]
         lappend weightList $weight
     }
@@ -868,8 +1104,8 @@ proc ::pauta::layout::arrange {items blocks weights left conflictCost} {
         set rowShapes {}
         foreach block [dict get $blocks $row] {
             set states {}
-            set leader [lindex $items [lindex $block 0 0]]
-            for {set state 0} {$state < [llength [dict get $leader variants]]} {incr state} {
+            set count [lindex [BlockStates $items $block] 0]
+            for {set state 0} {$state < $count} {incr state} {
                 lassign [BlockShape $items $block $state] width first last terminals placements
                 set numbered {}
                 foreach {net x} $terminals {
@@ -887,18 +1123,59 @@ proc ::pauta::layout::arrange {items blocks weights left conflictCost} {
     set followRow [expr {$leadRow eq "p" ? "n" : "p"}]
     set leadCount [llength [dict get $blocks $leadRow]]
     set followCount [llength [dict get $blocks $followRow]]
-    set score [list Score $shapes $weightList $leadRow]
+    set score [list Score $shapes $weightList $localNumbers $leadRow]
     set leadStates [lmap states [dict get $shapes $leadRow] {llength $states}]
     set followStateCounts [lmap states [dict get $shapes $followRow] {llength $states}]
 
-    # Improve from the design order. Restarts from shaken orders are left out because this cost
-    # ranked some of them better although they extracted worse.
+    # Improve from the design order. Without local nets, restarts from shaken orders are left out
+    # because this cost ranked some of them better although they extracted worse.
     set leadOrder {}
     for {set block 0} {$block < $leadCount} {incr block} {
         lappend leadOrder [list $block 0]
     }
     set followStates [lrepeat $followCount 0]
-    lassign [Descend $score $leadStates $followStateCounts $leadOrder $followRow $followStates $left $conflictCost] best placed
+
+    # Let the lead blocks on local nets move and turn in one step
+    set movers {}
+    set block 0
+    foreach states [dict get $shapes $leadRow] {
+        foreach state $states {
+            foreach {net x} [lindex $state 3] {
+                if {$net in $localNumbers && $block ni $movers} {
+                    lappend movers $block
+                }
+            }
+        }
+        incr block
+    }
+    lassign [Descend $score $leadStates $followStateCounts $leadOrder $followRow $followStates $left $conflictCost $movers] \
+        best placed leadOrder followStates
+
+    # Shake the lead row while local nets still miss their wiring, three blocks at a time and with
+    # a fixed seed, and keep what descends lower
+    if {[llength $movers]} {
+        set localCost [lindex [{*}$score $leadOrder $followRow $followStates $left $conflictCost] 2]
+        set seed 1
+        for {set kick 0} {$kick < [dict get $costs local_kicks] && $localCost > 0} {incr kick} {
+            set order $leadOrder
+            for {set change 0} {$change < 3} {incr change} {
+                set block [Random seed $leadCount]
+                set from [lsearch -index 0 $order $block]
+                set order [lreplace $order $from $from]
+                set order [linsert $order [Random seed [expr {[llength $order] + 1}]] \
+                    [list $block [Random seed [lindex $leadStates $block]]]]
+            }
+            lassign [Descend $score $leadStates $followStateCounts $order $followRow $followStates $left $conflictCost $movers] \
+                cost layout order states
+            if {$cost < $best - 1e-6} {
+                set best $cost
+                set localCost [lindex [{*}$score $order $followRow $states $left $conflictCost] 2]
+                set placed $layout
+                set leadOrder $order
+                set followStates $states
+            }
+        }
+    }
 
     # Give each item its variant and shift
     set result [lrepeat [llength $items] {}]
@@ -921,9 +1198,10 @@ proc ::pauta::layout::Random {seedName limit} {
     expr {($seed >> 16) % $limit}
 }
 
-# Change one block's state or place, or one slid block's state, while that lowers the cost.
+# Change one block's state or place, one mover's place and state together, the place of a run of
+# blocks that holds a mover, or one slid block's state, while that lowers the cost.
 # Returns the cost, the placement, the lead order and the slid blocks' states.
-proc ::pauta::layout::Descend {score leadStates followStateCounts leadOrder followRow followStates left conflictCost} {
+proc ::pauta::layout::Descend {score leadStates followStateCounts leadOrder followRow followStates left conflictCost {movers {}}} {
     lassign [{*}$score $leadOrder $followRow $followStates $left $conflictCost] best placed
     set leadCount [llength $leadOrder]
     set followCount [llength $followStates]
@@ -943,11 +1221,37 @@ proc ::pauta::layout::Descend {score leadStates followStateCounts leadOrder foll
                 }
                 set moved [lreplace $leadOrder $i $i]
                 lappend candidates [list [linsert $moved $j [lindex $leadOrder $i]] $followStates]
+                lassign [lindex $leadOrder $i] block current
+                if {$block in $movers} {
+                    for {set state 0} {$state < [lindex $leadStates $block]} {incr state} {
+                        if {$state != $current} {
+                            lappend candidates [list [linsert $moved $j [list $block $state]] $followStates]
+                        }
+                    }
+                }
                 if {$j > $i + 1} {
                     set swapped $leadOrder
                     lset swapped $i [lindex $leadOrder $j]
                     lset swapped $j [lindex $leadOrder $i]
                     lappend candidates [list $swapped $followStates]
+                }
+            }
+
+            # Move a run of two or three blocks that holds a mover
+            if {![llength $movers]} {
+                continue
+            }
+            foreach length {2 3} {
+                set last [expr {$i + $length - 1}]
+                if {$last >= $leadCount
+                        || ![llength [lmap entry [lrange $leadOrder $i $last] {expr {[lindex $entry 0] in $movers ? 1 : [continue]}}]]} {
+                    continue
+                }
+                set rest [lreplace $leadOrder $i $last]
+                for {set j 0} {$j <= [llength $rest]} {incr j} {
+                    if {$j != $i} {
+                        lappend candidates [list [linsert $rest $j {*}[lrange $leadOrder $i $last]] $followStates]
+                    }
                 }
             }
         }
@@ -976,9 +1280,10 @@ proc ::pauta::layout::Descend {score leadStates followStateCounts leadOrder foll
 # Give every routed net a row of the channel, bottom row 0. Each net is a dict of lo, hi, weight,
 # sensitive, n and p (its stub counts from each device row); below lists {lower upper} pairs whose
 # stubs would meet; parallels lists {net net row} for neighbouring stubs of sensitive nets; floor is
-# the lowest row that the pfet ring may sit on. Returns the rows, bottom
-# first, each a list of nets; a row may be empty to space its neighbours apart.
-proc ::pauta::layout::channel {nets below parallels floor} {
+# the lowest row that the pfet ring may sit on; crossing is the summed weight of the local nets that
+# cross the whole channel on metal2. Returns the rows, bottom first, each a list of nets; a row may
+# be empty to space its neighbours apart.
+proc ::pauta::layout::channel {nets below parallels floor {crossing 0}} {
     variable sizes
     variable costs
     dict with sizes {}
@@ -987,7 +1292,7 @@ proc ::pauta::layout::channel {nets below parallels floor} {
     set rows [packRows $nets $below]
 
     # Improve from there, then from shaken copies of the best, with a fixed seed
-    lassign [ChannelDescend $nets $below $parallels $floor $rows] best rows
+    lassign [ChannelDescend $nets $below $parallels $floor $rows $crossing] best rows
     set seed 1
     set netList [dict keys $nets]
     for {set kick 0} {$kick < [dict get $costs channel_kicks]} {incr kick} {
@@ -1006,7 +1311,7 @@ proc ::pauta::layout::channel {nets below parallels floor} {
         if {![ChannelLegal $nets $below $trial]} {
             continue
         }
-        lassign [ChannelDescend $nets $below $parallels $floor $trial] cost trial
+        lassign [ChannelDescend $nets $below $parallels $floor $trial $crossing] cost trial
         if {$cost < $best - 1e-6} {
             set best $cost
             set rows $trial
@@ -1024,8 +1329,8 @@ proc ::pauta::layout::channel {nets below parallels floor} {
 }
 
 # Move one net, or add or drop an empty row, while that lowers the cost. Returns the cost and rows.
-proc ::pauta::layout::ChannelDescend {nets below parallels floor rows} {
-    set best [ChannelCost $nets $rows $parallels $floor]
+proc ::pauta::layout::ChannelDescend {nets below parallels floor rows {crossing 0}} {
+    set best [ChannelCost $nets $rows $parallels $floor $crossing]
     set improved 1
     while {$improved} {
         set improved 0
@@ -1055,7 +1360,7 @@ proc ::pauta::layout::ChannelDescend {nets below parallels floor rows} {
             if {![ChannelLegal $nets $below $candidate]} {
                 continue
             }
-            set cost [ChannelCost $nets $candidate $parallels $floor]
+            set cost [ChannelCost $nets $candidate $parallels $floor $crossing]
             if {$cost < $best - 1e-6} {
                 set best $cost
                 set rows $candidate
@@ -1095,12 +1400,18 @@ proc ::pauta::layout::ChannelLegal {nets below rows} {
 }
 
 # Cost of channel rows: the estimated wiring capacitance of every net, weighted, plus the worst
-# one of a sensitive net and every coupling between sensitive nets above the limit
-proc ::pauta::layout::ChannelCost {nets rows parallels floor} {
+# one of a sensitive net, every coupling between sensitive nets above the limit, and the metal2 of
+# the local nets that cross the channel, which grows with its height
+proc ::pauta::layout::ChannelCost {nets rows parallels floor {crossing 0}} {
     lassign [ChannelEstimate $nets $rows $parallels $floor] capacitance couplings
+    variable sizes
     variable wiring
     variable costs
     set cost [expr {[dict get $wiring row] * [llength $rows]}]
+    if {$crossing} {
+        set top [expr {max([llength $rows] - 1, $floor)}]
+        set cost [expr {$cost + $crossing * [dict get $wiring stub_cap] * [dict get $sizes pitch] * $top}]
+    }
     set worst 0.0
     dict for {net value} $capacitance {
         set weight [dict get $nets $net weight]
@@ -1208,14 +1519,14 @@ proc ::pauta::layout::Couple {capacitanceName couplingsName first second value} 
 }
 
 # Split one row's vias, each {x y net}, into runs of one net whose neighbours along the row are at
-# most reach apart. The first via of a run carries the stub to the channel, and the others are
-# joined to it on metal2 beside the row.
-proc ::pauta::layout::runs {vias reach} {
+# most reach apart; only another net's via splits a run of a net in free. The first via of a run
+# carries the stub to the channel, and the others are joined to it on metal2 beside the row.
+proc ::pauta::layout::runs {vias reach {free {}}} {
     set result {}
     set run {}
     foreach via [lsort -integer -index 0 $vias] {
         lassign $via x -> net
-        if {[llength $run] && [lindex $run end 2] eq $net && $x - [lindex $run end 0] <= $reach} {
+        if {[llength $run] && [lindex $run end 2] eq $net && ($x - [lindex $run end 0] <= $reach || $net in $free)} {
             lappend run $via
             continue
         }
@@ -1278,16 +1589,19 @@ proc ::pauta::layout::plan {design routes devices} {
     set rowLeft [expr {$left + $halfDiff + $clearance}]
     set reach [expr {$stub + $stub_space}]
 
-    # Weigh the nets that reach the channel
+    # Weigh the nets that reach the channel, the local ones far above the rest
     set pairs [pairs $design $routes]
     set quiet [quietNets $design $routes $pairs]
     set driven [drivenNets $design $routes]
+    set local [expr {[dict exists $design local] ? [dict get $design local] : {}}]
     set weights [dict create]
     dict for {net route} [dict get $routes nets] {
         if {[llength [dict get $route n]] + [llength [dict get $route p]] == 0} {
             continue
         }
-        if {$net in $quiet} {
+        if {$net in $local} {
+            dict set weights $net [dict get $costs local_weight]
+        } elseif {$net in $quiet} {
             dict set weights $net [dict get $costs quiet_weight]
         } elseif {$net in $driven} {
             dict set weights $net [dict get $costs driven_weight]
@@ -1295,11 +1609,12 @@ proc ::pauta::layout::plan {design routes devices} {
             dict set weights $net 1
         }
     }
+    set local [lmap net $local {expr {[dict exists $weights $net] ? $net : [continue]}}]
 
     # Send each quiet net that reaches only strips of one row to a channel beyond that row
     set outer [dict create n {} p {}]
     dict for {net route} [dict get $routes nets] {
-        if {$net ni $quiet || [dict get $route tie] ne ""} {
+        if {$net ni $quiet || $net in $local || [dict get $route tie] ne ""} {
             continue
         }
         foreach row {n p} other {p n} {
@@ -1333,11 +1648,46 @@ proc ::pauta::layout::plan {design routes devices} {
         }
     }
 
-    # Keep each pair side by side, the second mirrored
+    # Keep each pair side by side, the second mirrored, and wrap a pair that shares local nets
+    # with a wider one around it
+    set widths [dict create]
+    dict for {device copies} $copiesOf {
+        set width 0
+        foreach item $copies {
+            lassign [dict get [lindex [dict get [lindex $items $item] variants] 0] footprint] x0 -> x1
+            incr width [expr {$x1 - $x0}]
+        }
+        dict set widths $device $width
+    }
+    set nested [nests $design $routes $pairs $local $widths]
     set seconds [lmap pair $pairs {lindex $pair 1}]
     set blocks [dict create n {} p {}]
+    set done {}
     dict for {device properties} [dict get $design devices] {
         set row [dict get $routes rows $device]
+        if {$device in $done} {
+            continue
+        }
+        set nest ""
+        foreach entry $nested {
+            if {$device in [concat {*}$entry]} {
+                set nest $entry
+            }
+        }
+        if {$nest ne ""} {
+            lassign $nest around within
+            set block {}
+            foreach {member mirrored group} [list [lindex $around 0] 0 1 [lindex $within 0] 0 0 \
+                    [lindex $within 1] 1 0 [lindex $around 1] 1 1] {
+                set copies [dict get $copiesOf $member]
+                foreach item [expr {$mirrored ? [lreverse $copies] : $copies}] {
+                    lappend block [list $item $mirrored $group]
+                }
+            }
+            dict lappend blocks $row $block
+            lappend done {*}$around {*}$within
+            continue
+        }
         set pair [lsearch -inline -index 0 $pairs $device]
         if {$pair ne ""} {
             set block [lmap item [dict get $copiesOf $device] {list $item 0}]
@@ -1358,7 +1708,7 @@ proc ::pauta::layout::plan {design routes devices} {
     set ringGap [expr {2 * $halfDiff + $well_enclosure + $tap_space}]
     set floor [expr {($ringGap + $pitch - 1) / $pitch}]
     foreach factor {1 10 100} {
-        set arrangement [arrange $items $blocks $weights $rowLeft [expr {$factor * [dict get $costs conflict_cost]}]]
+        set arrangement [arrange $items $blocks $weights $rowLeft [expr {$factor * [dict get $costs conflict_cost]}] $local]
 
         # Join neighbouring vias of one net, and collect the stubs of every net with ties at the
         # left side of the rings
@@ -1376,11 +1726,18 @@ proc ::pauta::layout::plan {design routes devices} {
             incr index
         }
         set runs [dict create]
+        foreach row {n p} {
+            dict set runs $row [runs [dict get $vias $row] $join_reach $local]
+        }
+
+        # Keep the local nets that can be wired beside their rows off the channel
+        lassign [localRoutes $runs $local $reach] crossings channelled
         set stubs [dict create]
         foreach row {n p} {
-            dict set runs $row [runs [dict get $vias $row] $join_reach]
             foreach run [dict get $runs $row] {
-                dict lappend stubs [lindex $run 0 2] [list $row [lindex $run 0 0]]
+                if {![dict exists $crossings [lindex $run 0 2]]} {
+                    dict lappend stubs [lindex $run 0 2] [list $row [lindex $run 0 0]]
+                }
             }
         }
         dict for {net route} [dict get $routes nets] {
@@ -1424,6 +1781,9 @@ proc ::pauta::layout::plan {design routes devices} {
             set previous ""
             foreach run [lsort -integer -index {0 0} [dict get $runs $row]] {
                 lassign [lindex $run 0] x -> net
+                if {![dict exists $nets $net]} {
+                    continue
+                }
                 if {$previous ne ""} {
                     lassign $previous lastX lastNet
                     if {$net ne $lastNet && $x - $lastX < [dict get $costs parallel_reach]
@@ -1435,7 +1795,16 @@ proc ::pauta::layout::plan {design routes devices} {
             }
         }
         try {
-            set channelRows [channel $nets [lsort -unique $below] $parallels $floor]
+            set channelRows {}
+            if {[dict size $nets]} {
+                set crossing 0
+                dict for {net x} $crossings {
+                    if {$x ne ""} {
+                        incr crossing [dict get $weights $net]
+                    }
+                }
+                set channelRows [channel $nets [lsort -unique $below] $parallels $floor $crossing]
+            }
             set failure ""
             break
         } trap {PAUTA LAYOUT CHANNEL} {message} {
@@ -1534,6 +1903,7 @@ proc ::pauta::layout::plan {design routes devices} {
 
     # Take the first via of each run to its track, and join the others to it beside the row
     set ends [dict create]
+    set localJoins [dict create]
     foreach row {n p n p} list [list {*}[dict values $runs] {*}[dict values $outerRuns]] {
         foreach run $list {
             set run [lmap via $run {
@@ -1542,6 +1912,24 @@ proc ::pauta::layout::plan {design routes devices} {
             }]
             lassign [lindex $run 0] anchorX anchorY net
             set ys [lmap via $run {lindex $via 1}]
+
+            # Join a local net's vias on the channel side of its row, out to its crossing. The join is
+            # as tall as a via pad and no stub passes it, so that a crossing beside a stub leaves no notch.
+            if {[dict exists $crossings $net]} {
+                set joinY [expr {$row eq "n" ? [tcl::mathfunc::max {*}$ys] : [tcl::mathfunc::min {*}$ys]}]
+                set xs [lmap via $run {lindex $via 0}]
+                lappend xs {*}[dict get $crossings $net]
+                foreach via $run {
+                    lassign $via x y
+                    lappend shapes [list via1 [expr {$x - $via1 / 2}] [expr {$y - $via1 / 2}] [expr {$x + $via1 / 2}] [expr {$y + $via1 / 2}]] \
+                        [list m2 [expr {$x - $stub / 2}] [expr {min($y, $joinY) - $via1_pad / 2}] \
+                            [expr {$x + $stub / 2}] [expr {max($y, $joinY) + $via1_pad / 2}]]
+                }
+                lappend shapes [list m2 [expr {[tcl::mathfunc::min {*}$xs] - $stub / 2}] [expr {$joinY - $via1_pad / 2}] \
+                    [expr {[tcl::mathfunc::max {*}$xs] + $stub / 2}] [expr {$joinY + $via1_pad / 2}]]
+                dict set localJoins $net $row $joinY
+                continue
+            }
             set toward [expr {[dict get $trackY $net] > $anchorY}]
             set joinY [expr {$toward ? [tcl::mathfunc::max {*}$ys] : [tcl::mathfunc::min {*}$ys]}]
             lappend shapes {*}[Stub $anchorX $anchorY [dict get $trackY $net]]
@@ -1552,6 +1940,14 @@ proc ::pauta::layout::plan {design routes devices} {
                     [list m2 [expr {$anchorX - $stub / 2}] [expr {$joinY - $stub / 2}] \
                         [expr {$x + $stub / 2}] [expr {$joinY + $stub / 2}]]
             }
+        }
+    }
+
+    # Cross the channel on metal2 under the tracks
+    dict for {net x} $crossings {
+        if {$x ne ""} {
+            lappend shapes [list m2 [expr {$x - $stub / 2}] [dict get $localJoins $net n] \
+                [expr {$x + $stub / 2}] [dict get $localJoins $net p]]
         }
     }
 
@@ -1664,7 +2060,44 @@ proc ::pauta::layout::plan {design routes devices} {
         set bounds [bound $bounds [dict get $instance box]]
     }
     return [dict create name [dict get $design name] instances $instances shapes $shapes \
-        labels $labels bounds $bounds tracks $trackBoxes rings $ringBoxes channel $channelRows]
+        labels $labels bounds $bounds tracks $trackBoxes rings $ringBoxes channel $channelRows \
+        local $crossings channelled $channelled]
+}
+
+# Decide how to wire each local net from the runs of both rows. Returns the crossing x of each net
+# drawn beside its rows ("" for a net in one row), and {net reason} for each that needs a track.
+proc ::pauta::layout::localRoutes {runs local reach} {
+    variable grid
+    set lists [dict create]
+    foreach row {n p} {
+        set list {}
+        foreach run [dict get $runs $row] {
+            foreach via $run {
+                lappend list [list [lindex $via 0] [lindex $via 2]]
+            }
+        }
+        dict set lists $row [lsort -integer -index 0 $list]
+    }
+    lassign [localWiring $lists $local $reach] crossings failures
+    set channelled {}
+    foreach failure $failures {
+        lassign $failure net kind detail
+        switch -- $kind {
+            split {
+                set reason "other nets split its [lindex $detail 0]fet terminals into [lindex $detail 1] runs"
+            }
+            miss {
+                set reason [format "its nfet and pfet terminals miss one crossing by %.2f um" [expr {$detail * $grid}]]
+            }
+            meet {
+                lassign $detail row other short
+                set reason [format "its wire beside the %sfet row comes %.2f um too near that of net %s" \
+                    $row [expr {$short * $grid}] $other]
+            }
+        }
+        lappend channelled [list $net $reason]
+    }
+    return [list $crossings $channelled]
 }
 
 proc ::pauta::layout::Centre {box} {
@@ -1837,7 +2270,7 @@ proc ::pauta::layout::build {source} {
     set width [expr {($x1 - $x0) * $grid}]
     set height [expr {($y1 - $y0) * $grid}]
     return [dict create name $name mag $mag gds $gds script $script drc $errors \
-        why [dict get $report why] failures [dict get $report failures] \
+        why [dict get $report why] failures [dict get $report failures] channelled [dict get $plan channelled] \
         width $width height $height area [expr {$width * $height}]]
 }
 
@@ -1851,6 +2284,10 @@ proc ::pauta::cli::layout {args} {
         puts "pauta layout: wrote $mag and $gds from $script"
         puts [format "pauta layout: %s is %.3f um x %.3f um, %.1f um2" $name $width $height $area]
         puts "pauta layout: Magic full DRC count $drc"
+        foreach entry $channelled {
+            lassign $entry net reason
+            puts "pauta layout: net $net routed on the channel: $reason"
+        }
         if {[llength $failures]} {
             error "placement differs from the plan: [join $failures {; }]"
         }

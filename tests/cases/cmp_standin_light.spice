@@ -1,0 +1,11 @@
+* Behavioural stand-in for pauta_cmp with no load of its own, for the bench's load
+* As cmp_standin.spice, but the output edge is 2 Mohm per volt of supply into
+* the bench's load alone, so the delay is that resistance times the load times ln 2.
+.subckt pauta_cmp vdd vss inp inn ibias out
+rin inp sense 1meg
+bn2 n2 vss v = {max(0, min(v(vdd,vss), v(vdd,vss)/2 + 1000*(v(sense,vss) - v(inn,vss) - (v(out,vss) > v(vdd,vss)/2 ? -0.006 : 0.010))))}
+bpre pre vss v = {0.5*v(vdd,vss)*(1 + tanh((v(n2,vss) - v(vdd,vss)/2)/0.005))}
+bedge pre out i = {(v(pre,vss) - v(out,vss)) / (2meg*v(vdd,vss))}
+rload vdd vss 2meg
+rbias vdd ibias 1k
+.ends pauta_cmp
