@@ -11,12 +11,11 @@ Measured runs
 -------------
 
 The figures below come from ``CI=true taskset -c 0,1 bash .ci/run`` in a fresh
-clone of commit fbe19ee with a copy of ``shared/`` beside it and the Debian
-packages already installed. ``make all`` and ``signoff run
-signoff/pauta_osc.toml`` were timed apart in the same clone, under
-``taskset -c 0,1``, after removing ``build/``. The per-run times of bench
-``cmp`` are from the run of commit 5817904, whose comparator and bench are
-unchanged.
+clone of commit 054d2d7 with a copy of ``shared/`` beside it and the Debian
+packages already installed. The layout of ``pauta_cmp`` and the four tables
+were timed in earlier clones under ``taskset -c 0,1``: the tables at commit
+fbe19ee, the layout at 054d2d7 (``make build/gds/pauta_cmp.gds`` after a
+change of the design file).
 
 .. list-table::
    :header-rows: 1
@@ -27,35 +26,32 @@ unchanged.
      - core-seconds
    * - unit tests (``tclsh tests/all.tcl``)
      - 1
-     - 20.5
-     - 20.5
+     - 32.9
+     - 32.9
+   * - of which ``tests/layout.test``, with two Magic builds
+     - 1
+     - 15.9
+     - 15.9
    * - of which ``tests/tables.test``, with one ngspice run of ``pauta tablecheck``
      - 1
-     - 5.8
-     - 5.8
-   * - ``make all`` (netlist and Magic layout of ``pauta_cmp``, four tables)
+     - 5.4
+     - 5.4
+   * - Magic layout of ``pauta_cmp``, with its local nets placed and routed
      - 1
-     - 23.8
-     - 23.0
-   * - of which the four tables that ``rebuilt`` compares
+     - 18.8
+     - 18.6
+   * - the four tables that ``rebuilt`` compares
      - 4
      - 15.5
      - 15.5
-   * - ``signoff run signoff/pauta_osc.toml``, whole
-     - 1
-     - 28
-     -
-   * - of which bench ``cmp`` on the extracted netlist
+   * - ``signoff run signoff/pauta_osc.toml``, of which bench ``cmp`` on the
+       extracted netlist
      - 6
-     - 25
-     - 47.5
-   * - ``signoff run signoff/pauta_ls.toml``, whole
-     - 1
-     - under 1
-     -
+     - 29
+     - about 55
    * - the whole ``.ci/run``
      - 1
-     - 78
+     - 100
      -
 
 ``make -j2 tables``, which rebuilds all 36 tables, is not part of CI. It took
@@ -71,7 +67,7 @@ locked rows span 24 points (3 corners x 2 temperatures x 2 VDD x 2 VDDH).
 ========================================  ====  =====================  ============  ===========
 item                                      runs  core-seconds a run     planned       measured
 ========================================  ====  =====================  ============  ===========
-``cmp``                                   6     7.1 to 9.4             not planned   47.5
+``cmp``                                   6     about 9               not planned   about 55
 ``freq`` with ``pauta predict``           65    12                     780           not built
 ``supply``                                9     15                     135           not built
 ``current``                               27    11                     297           not built

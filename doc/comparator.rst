@@ -127,9 +127,9 @@ Results
 -------
 
 The worst value of each row over its 12 points, on the extracted netlist
-(``signoff sim signoff/pauta_osc.toml cmp`` after ``make``, on the design of
-commit 4f0c1e2 and its layout) and on the schematic (``signoff sim
-signoff/pauta_osc.toml cmp --schematic``):
+(report of ``signoff run signoff/pauta_osc.toml`` in ``bash .ci/run`` on a
+fresh clone of commit 054d2d7) and on the schematic (``signoff sim
+signoff/pauta_osc.toml cmp --schematic`` on the same design):
 
 ===================  ====================  =============  ============  ==========
 row                  worst point           schematic      extracted     limit

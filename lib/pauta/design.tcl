@@ -57,14 +57,14 @@ proc ::pauta::design::load {path} {
 
     # Check the local nets against the finished device list
     foreach net [dict get $state local] {
-        set rails {}
+        set bulkOf {}
         dict for {name device} [dict get $state devices] {
             if {[lindex [dict get $device pins] 3] eq $net} {
-                lappend rails $name
+                lappend bulkOf $name
             }
         }
-        if {[llength $rails]} {
-            error "$path: local net $net is a rail, the bulk of [join $rails {, }]"
+        if {[llength $bulkOf]} {
+            error "$path: local net $net is a rail, the bulk of [join $bulkOf {, }]"
         }
         if {$net ni $nets} {
             error "$path: local net $net reaches no device"
