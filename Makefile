@@ -13,18 +13,33 @@ DESIGNS := signoff/pauta_osc signoff/pauta_ls
 TABLES = $(shell $(TCLSH) bin/pauta tables -names)
 REBUILT_TABLES := nfet_01v8_lvt/ss_m20 pfet_01v8_lvt/ff_85 nfet_03v3_nvt/tt_27 passives/tt_27
 
-.PHONY: all cells tables test clean
+.PHONY: all cells tables timing test clean
 
-all: build/cells/pauta_cmp.spice build/gds/pauta_cmp.gds $(REBUILT_TABLES:%=build/tables/%.csv)
+OSC_CELLS := pauta_osc pauta_iref pauta_vref pauta_pulse
+OSC_LIB := lib/pauta/osc.tcl lib/pauta/tables.tcl $(NETLIST_LIB)
+
+all: build/cells/pauta_cmp.spice $(OSC_CELLS:%=build/cells/%.spice) build/gds/pauta_cmp.gds $(REBUILT_TABLES:%=build/tables/%.csv)
 
 # Netlists, built fresh; the committed copies in cells/ are checked against them by [[rebuilt]]
 build/cells/pauta_cmp.spice: design/pauta_cmp.tcl $(PAUTA) $(NETLIST_LIB)
 	@mkdir -p build/cells
 	$(TCLSH) bin/pauta netlist design/pauta_cmp.tcl -o $@
 
-# Refresh the committed netlists after a design change
-cells: build/cells/pauta_cmp.spice
+# The sizing run writes the oscillator's four cells and its report in one go
+$(OSC_CELLS:%=build/cells/%.spice) build/doc/sizing.rst &: design/pauta_osc.tcl cells/pauta_cmp.spice tables/pauta_cmp/timing.csv tables/pauta_pulse/timing.csv $(PAUTA) $(OSC_LIB)
+	@mkdir -p build/cells build/doc
+	$(TCLSH) bin/pauta size design/pauta_osc.tcl -cells build/cells -report build/doc/sizing.rst
+
+# Refresh the committed netlists and the sizing report after a design change
+cells: build/cells/pauta_cmp.spice $(OSC_CELLS:%=build/cells/%.spice) build/doc/sizing.rst
 	cp build/cells/pauta_cmp.spice cells/pauta_cmp.spice
+	for cell in $(OSC_CELLS); do cp build/cells/$$cell.spice cells/$$cell.spice || exit 1; done
+	cp build/doc/sizing.rst doc/sizing.rst
+
+# The comparator's timing at the oscillator's V_ref and ramp rate, 9 ngspice runs; after a
+# change of either cell run it, then make cells, and repeat once so the two agree
+timing:
+	$(TCLSH) bin/pauta cmptiming
 
 # Device and passive tables, one ngspice run each, so make -j runs them side by side
 build/tables/%.csv: $(PAUTA) $(TABLE_LIB)

@@ -4,17 +4,22 @@
 * one at 1.1 VDD, so that the change of delay over supply comes from one run.
 .param vlo={0.9*vdd} vhi={1.1*vdd}
 
-* Bias: a constant 25 nA at every supply, which the oscillator's reference will supply
+* Bias: 25 nA at both supplies for the comparator's own rows; pauta cmptiming sets ibiaslo
+* and ibiashi to the bias that the oscillator's beta multiplier gives there
 .param ibias0=25n
+.param ibiaslo={ibias0} ibiashi={ibias0}
 
 * Load: the oscillator's pulse generator input, its two charge-current switches and its
 * output buffer, about 9 fF of gate (cgg from the device tables at L 0.35 um), and about
 * 5 fF of wiring in the top cell
 .param cload=15f
 
-* Ramp at VDD x 1 MHz through VDD/2, spanning 100 mV either side
+* Ramp at VDD x 1 MHz through VDD/2, spanning 100 mV either side. pauta cmptiming moves the
+* common mode and the ramp rate to the oscillator's V_ref and I_c / C
+.param vcmlo={vlo/2} vcmhi={vhi/2}
+.param ratelo={vlo*1e6} ratehi={vhi*1e6}
 .param span=100m
-.param tramplo={2*span/vlo*1u} tramphi={2*span/vhi*1u}
+.param tramplo={2*span/ratelo} tramphi={2*span/ratehi}
 .param thold=300n
 .param tend={3*thold+2*tramplo}
 
@@ -23,16 +28,16 @@ vsuplo slo 0 {vlo}
 vsuphi shi 0 {vhi}
 vstaticlo sslo 0 {vlo}
 vstatichi sshi 0 {vhi}
-vinnlo innlo 0 {vlo/2}
-vinnhi innhi 0 {vhi/2}
-ibiaslo biaslo 0 {ibias0}
-ibiashi biashi 0 {ibias0}
+vinnlo innlo 0 {vcmlo}
+vinnhi innhi 0 {vcmhi}
+ibiaslo biaslo 0 {ibiaslo}
+ibiashi biashi 0 {ibiashi}
 
 * Delay: ramp up, hold, ramp down
-vinplo inplo 0 pwl(0 {vlo/2-span} {thold} {vlo/2-span} {thold+tramplo} {vlo/2+span}
-+ {2*thold+tramplo} {vlo/2+span} {2*thold+2*tramplo} {vlo/2-span})
-vinphi inphi 0 pwl(0 {vhi/2-span} {thold} {vhi/2-span} {thold+tramphi} {vhi/2+span}
-+ {2*thold+tramphi} {vhi/2+span} {2*thold+2*tramphi} {vhi/2-span})
+vinplo inplo 0 pwl(0 {vcmlo-span} {thold} {vcmlo-span} {thold+tramplo} {vcmlo+span}
++ {2*thold+tramplo} {vcmlo+span} {2*thold+2*tramplo} {vcmlo-span})
+vinphi inphi 0 pwl(0 {vcmhi-span} {thold} {vcmhi-span} {thold+tramphi} {vcmhi+span}
++ {2*thold+tramphi} {vcmhi+span} {2*thold+2*tramphi} {vcmhi-span})
 xlo slo 0 inplo innlo biaslo outlo pauta_cmp
 xhi shi 0 inphi innhi biashi outhi pauta_cmp
 cloadlo outlo 0 {cload}
@@ -61,20 +66,22 @@ xuplo sslo 0 upinlo innlo biasuplo heldlo0 pauta_cmp
 xdnlo sslo 0 dninlo innlo biasdnlo heldlo1 pauta_cmp
 xuphi sshi 0 upinhi innhi biasuphi heldhi0 pauta_cmp
 xdnhi sshi 0 dninhi innhi biasdnhi heldhi1 pauta_cmp
-ibiasuplo biasuplo 0 {ibias0}
-ibiasdnlo biasdnlo 0 {ibias0}
-ibiasuphi biasuphi 0 {ibias0}
-ibiasdnhi biasdnhi 0 {ibias0}
+ibiasuplo biasuplo 0 {ibiaslo}
+ibiasdnlo biasdnlo 0 {ibiaslo}
+ibiasuphi biasuphi 0 {ibiashi}
+ibiasdnhi biasdnhi 0 {ibiashi}
 
 * Noise: output held low, inp set to the rising trip point found above
-vnoiselo noiselo 0 {vlo/2} ac 1
-vnoisehi noisehi 0 {vhi/2} ac 1
+vnoiselo noiselo 0 {vcmlo} ac 1
+vnoisehi noisehi 0 {vcmhi} ac 1
 xnoiselo sslo 0 noiselo innlo biasnoiselo heldlo0 pauta_cmp
 xnoisehi sshi 0 noisehi innhi biasnoisehi heldhi0 pauta_cmp
-ibiasnoiselo biasnoiselo 0 {ibias0}
-ibiasnoisehi biasnoisehi 0 {ibias0}
+ibiasnoiselo biasnoiselo 0 {ibiaslo}
+ibiasnoisehi biasnoisehi 0 {ibiashi}
 
 .csparam vlo={vlo}
+.csparam vcmlo={vcmlo}
+.csparam vcmhi={vcmhi}
 .csparam vhi={vhi}
 .csparam tend={tend}
 .control
@@ -86,8 +93,8 @@ set up_hi = $&v(upinhi)
 set dn_hi = $&v(dninhi)
 let hyst_lo = (v(upinlo) - v(dninlo))*1e3
 let hyst_hi = (v(upinhi) - v(dninhi))*1e3
-let offset_lo = ((v(upinlo) + v(dninlo))/2 - vlo/2)*1e3
-let offset_hi = ((v(upinhi) + v(dninhi))/2 - vhi/2)*1e3
+let offset_lo = ((v(upinlo) + v(dninlo))/2 - vcmlo)*1e3
+let offset_hi = ((v(upinhi) + v(dninhi))/2 - vcmhi)*1e3
 echo "hyst_mv = $&hyst_lo"
 echo "hyst_mv = $&hyst_hi"
 echo "offset_mv = $&offset_lo"

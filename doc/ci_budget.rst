@@ -10,12 +10,16 @@ counts as much as their length.
 Measured runs
 -------------
 
-The figures below come from ``CI=true taskset -c 0,1 bash .ci/run`` in a fresh
-clone of commit 054d2d7 with a copy of ``shared/`` beside it and the Debian
-packages already installed. The layout of ``pauta_cmp`` and the four tables
-were timed in earlier clones under ``taskset -c 0,1``: the tables at commit
-fbe19ee, the layout at 054d2d7 (``make build/gds/pauta_cmp.gds`` after a
-change of the design file).
+The oscillator's benches and faults were timed in one
+``taskset -c 0,1 signoff run signoff/pauta_osc.toml`` of the working tree that
+became the commit after 9bd0f55 of this note's history (the oscillator's
+sizing run), which took 1,117 s. The time of each run is the time between its
+deck and its last output in ``build/signoff/pauta_osc/spec``, so it holds the
+8 s or so that every ngspice process spends loading the kit's models. The unit
+tests were timed under ``taskset -c 2,3`` in the same tree. The layout of
+``pauta_cmp`` and the four tables were timed in earlier clones under
+``taskset -c 0,1``: the tables at commit fbe19ee, the layout at 054d2d7
+(``make build/gds/pauta_cmp.gds`` after a change of the design file).
 
 .. list-table::
    :header-rows: 1
@@ -26,16 +30,17 @@ change of the design file).
      - core-seconds
    * - unit tests (``tclsh tests/all.tcl``)
      - 1
-     - 32.9
-     - 32.9
+     - 44.8
+     - 44.8
    * - of which ``tests/layout.test``, with two Magic builds
      - 1
-     - 15.9
-     - 15.9
-   * - of which ``tests/tables.test``, with one ngspice run of ``pauta tablecheck``
+     - 15.1
+     - 15.1
+   * - of which ``tests/osc_timing.test``, with one ngspice run of the
+       comparator's bench
      - 1
-     - 5.4
-     - 5.4
+     - 12.3
+     - 12.3
    * - Magic layout of ``pauta_cmp``, with its local nets placed and routed
      - 1
      - 18.8
@@ -44,18 +49,45 @@ change of the design file).
      - 4
      - 15.5
      - 15.5
-   * - ``signoff run signoff/pauta_osc.toml``, of which bench ``cmp`` on the
-       extracted netlist
-     - 6
-     - 29
-     - about 55
-   * - the whole ``.ci/run``
+   * - ``pauta size``, which ``make`` runs for ``rebuilt``
      - 1
-     - 100
+     - 1.3
+     - 1.3
+   * - ``signoff run signoff/pauta_osc.toml``, whole
+     - 1
+     - 1,117
+     - about 2,200
+   * - of which bench ``cmp`` on the extracted netlist
+     - 6
      -
+     - 58
+   * - of which bench ``freq`` with ``pauta predict`` (27 points, 30 seeds,
+       8 passive-corner points)
+     - 65
+     -
+     - 620
+   * - of which bench ``supply``
+     - 9
+     -
+     - 90
+   * - of which bench ``current``
+     - 27
+     -
+     - 149
+   * - of which bench ``startup``
+     - 6
+     -
+     - 159
+   * - of which the four planted faults, each 27 runs of ``freq``
+     - 108
+     - 572
+     - about 1,100
 
-``make -j2 tables``, which rebuilds all 36 tables, is not part of CI. It took
-72 s and 137 core-seconds under ``taskset -c 0,1``.
+``make timing``, which reruns the comparator's bench and the pulse
+generator's deck at the oscillator's operating point (18 ngspice runs), is not
+part of CI. It took 170 s on one core. ``make -j2 tables``, which rebuilds all
+36 tables, is not part of CI either. It took 72 s and 137 core-seconds under
+``taskset -c 0,1``.
 
 Planned runs
 ------------
@@ -67,16 +99,16 @@ locked rows span 24 points (3 corners x 2 temperatures x 2 VDD x 2 VDDH).
 ========================================  ====  =====================  ============  ===========
 item                                      runs  core-seconds a run     planned       measured
 ========================================  ====  =====================  ============  ===========
-``cmp``                                   6     about 9               not planned   about 55
-``freq`` with ``pauta predict``           65    12                     780           not built
-``supply``                                9     15                     135           not built
-``current``                               27    11                     297           not built
+``cmp``                                   6     about 10              not planned   58
+``freq`` with ``pauta predict``           65    12                     780           620
+``supply``                                9     15                     135           90
+``current``                               27    11                     297           149
 ``lock``                                  27    32                     864           not built
 ``jitter``                                27    30                     810           not built
-``startup``                               6     20                     120           not built
+``startup``                               6     20                     120           159
 ``lockedge``                              3     200                    600           not built
 ``noisecheck``                            3     15                     45            not built
-planted faults                            81    12                     972           not built
+planted faults                            108   12                     972           about 1,100
 ``ls``                                    24    12                     288           not built
 extraction of both blocks                 2     150                    300           not built
 sum                                                                    5,211

@@ -2,10 +2,12 @@ Comparator pauta_cmp
 ====================
 
 ``pauta_cmp`` decides when the timing-capacitor voltage ``vc`` crosses
-V_ref = VDD/2. Its delay adds dead time to every half period, its hysteresis
-removes the rest point at V_ref, and its input noise sets most of the period
-jitter. It runs from VDD 0.9 V to 1.1 V on low-threshold devices only, from a
-bias current that the VDD-proportional reference will supply.
+V_ref. Its bench and its rows hold V_ref at VDD/2; in the oscillator V_ref is
+0.4 of V_g, 0.15 V to 0.38 V (Oscillator pauta_osc). Its delay adds dead time
+to every half period, its hysteresis removes the rest point at V_ref, and its
+input noise sets most of the period jitter. It runs from VDD 0.9 V to 1.1 V on
+low-threshold devices only, from a bias current that the oscillator's beta
+multiplier supplies, about 25 nA at 27 C.
 
 Design
 ------
@@ -40,12 +42,13 @@ port       direction  meaning
 ``vdd``    supply     0.9 V to 1.1 V
 ``vss``    ground
 ``inp``    input      timing-capacitor voltage ``vc``
-``inn``    input      V_ref = VDD/2
-``ibias``  bias       drain of a pfet diode; the reference sinks a
-                      constant 25 nA from it at every supply
+``inn``    input      V_ref (VDD/2 in the bench)
+``ibias``  bias       drain of a pfet diode; the oscillator's beta
+                      multiplier sinks about 25 nA from it at every
+                      supply
 ``out``    output     high when ``inp`` is above ``inn``; drives the
-                      oscillator's pulse generator, charge-current
-                      switches and output buffer
+                      oscillator's pulse generator and its
+                      charge-current switches
 =========  =========  ==================================================
 
 The sizes are in ``design/pauta_cmp.tcl``, and ``pauta netlist`` writes them to

@@ -27,9 +27,12 @@ covers it now. A finding whose part is not built yet is covered by its row in
        current row is met (0.484 uA) and the delay rows stay unmet after
        extraction, in ``signoff/pending`` with their figures (79.0 ns,
        73.3 ns, 16.5 ns, 14.2 ns); the finding holds, see Comparator
-       pauta_cmp, Why the delay rows are out of reach. The dead time in the
-       prediction is ``brief:sizing``, and the comparator note gives it at
-       every corner.
+       pauta_cmp, Why the delay rows are out of reach. ``pauta size`` models
+       the dead time 2 (t_d + t_p) from the comparator's bench run at the
+       oscillator's V_ref, ramp rate and bias, and from a deck of the pulse
+       generator (Sizing of pauta_osc); ``tests/osc_timing.test`` holds the
+       prediction's t_d to the bench's delays at tt, 27 C. Row ``predict``
+       holds the whole prediction on the schematic.
    * - 2
      - The planned bench times run 71 to 77 minutes on two cores before
        extraction and the level shifter.
@@ -58,7 +61,11 @@ covers it now. A finding whose part is not built yet is covered by its row in
        -1.47e-3 - 5e-7 x 2000 = -2.47e-3 per K, so R moves by +12.2 % at
        -20 C and -13.4 % at 85 C against 27 C, more than the plan's +7 % and
        -8 %. ``pauta tablecheck`` holds R at tt and 27 C to the plan's
-       7.37 kohm per um. ``pauta_osc:spec:freq_tc`` (not built yet).
+       7.37 kohm per um. ``pauta size`` centres the design at 1.0 MHz at
+       tt, 27 C and 1.0 V with the coefficients applied, ``pauta predict``
+       reads SIGNOFF_TEMP and fails without a table there
+       (``tests/osc.test``), and row ``freq_tc`` holds the corrected
+       frequency on the schematic.
    * - 5
      - A native nfet_03v3_nvt diode sits at 2.4 mV to 6.4 mV and does not
        mirror.
@@ -67,8 +74,13 @@ covers it now. A finding whose part is not built yet is covered by its row in
        or cancelled by the swing.
      - ``pauta tablecheck`` reads the native diode at 200 nA from the tables
        as 2.45 mV (tt, 27 C), 1.45 mV (ff, 85 C) and 6.43 mV (ss, -20 C),
-       against the plan's 2.4 mV, 1.5 mV and 6.4 mV. ``brief:sizing`` (not
-       built yet). The comparator uses no native device.
+       against the plan's 2.4 mV, 1.5 mV and 6.4 mV. The oscillator uses no
+       native device. Its reference is a pfet diode into the resistor, and the
+       set pulse takes ``vc`` through a replica of that diode, so V_SG is
+       cancelled by the swing (Oscillator pauta_osc, Supply sensitivity).
+       ``pauta size`` predicts the supply change at every corner and
+       temperature (Sizing of pauta_osc), and row ``supply`` holds it on the
+       schematic.
    * - 6
      - Table lookups clamp at the edge, and a table cut short by a crash
        survives.
@@ -94,7 +106,10 @@ covers it now. A finding whose part is not built yet is covered by its row in
        and current left.
      - medium
      - A stacked-device divider of a few nanoamps, in both budgets.
-     - ``brief:sizing`` (not built yet).
+     - V_ref is the tap of the reference resistor and draws no current of its
+       own, because a device stack cannot give a few nanoamps over the corners
+       (Oscillator pauta_osc, Reference divider). The resistor is in the
+       sizing report's branch currents.
    * - 9
      - Transistors make no noise in an ngspice transient, so a level-shifter
        jitter bench without its own source reads about 0 % and passes.
@@ -119,8 +134,8 @@ covers it now. A finding whose part is not built yet is covered by its row in
        100 us with no initial condition: with the present comparator and
        its constant 25 nA bias, the tenth output period ends 1.45 us to
        1.70 us after the ramp at ss/-20 C, tt/27 C and ff/85 C (``tclsh
-       design/review/run.tcl``). The start-up bench is
-       ``pauta_osc:spec:startup`` (not built yet).
+       design/review/run.tcl``). Row ``startup`` runs bench ``startup`` on
+       the oscillator's schematic at tt, ss and ff, 0.9 V, -20 C and 85 C.
    * - 11
      - The noise check compares clipped or bandwidth-blind rms values, so a
        step off by a factor of 2 passes.

@@ -10,12 +10,13 @@ in Tcl. It runs ngspice for the device figures, writes the netlists, draws the
 layouts in Magic with the kit's own device generators and hands every block to
 `signoff`.
 
-The first cell built is the comparator `pauta_cmp`, which sets the
-oscillator's dead time and start-up. It is netlisted, laid out, extracted and
-measured at every corner in CI. The device tables, from which the sizing run
-reads every device figure, are built and committed (`doc/tables.rst`). The
-oscillator, the sizing run and the level shifter follow (see
-`signoff/pending`).
+The comparator `pauta_cmp` is netlisted, laid out, extracted and measured at
+every corner in CI (`doc/comparator.rst`). The device tables, from which the
+sizing run reads every device figure, are built and committed
+(`doc/tables.rst`). `pauta size design/pauta_osc.tcl` sizes the oscillator from
+them and writes its four cells and its sizing report (`doc/oscillator.rst`,
+`doc/sizing.rst`). The oscillator is held to its rows on the schematic until
+its layout exists. The level shifter follows (see `signoff/pending`).
 
 ## Setting up and running
 
@@ -24,10 +25,16 @@ On a fresh machine, from the repository root:
     make          # netlists and layouts from source, into build/
     make test     # unit tests, then every signoff run
 
-`make` writes `build/cells/*.spice`, `build/gds/*.gds` and four of the device
-tables in `build/tables/`. After a change to a design file, `make cells`
-copies the fresh netlists into `cells/`, where they are committed and compared
-with a fresh build by signoff's `rebuilt` check. In the same way,
+`make` writes `build/cells/*.spice` (the oscillator's cells through the sizing
+run), `build/gds/*.gds` and four of the device tables in `build/tables/`.
+After a change to a design file, `make cells` copies the fresh netlists and the
+sizing report into `cells/` and `doc/`, where they are committed and compared
+with a fresh build by signoff's `rebuilt` check. The sizing run reads the
+comparator's and the pulse generator's timing at the oscillator's own
+operating point from `tables/pauta_cmp/timing.csv` and
+`tables/pauta_pulse/timing.csv`; after a change to either cell, run
+`make timing` (18 ngspice runs) and `make cells`, and repeat both once so that
+the tables and the cells agree. In the same way,
 `make -j2 tables` builds every table and copies them into `tables/`, and
 `rebuilt` compares the four that `make` builds with their committed copies.
 `.ci/run` installs the Debian packages it needs, runs `make test` with an empty
@@ -58,11 +65,11 @@ named.
 
 | path | content |
 |---|---|
-| `bin/pauta`, `lib/pauta/` | the tool: `pauta netlist DESIGN`, `pauta layout DESIGN`, `pauta tables`, `pauta lookup`, `pauta tablecheck` |
+| `bin/pauta`, `lib/pauta/` | the tool: `pauta netlist DESIGN`, `pauta layout DESIGN`, `pauta tables`, `pauta lookup`, `pauta tablecheck`, `pauta size DESIGN`, `pauta cmptiming`, `pauta predict` (the post step of bench `freq`) |
 | `tables/` | generated device and passive tables, committed |
 | `design/` | design intent of each cell, and the studies behind it |
 | `cells/` | generated SPICE subcircuits, committed |
 | `benches/` | ngspice testbenches that signoff runs |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
-| `tests/` | tcltest files; `tests/cases/` holds inputs the project writes |
-| `doc/` | the comparator note, the device tables, the design review table, the CI budget |
+| `tests/` | tcltest files; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults that signoff applies |
+| `doc/` | the comparator and oscillator notes, the sizing report, the device tables, the design review table, the CI budget |
