@@ -36,8 +36,9 @@ cells: build/cells/pauta_cmp.spice $(OSC_CELLS:%=build/cells/%.spice) build/doc/
 	for cell in $(OSC_CELLS); do cp build/cells/$$cell.spice cells/$$cell.spice || exit 1; done
 	cp build/doc/sizing.rst doc/sizing.rst
 
-# The comparator's timing at the oscillator's V_ref and ramp rate, 9 ngspice runs; after a
-# change of either cell run it, then make cells, and repeat once so the two agree
+# The comparator's and the pulse generator's timing at the oscillator's operating point, 18
+# ngspice runs; after a change of either cell run it, then make cells, and repeat once so the
+# tables and the cells agree
 timing:
 	$(TCLSH) bin/pauta cmptiming
 

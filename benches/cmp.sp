@@ -9,9 +9,9 @@
 .param ibias0=25n
 .param ibiaslo={ibias0} ibiashi={ibias0}
 
-* Load: the oscillator's pulse generator input, its two charge-current switches and its
-* output buffer, about 9 fF of gate (cgg from the device tables at L 0.35 um), and about
-* 5 fF of wiring in the top cell
+* Load: 15 fF, the estimate made for the comparator's rows, about 9 fF of gate and 5 fF of
+* wiring. In the oscillator out drives the pulse generator's inverter, nand and nor and the
+* two charge-current switches, about 13 fF of gate at tt, 27 C (cgg from the device tables)
 .param cload=15f
 
 * Ramp at VDD x 1 MHz through VDD/2, spanning 100 mV either side. pauta cmptiming moves the

@@ -4,7 +4,8 @@
 set target {process tt temp 27 vdd 1.0 f_mhz 1.0}
 
 # Reference: a pfet diode into the resistor, so that I_c follows V_g = VDD - V_SG. The
-# capacitor swings from 0 V to about V_g, which cancels V_SG from the period.
+# capacitor swings from 0 V to a set level that follows V_g, which cancels V_SG from the
+# period to first order.
 set reference {w 4 l 2 units 4}
 set reference_current_na 150
 

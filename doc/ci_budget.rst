@@ -10,14 +10,12 @@ counts as much as their length.
 Measured runs
 -------------
 
-The oscillator's benches and faults were timed in one
-``taskset -c 0,1 signoff run signoff/pauta_osc.toml`` of the working tree that
-became the commit after 9bd0f55 of this note's history (the oscillator's
-sizing run), which took 1,117 s. The time of each run is the time between its
-deck and its last output in ``build/signoff/pauta_osc/spec``, so it holds the
-8 s or so that every ngspice process spends loading the kit's models. The unit
-tests were timed under ``taskset -c 2,3`` in the same tree. The layout of
-``pauta_cmp`` and the four tables were timed in earlier clones under
+The figures below come from ``CI=true taskset -c 0,1 bash .ci/run`` in a fresh
+clone of commit 088f271 with a copy of ``shared/`` beside it and the Debian
+packages already installed. The time of each bench run is the time between
+its deck and its last output in ``build/signoff/pauta_osc/spec``, so it holds
+the 8 s or so that every ngspice process spends loading the kit's models. The
+layout of ``pauta_cmp`` and the four tables were timed in earlier clones under
 ``taskset -c 0,1``: the tables at commit fbe19ee, the layout at 054d2d7
 (``make build/gds/pauta_cmp.gds`` after a change of the design file).
 
@@ -30,17 +28,17 @@ tests were timed under ``taskset -c 2,3`` in the same tree. The layout of
      - core-seconds
    * - unit tests (``tclsh tests/all.tcl``)
      - 1
-     - 44.8
-     - 44.8
+     - 46.1
+     - 46.1
    * - of which ``tests/layout.test``, with two Magic builds
      - 1
-     - 15.1
-     - 15.1
+     - 14.9
+     - 14.9
    * - of which ``tests/osc_timing.test``, with one ngspice run of the
        comparator's bench
      - 1
-     - 12.3
-     - 12.3
+     - 13.5
+     - 13.5
    * - Magic layout of ``pauta_cmp``, with its local nets placed and routed
      - 1
      - 18.8
@@ -49,39 +47,45 @@ tests were timed under ``taskset -c 2,3`` in the same tree. The layout of
      - 4
      - 15.5
      - 15.5
-   * - ``pauta size``, which ``make`` runs for ``rebuilt``
+   * - ``pauta size``, which ``make`` runs for ``rebuilt`` (timed in the
+       working tree)
      - 1
      - 1.3
      - 1.3
-   * - ``signoff run signoff/pauta_osc.toml``, whole
+   * - ``signoff run signoff/pauta_osc.toml``, whole; spec took 568 s and
+       faults 556 s of it
      - 1
-     - 1,117
-     - about 2,200
+     - about 1,130
+     - about 2,250
    * - of which bench ``cmp`` on the extracted netlist
      - 6
      -
-     - 58
+     - 59
    * - of which bench ``freq`` with ``pauta predict`` (27 points, 30 seeds,
        8 passive-corner points)
      - 65
      -
-     - 620
+     - 644
    * - of which bench ``supply``
      - 9
      -
-     - 90
+     - 86
    * - of which bench ``current``
      - 27
      -
-     - 149
+     - 171
    * - of which bench ``startup``
      - 6
      -
-     - 159
+     - 160
    * - of which the four planted faults, each 27 runs of ``freq``
      - 108
-     - 572
+     - 556
      - about 1,100
+   * - the whole ``.ci/run``
+     - 1
+     - 1,209
+     -
 
 ``make timing``, which reruns the comparator's bench and the pulse
 generator's deck at the oscillator's operating point (18 ngspice runs), is not
@@ -99,13 +103,13 @@ locked rows span 24 points (3 corners x 2 temperatures x 2 VDD x 2 VDDH).
 ========================================  ====  =====================  ============  ===========
 item                                      runs  core-seconds a run     planned       measured
 ========================================  ====  =====================  ============  ===========
-``cmp``                                   6     about 10              not planned   58
-``freq`` with ``pauta predict``           65    12                     780           620
-``supply``                                9     15                     135           90
-``current``                               27    11                     297           149
+``cmp``                                   6     about 10              not planned   59
+``freq`` with ``pauta predict``           65    12                     780           644
+``supply``                                9     15                     135           86
+``current``                               27    11                     297           171
 ``lock``                                  27    32                     864           not built
 ``jitter``                                27    30                     810           not built
-``startup``                               6     20                     120           159
+``startup``                               6     20                     120           160
 ``lockedge``                              3     200                    600           not built
 ``noisecheck``                            3     15                     45            not built
 planted faults                            108   12                     972           about 1,100

@@ -74,12 +74,13 @@ Reference divider
 
 V_ref is the tap of the reference resistor and draws no current of its own. A
 stacked-device divider of a few nanoamps, as the plan has it, cannot follow V_g
-over the corners. Two stacked pfet diodes share V_g, 0.48 V to 1.05 V, so each
-sits at 0.24 V to 0.53 V, and the tables give their current as about
-0.08 nA/um at 0.24 V (ss, -20 C) and several uA/um at 0.53 V (ff, 85 C). No
-size gives a few nanoamps at both ends, and at the low end the comparator's
-input would settle over hundreds of microseconds. Because the period does not
-depend on V_ref to first order, the tap costs only duty cycle, about 40 % high.
+over the corners. Two stacked pfet diodes share V_g, 0.38 V to 0.91 V in
+simulation, so each sits at 0.19 V to 0.46 V. At L 0.5 um the tables give
+0.026 nA/um at 0.19 V (ss, -20 C) and 3.7 uA/um at 0.46 V (ff, 85 C), a ratio
+of about 10^5, so no size gives a few nanoamps at both ends, and at the low end
+the comparator's input would settle over milliseconds. Because the period does
+not depend on V_ref to first order, the tap costs only duty cycle: ``out`` is
+high for about 60 % of the period at tt, 27 C and 1.0 V.
 
 Comparator bias
 ---------------
@@ -111,9 +112,9 @@ flip the comparator's output back for a few nanoseconds at ff, 85 C. The RC of
 Figures
 -------
 
-On the schematic, from ``taskset -c 0,1 signoff run signoff/pauta_osc.toml``
-in the working tree of the commit that adds this note. Every row is held on
-the schematic until the layout exists.
+On the schematic, from ``CI=true taskset -c 0,1 bash .ci/run`` in a fresh
+clone of commit 088f271 (``build/signoff/pauta_osc/spec/table.md``). Every row
+is held on the schematic until the layout exists.
 
 .. list-table::
    :header-rows: 1

@@ -194,8 +194,9 @@ puts "osc: design intent"
 test osc-intent-1 {the project's design file loads with every setting} -body {
     set intent [::pauta::osc::intent [file join $root design pauta_osc.tcl]]
     set missing {}
-    foreach name {target reference reference_current_na resistor nmos_diode comparator_bias_na
-            charge_switch discharge_switch set_switch set_diode reset_switch pulse logic timing_capacitor} {
+    foreach name {target reference reference_current_na resistor nmos_diode copy_units discharge_units
+            comparator_bias_na bias charge_switch discharge_switch set_switch set_diode reset_switch pulse
+            logic buffer timing_capacitor} {
         if {![dict exists $intent $name]} {
             lappend missing $name
         }
@@ -203,13 +204,26 @@ test osc-intent-1 {the project's design file loads with every setting} -body {
     set missing
 } -result {}
 
-foreach {name file message} {
-    reference design_no_reference.tcl {*: 'reference' is not set}
-    units     design_no_units.tcl     {*: reference has no units}
-    tap       design_tap.tcl          {*: resistor tap_segments must be fewer than its segments}
+# Copies of the project's design file with one line changed
+proc design {name pattern replacement} {
+    set channel [open [file join $::root design pauta_osc.tcl]]
+    set text [read $channel]
+    close $channel
+    regsub -line $pattern $text $replacement text
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+foreach {name pattern replacement message} {
+    reference {^set reference .*$} {}                                      {*: 'reference' is not set}
+    units     {^set reference .*$} {set reference {w 4 l 2}}                {*: reference has no units}
+    tap       {^set resistor .*$}  {set resistor {segments 10 tap_segments 10}} {*: resistor tap_segments must be fewer than its segments}
 } {
-    test osc-intent-$name "a design like $file fails" -body {
-        ::pauta::osc::intent [file join $cases $file]
+    test osc-intent-$name "a design file with '$replacement' fails" -body {
+        ::pauta::osc::intent [design $name.tcl $pattern $replacement]
     } -returnCodes error -match glob -result $message
 }
 
@@ -235,7 +249,20 @@ test osc-geometry-2 {a cell folder without pauta_vref fails} -body {
 } -returnCodes error -match glob -result {cell netlist */pauta_vref.spice is missing}
 
 test osc-geometry-3 {a MIM with a width that is not a number fails} -body {
-    ::pauta::osc::geometry [file join $cases garbled_cells]
+    set folder [file join $scratch garbled_cells]
+    file mkdir $folder
+    foreach path [glob -directory [file join $root cells] *.spice] {
+        file copy $path $folder
+    }
+    set path [file join $folder pauta_osc.spice]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    regsub -line {^(Xc vc vss sky130_fd_pr__cap_mim_m3_1) w=\S+} $text {\1 w=abc} text
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    ::pauta::osc::geometry $folder
 } -returnCodes error -match glob -result {*pauta_osc.spice: cannot read size 'w=abc' in: Xc vc vss *}
 
 # Command line
@@ -282,18 +309,6 @@ test osc-index-2 {a zero or garbled I_c is refused} -body {
 } -result {1 1}
 
 # Counts are whole numbers and infinities are refused
-proc design {name pattern replacement} {
-    set channel [open [file join $::root design pauta_osc.tcl]]
-    set text [read $channel]
-    close $channel
-    regsub -line $pattern $text $replacement text
-    set path [file join $::scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 test osc-count-1 {a resistor of 10.5 segments is refused} -body {
     ::pauta::osc::intent [design seg.tcl {^set resistor .*$} {set resistor {segments 10.5 tap_segments 4}}]
 } -returnCodes error -match glob -result {*segments*}

@@ -8,13 +8,7 @@ namespace eval ::pauta::design {
 
 # Read a design file into a dict: name, ports, devices, local nets, and any values it sets
 proc ::pauta::design::load {path} {
-    if {![file readable $path]} {
-        error "design file $path is missing or unreadable"
-    }
-    set channel [open $path]
-    set script [read $channel]
-    close $channel
-
+    set script [ReadScript $path]
     set interp [interp create -safe]
     set state [dict create name "" ports {} devices {} local {} values {}]
     interp alias $interp cell {} ::pauta::design::Cell $interp
@@ -24,15 +18,7 @@ proc ::pauta::design::load {path} {
     try {
         $interp eval $script
         set state [$interp eval {set ::pauta_state}]
-        foreach variable [$interp eval {info globals}] {
-            if {$variable in {pauta_state tcl_version tcl_patchLevel tcl_platform tcl_interactive env errorInfo errorCode}} {
-                continue
-            }
-            if {[$interp eval [list array exists $variable]]} {
-                continue
-            }
-            dict set state values $variable [$interp eval [list set $variable]]
-        }
+        dict set state values [Globals $interp {pauta_state}]
     } on error {message} {
         interp delete $interp
         error "$path: $message"
@@ -71,6 +57,32 @@ proc ::pauta::design::load {path} {
         }
     }
     return $state
+}
+
+# The text of a design file
+proc ::pauta::design::ReadScript {path} {
+    if {![file readable $path]} {
+        error "design file $path is missing or unreadable"
+    }
+    set channel [open $path]
+    set script [read $channel]
+    close $channel
+    return $script
+}
+
+# The scalar globals that a design script set, less Tcl's own and those in SKIP
+proc ::pauta::design::Globals {interp skip} {
+    set values [dict create]
+    foreach variable [$interp eval {info globals}] {
+        if {$variable in $skip || $variable in {tcl_version tcl_patchLevel tcl_platform tcl_interactive env errorInfo errorCode}} {
+            continue
+        }
+        if {[$interp eval [list array exists $variable]]} {
+            continue
+        }
+        dict set values $variable [$interp eval [list set $variable]]
+    }
+    return $values
 }
 
 # cell NAME PORTS

@@ -56,22 +56,11 @@ proc ::pauta::osc::ChargeCurrent {vs vref h iup idn} {
 
 # Read the design file's settings into a dict
 proc ::pauta::osc::intent {path} {
-    if {![file readable $path]} {
-        error "design file $path is missing or unreadable"
-    }
-    set channel [open $path]
-    set script [read $channel]
-    close $channel
+    set script [::pauta::design::ReadScript $path]
     set interp [interp create -safe]
     try {
         $interp eval $script
-        set values [dict create]
-        foreach name [$interp eval {info globals}] {
-            if {$name in {tcl_version tcl_patchLevel tcl_platform tcl_interactive env errorInfo errorCode}} {
-                continue
-            }
-            dict set values $name [$interp eval [list set $name]]
-        }
+        set values [::pauta::design::Globals $interp {}]
     } on error {message} {
         error "$path: $message"
     } finally {
@@ -807,17 +796,11 @@ proc ::pauta::osc::Report {intent sized geometry tables rows designPath} {
 # --- Command line ----------------------------------------------------------------
 
 proc ::pauta::osc::Options {arguments defaults usage} {
-    if {[llength $arguments] % 2} {
-        error "usage: $usage"
+    try {
+        return [::pauta::tables::Options $arguments $defaults]
+    } on error {message} {
+        error "$message; usage: $usage"
     }
-    set options $defaults
-    foreach {name value} $arguments {
-        if {![dict exists $defaults $name]} {
-            error "unknown option $name; usage: $usage"
-        }
-        dict set options $name $value
-    }
-    return $options
 }
 
 # pauta size DESIGN.tcl ?-cells DIR? ?-report PATH?
@@ -932,19 +915,27 @@ proc ::pauta::osc::RunComparator {process temp cell deck conditions} {
     set figures [::pauta::spice::run $wrapped -process $process -temp $temp -params $params \
         -folder [file join $folder run] -figures {delay_rise_ns delay_fall_ns hyst_mv idd_ua}]
     set rows {}
-    foreach index {0 1} vdd {0.9 1.1} {
+    foreach vdd {0.9 1.1} {
         lassign [dict get $conditions $vdd] vcm rate bias
-        set row [list $process $temp $vdd [format %.4g $vcm] [format %.4g $rate] [format %.4g [expr {$bias * 1e9}]]]
-        foreach name {delay_rise_ns delay_fall_ns hyst_mv idd_ua} {
+        lappend rows [list $process $temp $vdd [format %.4g $vcm] [format %.4g $rate] [format %.4g [expr {$bias * 1e9}]]]
+    }
+    return [AddFigures $rows $figures {delay_rise_ns delay_fall_ns hyst_mv idd_ua} "comparator bench at $process, $temp C"]
+}
+
+# Append each figure, printed once at 0.9 V and once at 1.1 V, to the two rows
+proc ::pauta::osc::AddFigures {rows figures names what} {
+    set result {}
+    foreach row $rows index {0 1} {
+        foreach name $names {
             set values [dict get $figures $name]
             if {[llength $values] != 2} {
-                error "comparator bench at $process, $temp C printed [llength $values] values of $name where 2 were expected"
+                error "$what printed [llength $values] values of $name where 2 were expected"
             }
             lappend row [format %.5g [lindex $values $index]]
         }
-        lappend rows [join $row ,]
+        lappend result [join $row ,]
     }
-    return $rows
+    return $result
 }
 
 # The oscillator's V_ref, mean ramp rate in V/us and comparator bias at 0.9 V and 1.1 V, from
@@ -976,7 +967,7 @@ proc ::pauta::cli::cmptiming {args} {
     set table ""
     if {[file exists $output] && [file exists [file join [dict get $options -cells] pauta_osc.spice]]} {
         set table [dict create cmp [::pauta::osc::ReadTiming $output] pulse ""]
-        puts "pauta cmptiming: input at the oscillator's V_ref and ramp rate, from [dict get $options -cells] and $output"
+        puts "pauta cmptiming: input at the oscillator's V_ref, ramp rate and bias, from [dict get $options -cells] and $output"
     } else {
         puts "pauta cmptiming: no sized oscillator yet, so the input is at VDD/2 and VDD x 1 MHz"
     }
@@ -1067,18 +1058,10 @@ proc ::pauta::osc::RunPulse {process temp cell conditions} {
     set figures [::pauta::spice::run $deck -process $process -temp $temp -folder [file join $folder run] \
         -figures {tps_ns tpr_ns vs_v}]
     set rows {}
-    foreach index {0 1} vdd {0.9 1.1} {
+    foreach vdd {0.9 1.1} {
         lassign [dict get $conditions $vdd] start capacitance iup idn
-        set row [list $process $temp $vdd [format %.4g $start] [format %.4g [expr {$capacitance * 1e15}]] \
+        lappend rows [list $process $temp $vdd [format %.4g $start] [format %.4g [expr {$capacitance * 1e15}]] \
             [format %.4g [expr {$iup * 1e9}]] [format %.4g [expr {$idn * 1e9}]]]
-        foreach name {tps_ns tpr_ns vs_v} {
-            set values [dict get $figures $name]
-            if {[llength $values] != 2} {
-                error "pulse deck at $process, $temp C printed [llength $values] values of $name where 2 were expected"
-            }
-            lappend row [format %.5g [lindex $values $index]]
-        }
-        lappend rows [join $row ,]
     }
-    return $rows
+    return [AddFigures $rows $figures {tps_ns tpr_ns vs_v} "pulse deck at $process, $temp C"]
 }
