@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 
 PAUTA := bin/pauta lib/pauta/main.tcl
 NETLIST_LIB := lib/pauta/design.tcl lib/pauta/netlist.tcl lib/pauta/files.tcl
-LAYOUT_LIB := $(wildcard lib/pauta/*.tcl)
+LAYOUT_LIB := $(wildcard lib/pauta/*.tcl lib/pauta/layout/*.tcl)
 TABLE_LIB := lib/pauta/tables.tcl lib/pauta/spice.tcl lib/pauta/files.tcl
 DESIGNS := signoff/pauta_osc signoff/pauta_ls
 

@@ -4,7 +4,6 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. lib pauta toml.tcl]
 source [file join $here .. lib pauta corners.tcl]
 set root [file dirname $here]
 set oscillator [file join $root signoff pauta_osc.limits.toml]
@@ -24,6 +23,7 @@ proc writeFile {name text} {
 set goodCorner "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.0\ntemp = 27\n"
 
 # Locked limits files
+puts "corners: limits files in [file join $root signoff]"
 test corners-read-1 {the oscillator corners are the five of the limits file} -body {
     ::pauta::corners::read $oscillator
 } -result {{name tt process tt vdd 1.0 temp 27} {name ss process ss vdd 1.0 temp 27} {name ff process ff vdd 1.0 temp 27} {name ss_rc_high process ss vdd 1.0 temp 27 res high cap high} {name ff_rc_low process ff vdd 1.0 temp 27 res low cap low}}
@@ -32,7 +32,12 @@ test corners-read-2 {the level shifter corners carry VDDH} -body {
     ::pauta::corners::read $shifter
 } -result {{name tt process tt vdd 1.0 temp 27 params {vddh 1.8}} {name ss process ss vdd 1.0 temp 27 params {vddh 1.8}} {name ff process ff vdd 1.0 temp 27 params {vddh 1.8}}}
 
+test corners-read-digits {floats keep their digits as written} -body {
+    ::pauta::corners::read [writeFile digits.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 0.90\ntemp = 1_000.0\nparams = {vddh = 18e-1}\n"]
+} -result {{name tt process tt vdd 0.90 temp 1000.0 params {vddh 18e-1}}}
+
 # Bad corner lists
+puts "corners: bad limits files in $scratch"
 foreach {name text message} {
     none            "kind = \"analog\"\n"                                   {no [[corner]] entries}
     no-temp         "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.0\n"  {corner tt has no temp}
@@ -58,9 +63,42 @@ test corners-bad-missing {a missing limits file fails} -body {
 
 test corners-bad-garbled {a garbled limits file fails with its line} -body {
     ::pauta::corners::read [writeFile garbled.toml "$goodCorner\ntemp 85\n"]
-} -returnCodes error -result "[file join $scratch garbled.toml]:7: expected '=', found '85'"
+} -returnCodes error -result "[file join $scratch garbled.toml]:7: Expected '=' after a key in a key/value pair"
+
+test corners-bad-later-value {a bad value in an array over several lines fails at its own line} -body {
+    ::pauta::corners::read [writeFile later.toml "temps = \[\n    -20,\n    27,\n    hot,\n\]\n$goodCorner"]
+} -returnCodes error -result "[file join $scratch later.toml]:4: Invalid value"
+
+test corners-bad-date {a TOML date fails, as JSON cannot hold it} -body {
+    ::pauta::corners::read [writeFile date.toml "$goodCorner\nmade = 2024-05-01\n"]
+} -returnCodes error -result "[file join $scratch date.toml]: corner\[1\].made = 2024-05-01 is a TOML date, which JSON cannot hold"
+
+test corners-bad-empty {an empty limits file has no corners} -body {
+    ::pauta::corners::read [writeFile empty.toml ""]
+} -returnCodes error -result "[file join $scratch empty.toml]: no \[\[corner\]\] entries"
+
+# Reader failures outside the file
+puts "corners: reader failures"
+test corners-bad-python {a missing python3 fails and says so} -setup {
+    set saved $::pauta::corners::python
+    set ::pauta::corners::python [file join $scratch python3]
+} -body {
+    ::pauta::corners::read [writeFile nopython.toml $goodCorner]
+} -cleanup {
+    set ::pauta::corners::python $saved
+} -returnCodes error -result "[file join $scratch nopython.toml]: reading TOML needs python3 (3.11 or later), but '[file join $scratch python3]' could not be run: no such file or directory"
+
+test corners-bad-output {reader output that is not JSON fails} -setup {
+    set saved $::pauta::corners::python
+    set ::pauta::corners::python {sh -c {echo hello} sh}
+} -body {
+    ::pauta::corners::read [writeFile output.toml $goodCorner]
+} -cleanup {
+    set ::pauta::corners::python $saved
+} -returnCodes error -result "[file join $scratch output.toml]: 'sh -c {echo hello} sh' printed something other than a JSON object: hello"
 
 # Points a row spans
+puts "corners: points of spec rows"
 test corners-points-1 {the frequency row spans 27 points, temperature slowest} -body {
     set points [::pauta::corners::points $oscillator freq]
     list [llength $points] [lindex $points 0] [lindex $points 1] [lindex $points 3] [lindex $points end]

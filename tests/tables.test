@@ -388,7 +388,7 @@ test tables-corners-1 {every point of every spec row of the limits files has tab
     set count 0
     foreach file {pauta_osc.limits.toml pauta_ls.limits.toml} {
         set path [file join $root signoff $file]
-        foreach spec [dict get [::pauta::toml::read $path] spec] {
+        foreach spec [dict get [::pauta::corners::readToml $path] spec] {
             set row [dict get $spec name]
             foreach point [::pauta::corners::points $path $row] {
                 incr count

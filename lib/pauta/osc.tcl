@@ -135,15 +135,19 @@ proc ::pauta::osc::Sized {size} {
 
 # The four cells as design dicts, from the intent and the sized values
 proc ::pauta::osc::build {intent sized} {
+    set iref [ReferenceCell $intent $sized]
+    set vref [DividerCell $intent $sized]
+    set pulseCell [PulseCell $intent]
+    set top [TopCell $intent $sized]
+    return [list $iref $vref $pulseCell $top]
+}
+
+# Return pauta_iref: reference, mirrors and the comparator's bias generator
+proc ::pauta::osc::ReferenceCell {intent sized} {
     set p pfet_01v8_lvt
     set n nfet_01v8_lvt
     set reference [Sized [dict get $intent reference]]
     set nmos [Sized [dict get $intent nmos_diode]]
-    set logic [dict get $intent logic]
-    set nw [dict get $logic nw]
-    set nl [dict get $logic nl]
-    set pw [dict get $logic pw]
-    set pl [dict get $logic pl]
 
     # Reference, mirrors and the comparator bias
     set devices [dict create]
@@ -165,6 +169,8 @@ proc ::pauta::osc::build {intent sized} {
     dict set devices mbk [Device $p {k p1 vdd vdd} $bw [dict get $bias sense_l]]
     dict set devices mbs [Device $n {k nd vss vss} $bw [dict get $bias sink_l]]
     dict set devices mbst [Device $p {n1 k vdd vdd} [dict get $bias start_w] [dict get $bias start_l]]
+
+    # Split the multiplier's resistor into segments
     set count [dict get $bias rb_segments]
     set top rb
     for {set index 1} {$index <= $count} {incr index} {
@@ -173,9 +179,11 @@ proc ::pauta::osc::build {intent sized} {
             w 0.35 l [dict get $sized bias_segment_um] units 1]
         set top $bottom
     }
-    set iref [dict create name pauta_iref ports {vdd vss g cp cn ibias} devices $devices]
+    return [dict create name pauta_iref ports {vdd vss g cp cn ibias} devices $devices]
+}
 
-    # Reference resistor with its tap
+# Return pauta_vref: the reference resistor with its tap
+proc ::pauta::osc::DividerCell {intent sized} {
     set resistor [dict get $intent resistor]
     set count [dict get $resistor segments]
     set below [dict get $resistor tap_segments]
@@ -193,16 +201,25 @@ proc ::pauta::osc::build {intent sized} {
             w 0.35 l [dict get $sized segment_um] units 1]
         set top $bottom
     }
-    set vref [dict create name pauta_vref ports {g vref vss} devices $devices]
+    return [dict create name pauta_vref ports {g vref vss} devices $devices]
+}
 
-    # Pulse generator: delayed complement d, set pulse sb = nand(q, d), reset pulse r = nor(q, d)
+# Return pauta_pulse: delayed complement d, set pulse sb = nand(q, d), reset pulse r = nor(q, d)
+proc ::pauta::osc::PulseCell {intent} {
+    set p pfet_01v8_lvt
+    set n nfet_01v8_lvt
+    lassign [LogicSizes $intent] nw nl pw pl
     set pulse [dict get $intent pulse]
     set side [dict get $pulse c_side_um]
+
+    # Delay q into d
     set devices [dict create]
     dict set devices mi1n [Device $n {ob q vss vss} $nw $nl]
     dict set devices mi1p [Device $p {ob q vdd vdd} $pw $pl]
     dict set devices rp [dict create model res_xhigh_po_0p35 pins {ob d vss} w 0.35 l [dict get $pulse r_um] units 1]
     dict set devices cp [Device cap_mim_m3_1 {d vss} $side $side]
+
+    # Add the nand and nor gates
     dict set devices mna1 [Device $n {sb q na vss} $nw $nl]
     dict set devices mna2 [Device $n {na d vss vss} $nw $nl]
     dict set devices mnap1 [Device $p {sb q vdd vdd} $pw $pl]
@@ -211,12 +228,21 @@ proc ::pauta::osc::build {intent sized} {
     dict set devices mno2 [Device $n {r d vss vss} $nw $nl]
     dict set devices mnop1 [Device $p {r q no vdd} $pw $pl]
     dict set devices mnop2 [Device $p {no d vdd vdd} $pw $pl]
+
+    # Add the set and reset switches
     dict set devices mset [Device $p {s sb vdd vdd} {*}[Sized [dict get $intent set_switch]]]
     dict set devices mds [Device $p {vc vc s s} {*}[Sized [dict get $intent set_diode]]]
     dict set devices mrst [Device $n {vc r vss vss} {*}[Sized [dict get $intent reset_switch]]]
-    set pulseCell [dict create name pauta_pulse ports {vdd vss q vc d} devices $devices]
+    return [dict create name pauta_pulse ports {vdd vss q vc d} devices $devices]
+}
 
-    # Top: timing capacitor, steering switches, output buffer from the filtered d
+# Return pauta_osc: timing capacitor, steering switches, output buffer from the filtered d
+proc ::pauta::osc::TopCell {intent sized} {
+    set p pfet_01v8_lvt
+    set n nfet_01v8_lvt
+    lassign [LogicSizes $intent] nw nl pw pl
+
+    # Add capacitor, switches and buffer
     set devices [dict create]
     dict set devices c [Device cap_mim_m3_1 {vc vss} [dict get $sized mim_side_um] [dict get $sized mim_side_um]]
     dict set devices msp [Device $p {vc q cp vdd} {*}[Sized [dict get $intent charge_switch]]]
@@ -226,14 +252,20 @@ proc ::pauta::osc::build {intent sized} {
     dict set devices mo1p [Device $p {od d vdd vdd} [dict get $buffer pw] [dict get $buffer pl]]
     dict set devices mo2n [Device $n {out od vss vss} $nw $nl]
     dict set devices mo2p [Device $p {out od vdd vdd} $pw $pl]
+
+    # Place the other cells
     set instances [dict create]
     dict set instances iref [dict create cell pauta_iref pins {vdd vss g cp cn nb}]
     dict set instances vref [dict create cell pauta_vref pins {g vref vss}]
     dict set instances cmp [dict create cell pauta_cmp pins {vdd vss vc vref nb q}]
     dict set instances pulse [dict create cell pauta_pulse pins {vdd vss q vc d}]
-    set top [dict create name pauta_osc ports {vdd vss vc out} devices $devices instances $instances]
+    return [dict create name pauta_osc ports {vdd vss vc out} devices $devices instances $instances]
+}
 
-    return [list $iref $vref $pulseCell $top]
+# Width and length of the logic gates' nmos and pmos, as nw nl pw pl
+proc ::pauta::osc::LogicSizes {intent} {
+    set logic [dict get $intent logic]
+    return [list [dict get $logic nw] [dict get $logic nl] [dict get $logic pw] [dict get $logic pl]]
 }
 
 # --- Reading the netlists back ------------------------------------------------------
@@ -440,14 +472,47 @@ proc ::pauta::osc::model {geometry tables intent process temp vdd {tc 0}} {
     if {[dict exists $tables pulse] && [dict get $tables pulse] ne ""} {
         set pulse [timing [dict get $tables pulse] $process $temp $vdd]
     }
-    set p pfet_01v8_lvt
-    set n nfet_01v8_lvt
 
-    # Reference current from I (R) = VDD - V_SG(I)
+    # Find the reference, tap and comparator figures
+    lassign [ReferenceCurrent $geometry $passive $process $temp $vdd $tc] iref vsg resistance
+    set vg [expr {$vdd - $vsg}]
+    set vref [expr {$iref * [Resistance $passive [dict get $geometry below] $tc]}]
+    set h [expr {[dict get $timing hyst_mv] * 1e-3}]
+    set td [expr {([dict get $timing delay_rise_ns] + [dict get $timing delay_fall_ns]) / 2.0 * 1e-9}]
+
+    set tp [PulseWidth $geometry $passive $intent $pulse $process $temp $vdd $tc]
+    set capacitance [TimingCapacitance $geometry $passive $intent $process $temp]
+
+    # Charge source, at the mean of its drain voltage over the rising ramp
+    set charge [dict get $geometry charge]
+    set vcUp [expr {($vref + $h / 2.0) / 2.0}]
+    set iup [expr {[Width $charge] * 1e-6 * [Lookup pfet_01v8_lvt $process $temp id_w -l [dict get $charge l] -vds [expr {$vdd - $vcUp}] -vgs $vsg]}]
+
+    lassign [CopyCurrent $geometry $process $temp $vdd $iref $vsg] icopy vgsN
+    set ibias [BiasCurrent $geometry $passive $process $temp $tc]
+    lassign [SetLevel $geometry $pulse $process $temp $vdd $capacitance $tp $vg $vref $h $vgsN] vs idn
+    if {$vs <= $vref + $h} {
+        error "model at $process, $temp C, $vdd V: the set level $vs V does not clear V_ref $vref V"
+    }
+
+    set ic [ChargeCurrent $vs $vref $h $iup $idn]
+    set half [expr {$vs / 2.0}]
+    set period [period $capacitance $half $h $ic $td $tp]
+    return [dict create f_mhz [expr {1e-6 / $period}] period_s $period i_ref $iref v_g $vg v_ref $vref \
+        v_s $vs h $h t_d $td t_p $tp c $capacitance i_up $iup i_dn $idn i_c $ic i_copy $icopy \
+        i_bias $ibias r_ohm $resistance cmp_idd [expr {[dict get $timing idd_ua] * 1e-6}] \
+        t_rise [expr {[dict get $timing delay_rise_ns] * 1e-9}]]
+}
+
+# Return the reference current, its V_SG and the resistance, from I (R) = VDD - V_SG(I)
+proc ::pauta::osc::ReferenceCurrent {geometry passive process temp vdd tc} {
+    set p pfet_01v8_lvt
     set reference [dict get $geometry reference]
     set widthRef [Width $reference]
     set lengthRef [dict get $reference l]
     set resistance [Resistance $passive [dict get $geometry segments] $tc]
+
+    # Bisect on the current
     set low 1e-9
     set high 5e-6
     for {set step 0} {$step < 60} {incr step} {
@@ -461,13 +526,14 @@ proc ::pauta::osc::model {geometry tables intent process temp vdd {tc 0}} {
     }
     set iref [expr {sqrt($low * $high)}]
     set vsg [Lookup $p $process $temp vgs -l $lengthRef -diode 1 -id_w [expr {$iref * 1e6 / $widthRef}]]
-    set vg [expr {$vdd - $vsg}]
-    set vref [expr {$iref * [Resistance $passive [dict get $geometry below] $tc]}]
-    set h [expr {[dict get $timing hyst_mv] * 1e-3}]
-    set td [expr {([dict get $timing delay_rise_ns] + [dict get $timing delay_fall_ns]) / 2.0 * 1e-9}]
+    return [list $iref $vsg $resistance]
+}
 
-    # Pulse width from the pulse generator's table, or before there is one from its RC to the
-    # logic threshold at half the supply, with the gates of the nand and the nor on d
+# Pulse width from the pulse generator's table, or before there is one from its RC to the
+# logic threshold at half the supply, with the gates of the nand and the nor on d
+proc ::pauta::osc::PulseWidth {geometry passive intent pulse process temp vdd tc} {
+    set p pfet_01v8_lvt
+    set n nfet_01v8_lvt
     set logic [dict get $intent logic]
     set gates [expr {2.0 * [dict get $logic nw] * [Lookup $n $process $temp cgg_w -l [dict get $logic nl] -vds 0.05 -vgs [expr {$vdd / 2.0}]] \
         + 2.0 * [dict get $logic pw] * [Lookup $p $process $temp cgg_w -l [dict get $logic pl] -vds 0.05 -vgs [expr {$vdd / 2.0}]]}]
@@ -477,24 +543,27 @@ proc ::pauta::osc::model {geometry tables intent process temp vdd {tc 0}} {
     if {$pulse ne ""} {
         set tp [expr {([dict get $pulse tps_ns] + [dict get $pulse tpr_ns]) / 2.0 * 1e-9}]
     }
+    return $tp
+}
 
-    # Timing capacitance: MIM, the input pair's gate, the set diode's gate when it is off,
-    # and the intent's wiring and junctions
+# Timing capacitance: MIM, the input pair's gate, the set diode's gate when it is off,
+# and the intent's wiring and junctions
+proc ::pauta::osc::TimingCapacitance {geometry passive intent process temp} {
+    set p pfet_01v8_lvt
     set input [dict get $geometry input]
     set pairGate [Lookup $p $process $temp cgg_w -l [dict get $input l] -vds 0.2 -vgs 0.4]
     set setDiode [dict get $geometry set_diode]
     set diodeGate [Lookup $p $process $temp cgg_w -l [dict get $setDiode l] -vds 0.05 -vgs 0]
     set extra [dict get $intent timing_capacitor]
-    set capacitance [expr {[Mim $passive [dict get $geometry mim]] \
+    return [expr {[Mim $passive [dict get $geometry mim]] \
         + 1e-15 * ($pairGate * [Width $input] / 2.0 + $diodeGate * [Width $setDiode] \
         + [dict get $extra wiring_ff] + [dict get $extra junction_ff])}]
+}
 
-    # Charge source, at the mean of its drain voltage over the rising ramp
-    set charge [dict get $geometry charge]
-    set vcUp [expr {($vref + $h / 2.0) / 2.0}]
-    set iup [expr {[Width $charge] * 1e-6 * [Lookup $p $process $temp id_w -l [dict get $charge l] -vds [expr {$vdd - $vcUp}] -vgs $vsg]}]
-
-    # Copy into the nmos diode
+# Return the current copied into the nmos diode and that diode's V_GS
+proc ::pauta::osc::CopyCurrent {geometry process temp vdd iref vsg} {
+    set p pfet_01v8_lvt
+    set n nfet_01v8_lvt
     set copy [dict get $geometry copy]
     set nmos [dict get $geometry nmos]
     set vgsN [Lookup $n $process $temp vgs -l [dict get $nmos l] -diode 1 -id_w [expr {$iref * 1e6 / [Width $nmos]}]]
@@ -502,8 +571,11 @@ proc ::pauta::osc::model {geometry tables intent process temp vdd {tc 0}} {
         set icopy [expr {[Width $copy] * 1e-6 * [Lookup $p $process $temp id_w -l [dict get $copy l] -vds [expr {$vdd - $vgsN}] -vgs $vsg]}]
         set vgsN [Lookup $n $process $temp vgs -l [dict get $nmos l] -diode 1 -id_w [expr {$icopy * 1e6 / [Width $nmos]}]]
     }
+    return [list $icopy $vgsN]
+}
 
-    # Comparator bias: I R_b = V_GS(I) - V_GS(I / K) of the multiplier's pair
+# Comparator bias: I R_b = V_GS(I) - V_GS(I / K) of the multiplier's pair
+proc ::pauta::osc::BiasCurrent {geometry passive process temp tc} {
     set biasDevice [dict get $geometry bias]
     set biasR [Resistance $passive [dict get $geometry bias_segments] $tc]
     set biasBits [dict create w [dict get $biasDevice w] l [dict get $biasDevice l] k [dict get $geometry bias_k]]
@@ -517,10 +589,17 @@ proc ::pauta::osc::model {geometry tables intent process temp vdd {tc 0}} {
             set low $ibias
         }
     }
+    return $ibias
+}
 
-    # Set level from the pulse generator's table, or before there is one from the replica
-    # diode's current falling as C nV_T / t on top of the discharge current. The discharge
-    # source is taken at the mean of its drain voltage over the falling ramp
+# Set level from the pulse generator's table, or before there is one from the replica
+# diode's current falling as C nV_T / t on top of the discharge current. The discharge
+# source is taken at the mean of its drain voltage over the falling ramp. Returns the
+# set level and the discharge current
+proc ::pauta::osc::SetLevel {geometry pulse process temp vdd capacitance tp vg vref h vgsN} {
+    set p pfet_01v8_lvt
+    set n nfet_01v8_lvt
+    set setDiode [dict get $geometry set_diode]
     set widthSet [Width $setDiode]
     set discharge [dict get $geometry discharge]
     set slope 0.04
@@ -538,17 +617,7 @@ proc ::pauta::osc::model {geometry tables intent process temp vdd {tc 0}} {
         set vcDown [expr {($vs + $vref - $h / 2.0) / 2.0}]
         set idn [expr {[Width $discharge] * 1e-6 * [Lookup $n $process $temp id_w -l [dict get $discharge l] -vds $vcDown -vgs $vgsN]}]
     }
-    if {$vs <= $vref + $h} {
-        error "model at $process, $temp C, $vdd V: the set level $vs V does not clear V_ref $vref V"
-    }
-
-    set ic [ChargeCurrent $vs $vref $h $iup $idn]
-    set half [expr {$vs / 2.0}]
-    set period [period $capacitance $half $h $ic $td $tp]
-    return [dict create f_mhz [expr {1e-6 / $period}] period_s $period i_ref $iref v_g $vg v_ref $vref \
-        v_s $vs h $h t_d $td t_p $tp c $capacitance i_up $iup i_dn $idn i_c $ic i_copy $icopy \
-        i_bias $ibias r_ohm $resistance cmp_idd [expr {[dict get $timing idd_ua] * 1e-6}] \
-        t_rise [expr {[dict get $timing delay_rise_ns] * 1e-9}]]
+    return [list $vs $idn]
 }
 
 # --- Sizing ---------------------------------------------------------------------
@@ -674,6 +743,15 @@ proc ::pauta::osc::Fixed {value digits} {
 
 # The sizing report, in reStructuredText
 proc ::pauta::osc::Report {intent sized geometry tables rows designPath} {
+    set lines [ReportIntroduction $designPath]
+    lappend lines {*}[ReportSizedValues $intent $sized]
+    lappend lines {*}[ReportFrequency $rows]
+    lappend lines {*}[ReportBranches $rows]
+    return [join $lines \n]\n
+}
+
+# Lines of the report's title and its account of the model
+proc ::pauta::osc::ReportIntroduction {designPath} {
     set lines {}
     lappend lines ".. Generated by pauta size from $designPath (lib/pauta/osc.tcl); edit those, not this file."
     lappend lines ""
@@ -698,6 +776,12 @@ proc ::pauta::osc::Report {intent sized geometry tables rows designPath} {
     lappend lines "both tables. The thesis form (Soltani, Chapter 4, Section 4.2.1) is the case"
     lappend lines "V_s = VDD."
     lappend lines ""
+    return $lines
+}
+
+# Lines of the table of sized values
+proc ::pauta::osc::ReportSizedValues {intent sized} {
+    set lines {}
     lappend lines "Sized values"
     lappend lines "------------"
     lappend lines ""
@@ -718,8 +802,12 @@ proc ::pauta::osc::Report {intent sized geometry tables rows designPath} {
         lappend lines "   * - $name" "     - $value" "     - $from"
     }
     lappend lines ""
+    return $lines
+}
 
-    # Frequency at every point
+# Lines of the frequency at every point, and the verdict on its change over supply
+proc ::pauta::osc::ReportFrequency {rows} {
+    set lines {}
     lappend lines "Predicted frequency"
     lappend lines "-------------------"
     lappend lines ""
@@ -745,6 +833,8 @@ proc ::pauta::osc::Report {intent sized geometry tables rows designPath} {
         set worst [expr {max($worst, abs([dict get $row dfreq_pct]))}]
     }
     lappend lines ""
+
+    # Judge the worst change
     if {$worst < 2.0} {
         lappend lines "The largest predicted change over supply is [Fixed $worst 2] %, under the 2 % that"
         lappend lines "the design needs before layout."
@@ -753,14 +843,20 @@ proc ::pauta::osc::Report {intent sized geometry tables rows designPath} {
         lappend lines "the design needs before layout, so it does not go on to layout as sized."
     }
     lappend lines ""
+    return $lines
+}
 
-    # Branch currents at the worst point for current
+# Lines of the branch currents at the worst point for current
+proc ::pauta::osc::ReportBranches {rows} {
     set point [dict create]
     foreach row $rows {
         if {[dict get $row process] eq "ff" && [dict get $row temp] == 85} {
             set point [dict get $row point1.1]
         }
     }
+
+    # Write the heading and table header
+    set lines {}
     lappend lines "Branch currents"
     lappend lines "---------------"
     lappend lines ""
@@ -775,6 +871,8 @@ proc ::pauta::osc::Report {intent sized geometry tables rows designPath} {
     lappend lines "   * - branch"
     lappend lines "     - predicted"
     lappend lines "     - plan"
+
+    # Add one row a branch, then their sum
     set branches [Branches $point]
     set sum 0.0
     foreach {name label plan} {
@@ -790,7 +888,7 @@ proc ::pauta::osc::Report {intent sized geometry tables rows designPath} {
     }
     lappend lines "   * - sum of the modelled branches" "     - [Fixed $sum 0]" "     - 1,500 planned, 2,000 limit"
     lappend lines ""
-    return [join $lines \n]\n
+    return $lines
 }
 
 # --- Command line ----------------------------------------------------------------

@@ -24,22 +24,34 @@ namespace eval ::pauta::spice {
 
 # Run one deck in its own folder and return its printed figures as name -> values
 proc ::pauta::spice::run {deck args} {
-    variable program
+    variable root
+
+    set options [ReadOptions $args]
+    set lines [ReadDeck $deck]
+    set folder [RunFolder [dict get $options -folder] $root $deck]
+    set runDeck [WriteRunDeck $deck $lines $folder $options]
+    set log [RunNgspice $runDeck $deck]
+    return [Figures $log [dict get $options -figures] $deck]
+}
+
+# Return the run options as a dict, checked against the known kits and processes
+proc ::pauta::spice::ReadOptions {arguments} {
     variable kits
     variable processes
-    variable root
 
     # Read options
     set options [dict create -figures {} -kit sky130 -process "" -temp "" -params {} -folder ""]
-    if {[llength $args] % 2} {
-        error "spice run: options come in pairs, not '$args'"
+    if {[llength $arguments] % 2} {
+        error "spice run: options come in pairs, not '$arguments'"
     }
-    foreach {option value} $args {
+    foreach {option value} $arguments {
         if {![dict exists $options $option]} {
             error "spice run: unknown option $option (known: [join [dict keys $options] {, }])"
         }
         dict set options $option $value
     }
+
+    # Check kit, process and temperature
     set kit [dict get $options -kit]
     if {$kit ni $kits} {
         error "spice run: kit '$kit' is not known; known kits: $kits"
@@ -52,7 +64,13 @@ proc ::pauta::spice::run {deck args} {
     if {$temp ne "" && ![IsNumber $temp]} {
         error "spice run: temperature '$temp' is not a number"
     }
-    set params [dict get $options -params]
+
+    CheckParams [dict get $options -params]
+    return $options
+}
+
+# Fail unless the parameters are plain names with numeric values
+proc ::pauta::spice::CheckParams {params} {
     if {[llength $params] % 2} {
         error "spice run: -params needs name value pairs, not '$params'"
     }
@@ -64,6 +82,11 @@ proc ::pauta::spice::run {deck args} {
             error "spice run: parameter $name value '$value' is not a number"
         }
     }
+}
+
+# Return the deck's lines, once ngspice and the deck are both found
+proc ::pauta::spice::ReadDeck {deck} {
+    variable program
 
     if {![file isfile $deck] || ![file readable $deck]} {
         error "spice run: deck $deck is missing or unreadable"
@@ -75,9 +98,11 @@ proc ::pauta::spice::run {deck args} {
     if {[llength $lines] == 0} {
         error "spice run: deck $deck is empty"
     }
+    return $lines
+}
 
-    # Make the run folder
-    set folder [dict get $options -folder]
+# Return the normalized run folder, made fresh or checked to be empty
+proc ::pauta::spice::RunFolder {folder root deck} {
     if {$folder eq ""} {
         set folder [NewFolder $root [file rootname [file tail $deck]]]
     } else {
@@ -87,27 +112,44 @@ proc ::pauta::spice::run {deck args} {
             error "spice run: run folder $folder is not empty"
         }
     }
-    set folder [file normalize $folder]
+    return [file normalize $folder]
+}
 
-    # Write the run deck and its ngspice settings
+# Write the run deck and its ngspice settings, and return the run deck's path
+proc ::pauta::spice::WriteRunDeck {deck lines folder options} {
+    set process [dict get $options -process]
+    set temp [dict get $options -temp]
+
+    # Add corner lines after the title
     set header {}
     if {$process ne ""} {
-        lappend header ".lib [KitLibrary $kit] $process"
+        lappend header ".lib [KitLibrary [dict get $options -kit]] $process"
     }
     if {$temp ne ""} {
         lappend header ".temp $temp"
     }
+
+    # Resolve paths and add parameters
     set body [Resolve [lrange $lines 1 end] [file dirname [file normalize $deck]]]
     set paramLines {}
-    foreach {name value} $params {
+    foreach {name value} [dict get $options -params] {
         lappend paramLines ".param $name=$value"
     }
     set body [InsertBeforeEnd $body $paramLines]
+
+    # Write deck and settings
     set runDeck [file join $folder [file tail $deck]]
     WriteText $runDeck [join [list [lindex $lines 0] {*}$header {*}$body] \n]\n
     WriteText [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+    return $runDeck
+}
+
+# Run ngspice on the run deck and return the path of its log
+proc ::pauta::spice::RunNgspice {runDeck deck} {
+    variable program
 
     # Run ngspice from the run folder, which is where it looks for .spiceinit
+    set folder [file dirname $runDeck]
     set log [file join $folder ngspice.log]
     set here [pwd]
     cd $folder
@@ -123,8 +165,7 @@ proc ::pauta::spice::run {deck args} {
         }
         error "spice run: ngspice failed on $deck: $message\nlog: $log"
     }
-
-    return [Figures $log [dict get $options -figures] $deck]
+    return $log
 }
 
 # Parse a log into figures, failing on any error line or bad requested figure.

@@ -420,6 +420,7 @@ proc ::pauta::tables::read {path} {
     return $table
 }
 
+# Read a device table file into a dict of its grid, curves and diodes
 proc ::pauta::tables::Parse {path} {
     variable columns
     set lines [ReadTableLines $path]
@@ -435,11 +436,28 @@ proc ::pauta::tables::Parse {path} {
     }
     CheckColumns $path [lindex $lines $number] $columns
 
+    lassign [GroupRows $path $lines $number] curves diodes
+    if {[dict size $curves] == 0} {
+        error "table $path has no rows"
+    }
+    lassign [CheckGrid $path $curves] lengths drains gates curves
+    set currents [CheckDiodes $path $diodes $lengths]
+
+    set steps {}
+    if {[dict exists $::pauta::tables::devices $device steps]} {
+        set steps [dict get $::pauta::tables::devices $device steps]
+    }
+    return [dict create path $path device $device process $process temp $temp steps $steps \
+        lengths $lengths drains $drains gates $gates curves $curves diodes $diodes currents $currents]
+}
+
+# Return the rows after the header line as curves by length and drain voltage, and diodes by length
+proc ::pauta::tables::GroupRows {path lines number} {
+    variable columns
+
     # Rows, grouped by length and drain voltage
     set curveColumns [dict create]
     set diodeColumns [dict create]
-    set curves [dict create]
-    set diodes [dict create]
     foreach line [lrange $lines $number+1 end] {
         incr number
         set fields [split $line ,]
@@ -472,16 +490,19 @@ proc ::pauta::tables::Parse {path} {
     }
 
     # Regroup the columns by curve
+    set curves [dict create]
+    set diodes [dict create]
     dict for {key values} $curveColumns {
         dict set curves [lrange $key 0 1] [lindex $key 2] $values
     }
     dict for {key values} $diodeColumns {
         dict set diodes [lindex $key 0] [lindex $key 1] $values
     }
-    if {[dict size $curves] == 0} {
-        error "table $path has no rows"
-    }
+    return [list $curves $diodes]
+}
 
+# Return the lengths, drain voltages and gate voltages of the curves, and the curves without their gate voltages
+proc ::pauta::tables::CheckGrid {path curves} {
     # The grid must be whole: every length at every drain voltage on the same gate voltages
     set lengths [lsort -real -unique [lmap key [dict keys $curves] {lindex $key 0}]]
     set drains [lsort -real -unique [lmap key [dict keys $curves] {lindex $key 1}]]
@@ -504,28 +525,28 @@ proc ::pauta::tables::Parse {path} {
     if {[llength $gates] < 2} {
         error "table $path: fewer than two gate voltages"
     }
-    set currents {}
-    if {[dict size $diodes]} {
-        if {[lsort -real [dict keys $diodes]] ne $lengths} {
-            error "table $path: the diode rows are not at the lengths of the other rows"
-        }
-        foreach length $lengths {
-            set these [dict get $diodes $length id_w]
-            if {$currents eq ""} {
-                set currents $these
-            } elseif {$these ne $currents} {
-                error "table $path: the diode currents at L $length um differ from the others"
-            }
-        }
-        CheckRising $path $currents "diode currents"
-    }
+    return [list $lengths $drains $gates $curves]
+}
 
-    set steps {}
-    if {[dict exists $::pauta::tables::devices $device steps]} {
-        set steps [dict get $::pauta::tables::devices $device steps]
+# Return the forced currents that the diodes share, which must rise; none without diode rows
+proc ::pauta::tables::CheckDiodes {path diodes lengths} {
+    set currents {}
+    if {[dict size $diodes] == 0} {
+        return $currents
     }
-    return [dict create path $path device $device process $process temp $temp steps $steps \
-        lengths $lengths drains $drains gates $gates curves $curves diodes $diodes currents $currents]
+    if {[lsort -real [dict keys $diodes]] ne $lengths} {
+        error "table $path: the diode rows are not at the lengths of the other rows"
+    }
+    foreach length $lengths {
+        set these [dict get $diodes $length id_w]
+        if {$currents eq ""} {
+            set currents $these
+        } elseif {$these ne $currents} {
+            error "table $path: the diode currents at L $length um differ from the others"
+        }
+    }
+    CheckRising $path $currents "diode currents"
+    return $currents
 }
 
 # Lines of a table file without its trailer, which must count the rows
