@@ -10,14 +10,19 @@ counts as much as their length.
 Measured runs
 -------------
 
-The figures below come from ``CI=true taskset -c 0,1 bash .ci/run`` in a fresh
-clone of commit 088f271 with a copy of ``shared/`` beside it and the Debian
-packages already installed. The time of each bench run is the time between
-its deck and its last output in ``build/signoff/pauta_osc/spec``, so it holds
-the 8 s or so that every ngspice process spends loading the kit's models. The
-layout of ``pauta_cmp`` and the four tables were timed in earlier clones under
-``taskset -c 0,1``: the tables at commit fbe19ee, the layout at 054d2d7
-(``make build/gds/pauta_cmp.gds`` after a change of the design file).
+The figures below come from ``CI=true taskset -c 0,1 bash .ci/run`` in fresh
+clones with a copy of ``shared/`` beside them and the Debian packages already
+installed. The unit tests and the whole run were timed at commit 9ca2e89, which
+splits the layout generator and the unit tests by step and reads the limits
+files through python3. The bench rows were timed at commit 088f271, whose
+cells and benches are the same (the spec and faults checks of both runs gave
+the same figures, compared item by item in ``report.json``). The time of each
+bench run is the time between its deck and its last output in
+``build/signoff/pauta_osc/spec``, so it holds the 8 s or so that every ngspice
+process spends loading the kit's models. The layout of ``pauta_cmp`` and the
+four tables were timed in earlier clones under ``taskset -c 0,1``: the tables
+at commit fbe19ee, the layout at 054d2d7 (``make build/gds/pauta_cmp.gds``
+after a change of the design file).
 
 .. list-table::
    :header-rows: 1
@@ -28,12 +33,18 @@ layout of ``pauta_cmp`` and the four tables were timed in earlier clones under
      - core-seconds
    * - unit tests (``tclsh tests/all.tcl``)
      - 1
-     - 46.1
-     - 46.1
-   * - of which ``tests/layout.test``, with two Magic builds
+     - 65.7
+     - 65.7
+   * - of which ``tests/layout_plan.test``, with four device probes and
+       plans (one of them the comparator's, against its committed Magic
+       script) and two Magic builds
      - 1
-     - 14.9
-     - 14.9
+     - 27.1
+     - 27.1
+   * - of which ``tests/layout_magic.test``, with two Magic builds
+     - 1
+     - 4.3
+     - 4.3
    * - of which ``tests/osc_timing.test``, with one ngspice run of the
        comparator's bench
      - 1
@@ -52,10 +63,10 @@ layout of ``pauta_cmp`` and the four tables were timed in earlier clones under
      - 1
      - 1.3
      - 1.3
-   * - ``signoff run signoff/pauta_osc.toml``, whole; spec took 568 s and
-       faults 556 s of it
+   * - ``signoff run signoff/pauta_osc.toml``, whole; spec took 534 s and
+       faults 567 s of it (9ca2e89)
      - 1
-     - about 1,130
+     - about 1,110
      - about 2,250
    * - of which bench ``cmp`` on the extracted netlist
      - 6
@@ -82,9 +93,9 @@ layout of ``pauta_cmp`` and the four tables were timed in earlier clones under
      - 108
      - 556
      - about 1,100
-   * - the whole ``.ci/run``
+   * - the whole ``.ci/run`` (9ca2e89)
      - 1
-     - 1,209
+     - 1,205
      -
 
 ``make timing``, which reruns the comparator's bench and the pulse

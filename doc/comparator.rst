@@ -276,6 +276,12 @@ chosen against an estimate of the coupling between sensitive nets. Every port
 is labelled on metal in the top cell. ``make`` runs it with ``magic -dnull
 -noconsole`` into ``build/``.
 
+The generator is in ``lib/pauta/layout/``, one file a step (the README lists
+them). ``tests/layout_plan.test`` holds the script that it writes for
+``pauta_cmp`` to a committed copy, ``tests/cases/pauta_cmp.magic.tcl``, line
+for line, so a change to the generator that moves any shape of the comparator
+fails that test.
+
 The design file names the high-impedance nodes with ``local a b c n2 x``. The
 placement keeps their devices next to each other, and each is joined beside
 its row and carried across the channel by one straight metal2 wire, under the

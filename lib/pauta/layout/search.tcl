@@ -245,34 +245,32 @@ proc ::pauta::layout::RunCandidates {widerOrder i movers} {
 # the local nets pay.
 proc ::pauta::layout::ArrangementCost {shapes weights locals widerRow narrowerRow left conflictCost widerOrder narrowerStates} {
     variable sizes
-    variable costs
     set passing [expr {[dict get $sizes stub] + [dict get $sizes stub_space]}]
     set widerShapes [dict get $shapes $widerRow]
     set narrowerShapes [dict get $shapes $narrowerRow]
 
     # Pack the wider row, then slide the narrower one under it
     lassign [PackWider $widerShapes $widerOrder $left [llength $weights]] widerPlaced widerTotal widerCount right
-    lassign [SlideNarrower $narrowerShapes $narrowerStates $weights $widerTotal $widerCount $left $right] chosen starts
+    set starts [SlideNarrower $narrowerShapes $narrowerStates $weights $widerTotal $widerCount $left $right]
     set narrowerPlaced {}
     foreach state $narrowerStates start $starts {
         lappend narrowerPlaced [list [llength $narrowerPlaced] $state $start]
     }
-    set widerList [TerminalList $widerShapes $widerPlaced]
-    set narrowerList [TerminalList $narrowerShapes $narrowerPlaced]
+    set lists [dict create \
+        $widerRow [lsort -integer -index 0 [TerminalList $widerShapes $widerPlaced]] \
+        $narrowerRow [lsort -integer -index 0 [TerminalList $narrowerShapes $narrowerPlaced]]]
 
     # Add up spans, the most spans over one place, terminals, neighbouring stubs of different
     # sensitive nets, and stubs that meet
-    set cost [SpanCost 0.0 $weights $locals [list $widerList $narrowerList]]
-    set cost [NeighbourCost $cost $weights $locals [list [lsort -integer -index 0 $widerList] \
-        [lsort -integer -index 0 $narrowerList]]]
-    set sorted [dict create $widerRow [lsort -integer -index 0 $widerList] $narrowerRow [lsort -integer -index 0 $narrowerList]]
-    set conflicts [Conflicts [dict get $sorted n] [dict get $sorted p] $passing]
+    set cost [SpanCost 0.0 $weights $locals [dict values $lists]]
+    set cost [NeighbourCost $cost $weights $locals [dict values $lists]]
+    set conflicts [Conflicts [dict get $lists n] [dict get $lists p] $passing]
     set cost [expr {$cost + $conflictCost * $conflicts}]
 
     # Price the local nets that cannot be wired beside their rows
     set localCost 0.0
     if {[llength $locals]} {
-        set localCost [LocalCost [localWiring $sorted $locals $passing]]
+        set localCost [LocalCost [localWiring $lists $locals $passing]]
     }
     return [list [expr {$cost + $localCost}] [dict create $widerRow $widerPlaced $narrowerRow $narrowerPlaced] $localCost]
 }
@@ -303,7 +301,7 @@ proc ::pauta::layout::PackWider {widerShapes widerOrder left netCount} {
 }
 
 # Slide the narrower row's blocks to the mean of the terminals they connect to, first those of
-# the wider row, then those of both rows. Returns the shape of each block and its start.
+# the wider row, then those of both rows. Returns the start of each block.
 proc ::pauta::layout::SlideNarrower {narrowerShapes narrowerStates weights widerTotal widerCount left right} {
     set chosen {}
     set starts {}
@@ -337,7 +335,7 @@ proc ::pauta::layout::SlideNarrower {narrowerShapes narrowerStates weights wider
             lset starts [lindex $entry 1] $start
         }
     }
-    return [list $chosen $starts]
+    return $starts
 }
 
 # Return {target block width first last} for each slid block, its target the weighted mean of the

@@ -45,6 +45,7 @@ HOME and prints `signoff/pending`.
 | tool | used for |
 |---|---|
 | tclsh 8.6 with tcllib | the tool (`bin/pauta`) and its tests |
+| python3 3.11 or later | reads the limits files with its standard `tomllib` |
 | ngspice 45 | benches and the tool's own runs |
 | Magic | layout, with the sky130A device generators under `$PDK_ROOT` |
 | sky130A (`$PDK_ROOT`) | models (`libs.tech/combined/sky130.lib.spice`) and Magic technology |
@@ -57,19 +58,43 @@ everything that failed is listed in `signoff/pending`, which `make test`
 accepts while the project is being built. `SIGNOFF FAIL` or `SIGNOFF ERROR`
 fails the test.
 
-tcllib has no TOML reader, so the small one in `lib/pauta/toml.tcl` reads the
-limits files. Every other package named by the statement of work is used as
-named.
+tcllib has no TOML reader, so `lib/pauta/toml_json.py` reads the limits files
+with Python's `tomllib` and prints them as JSON, which the tool reads with
+tcllib's `json`. A missing or garbled file, or one without corners, stops the
+tool with the file's name (and the line, for a garbled file). Every other
+package named by the statement of work is used as named.
 
 ## Layout of the repository
 
 | path | content |
 |---|---|
 | `bin/pauta`, `lib/pauta/` | the tool: `pauta netlist DESIGN`, `pauta layout DESIGN`, `pauta tables`, `pauta lookup`, `pauta tablecheck`, `pauta size DESIGN`, `pauta cmptiming`, `pauta predict` (the post step of bench `freq`) |
+| `lib/pauta/layout.tcl`, `lib/pauta/layout/` | the layout generator: its dimensions, costs and wiring estimates in `layout.tcl`, and one file a step (below) |
 | `tables/` | generated device and passive tables, committed |
 | `design/` | design intent of each cell, and the studies behind it |
 | `cells/` | generated SPICE subcircuits, committed |
 | `benches/` | ngspice testbenches that signoff runs |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
-| `tests/` | tcltest files; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults that signoff applies |
+| `tests/` | tcltest files, those of the layout generator one a step (`layout_*.test`, with shared helpers in `layout_helpers.tcl`); `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults that signoff applies |
 | `doc/` | the comparator and oscillator notes, the sizing report, the device tables, the design review table, the CI budget |
+
+`pauta layout` runs the steps of `lib/pauta/layout/` in this order:
+
+| file | step |
+|---|---|
+| `nets.tcl` | sorts each net's terminals into the nfet and pfet rows, finds the ring nets and weighs every net |
+| `probe.tcl` | draws each distinct device once with the kit's generator in Magic and reads its shapes back |
+| `geometry.tcl` | finds the strips and gate pads of each generated device and its ways to connect |
+| `place.tcl` | pairs matched devices, nests pairs that share local nets and groups the devices into blocks |
+| `search.tcl` | orders and places the blocks of both rows against a wiring cost |
+| `local.tcl` | wires the local nets beside their rows |
+| `channel.tcl` | gives every other net a track row in the channel, against a capacitance estimate |
+| `route.tcl` | draws the stubs, joins, ties, via2s and tracks |
+| `ring.tcl` | draws the p-tap and n-tap rings and the n-well |
+| `plan.tcl` | plans the cell through the steps above, and stacks the rings, rows and channel |
+| `magic.tcl` | runs the probe and the plan, writes the Magic script, runs it and reads its DRC status |
+
+`tests/layout_plan.test` holds the Magic script that `pauta layout` writes for
+`pauta_cmp` to the committed `tests/cases/pauta_cmp.magic.tcl`, line for line.
+After a change to `design/pauta_cmp.tcl`, run `make` and copy
+`build/pauta_cmp/pauta_cmp.magic.tcl` over it.
