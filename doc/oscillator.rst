@@ -95,10 +95,10 @@ Leakage
 -------
 
 The pfet lvt devices leak 156 nA/um at L 0.35 um and 29 nA/um at L 0.5 um at
-ff, 85 C (device tables, V_SG = 0, V_SD = 0.5 V). The switches into ``vc`` are
-drawn at L 1 um, and the logic's pfets at L 0.5 um. With the set switch at
-L 0.35 um the oscillator stopped at ff, 85 C, with the leakage into the replica
-diode balancing the discharge current.
+ff, 85 C (device tables, V_SG = 0, V_SD = 0.5 V). The pfet switches into
+``vc`` and the logic's pfets are drawn at L 1 um (``design/pauta_osc.tcl``).
+With the set switch at L 0.35 um the oscillator stopped at ff, 85 C, with the
+leakage into the replica diode balancing the discharge current.
 
 Output
 ------

@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $root lib pauta files.tcl]
 source [file join $root lib pauta design.tcl]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] pauta-design-test-[pid]]
 file delete -force $scratch
@@ -72,6 +73,10 @@ test design-local-no-cell {a local statement before the cell fails} -body {
 test design-bad-missing {a missing file fails} -body {
     ::pauta::design::load [file join $scratch nosuch.tcl]
 } -returnCodes error -result "design file [file join $scratch nosuch.tcl] is missing or unreadable"
+
+test design-bad-folder {a folder in the place of a design file fails as missing} -body {
+    ::pauta::design::load $scratch
+} -returnCodes error -result "design file $scratch is missing or unreadable"
 
 foreach {name text message} {
     model           "device m1 nfet_9v9 {a a b b} -w 1 -l 1"             {device m1: model 'nfet_9v9' is not one of: nfet_01v8_lvt pfet_01v8_lvt nfet_01v8 pfet_01v8 nfet_03v3_nvt}

@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
+source [file join $root lib pauta files.tcl]
 source [file join $root lib pauta design.tcl]
 source [file join $root lib pauta layout.tcl]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] pauta-layout-test-[pid]]

@@ -11,7 +11,7 @@ proc planOf {path args} {
     set routes [::pauta::layout::routes $design]
     set folder [file join $::scratch probe-[file rootname [file tail $path]]]
     file mkdir $folder
-    ::pauta::layout::writeFile [file join $folder probe.tcl] [::pauta::layout::probeScript $design $routes]
+    ::pauta::files::write [file join $folder probe.tcl] [::pauta::layout::probeScript $design $routes]
     ::pauta::layout::runMagic probe.tcl $folder [file join $folder magic.log]
     ::pauta::layout::plan $design $routes [::pauta::layout::readProbe $folder]
 }

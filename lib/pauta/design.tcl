@@ -61,13 +61,7 @@ proc ::pauta::design::load {path} {
 
 # The text of a design file
 proc ::pauta::design::ReadScript {path} {
-    if {![file readable $path]} {
-        error "design file $path is missing or unreadable"
-    }
-    set channel [open $path]
-    set script [read $channel]
-    close $channel
-    return $script
+    return [::pauta::files::read $path "design file $path is missing or unreadable"]
 }
 
 # The scalar globals that a design script set, less Tcl's own and those in SKIP

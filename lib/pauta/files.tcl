@@ -23,6 +23,19 @@ proc ::pauta::files::write {path text} {
     }
 }
 
+# Return the whole text of a file, or fail with the given message when it is missing or unreadable
+proc ::pauta::files::read {path missing} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error $missing
+    }
+    set channel [open $path]
+    try {
+        return [::read $channel]
+    } finally {
+        close $channel
+    }
+}
+
 # Print a value to six decimals without float noise (0.30000000000000004 becomes 0.3)
 proc ::pauta::files::decimal {value} {
     set text [string trimright [string trimright [format %.6f $value] 0] .]

@@ -532,6 +532,9 @@ proc ::pauta::osc::ReferenceCurrent {geometry passive process temp vdd tc} {
 # Pulse width from the pulse generator's table, or before there is one from its RC to the
 # logic threshold at half the supply, with the gates of the nand and the nor on d
 proc ::pauta::osc::PulseWidth {geometry passive intent pulse process temp vdd tc} {
+    if {$pulse ne ""} {
+        return [expr {([dict get $pulse tps_ns] + [dict get $pulse tpr_ns]) / 2.0 * 1e-9}]
+    }
     set p pfet_01v8_lvt
     set n nfet_01v8_lvt
     set logic [dict get $intent logic]
@@ -539,11 +542,7 @@ proc ::pauta::osc::PulseWidth {geometry passive intent pulse process temp vdd tc
         + 2.0 * [dict get $logic pw] * [Lookup $p $process $temp cgg_w -l [dict get $logic pl] -vds 0.05 -vgs [expr {$vdd / 2.0}]]}]
     set pulseR [Resistance $passive [list [dict get $geometry pulse_r l]] $tc]
     set pulseC [expr {[Mim $passive [dict get $geometry pulse_c]] + $gates * 1e-15}]
-    set tp [expr {$pulseR * $pulseC * log(2.0)}]
-    if {$pulse ne ""} {
-        set tp [expr {([dict get $pulse tps_ns] + [dict get $pulse tpr_ns]) / 2.0 * 1e-9}]
-    }
-    return $tp
+    return [expr {$pulseR * $pulseC * log(2.0)}]
 }
 
 # Timing capacitance: MIM, the input pair's gate, the set diode's gate when it is off,
@@ -597,27 +596,30 @@ proc ::pauta::osc::BiasCurrent {geometry passive process temp tc} {
 # source is taken at the mean of its drain voltage over the falling ramp. Returns the
 # set level and the discharge current
 proc ::pauta::osc::SetLevel {geometry pulse process temp vdd capacitance tp vg vref h vgsN} {
+    if {$pulse ne ""} {
+        set vs [dict get $pulse vs_v]
+        return [list $vs [DischargeCurrent $geometry $process $temp $vs $vref $h $vgsN]]
+    }
     set p pfet_01v8_lvt
-    set n nfet_01v8_lvt
     set setDiode [dict get $geometry set_diode]
     set widthSet [Width $setDiode]
-    set discharge [dict get $geometry discharge]
     set slope 0.04
     set vs $vg
     for {set step 0} {$step < 5} {incr step} {
-        set vcDown [expr {($vs + $vref - $h / 2.0) / 2.0}]
-        set idn [expr {[Width $discharge] * 1e-6 * [Lookup $n $process $temp id_w -l [dict get $discharge l] -vds $vcDown -vgs $vgsN]}]
+        set idn [DischargeCurrent $geometry $process $temp $vs $vref $h $vgsN]
         set iend [expr {$capacitance * $slope / $tp + $idn}]
         set density [expr {$iend * 1e6 / $widthSet}]
         set slope [expr {1.0 / [Lookup $p $process $temp gm_id -l [dict get $setDiode l] -diode 1 -id_w $density]}]
         set vs [expr {$vdd - [Lookup $p $process $temp vgs -l [dict get $setDiode l] -diode 1 -id_w $density]}]
     }
-    if {$pulse ne ""} {
-        set vs [dict get $pulse vs_v]
-        set vcDown [expr {($vs + $vref - $h / 2.0) / 2.0}]
-        set idn [expr {[Width $discharge] * 1e-6 * [Lookup $n $process $temp id_w -l [dict get $discharge l] -vds $vcDown -vgs $vgsN]}]
-    }
     return [list $vs $idn]
+}
+
+# Discharge current from the set level, at the mean of its drain voltage over the falling ramp
+proc ::pauta::osc::DischargeCurrent {geometry process temp vs vref h vgsN} {
+    set discharge [dict get $geometry discharge]
+    set vcDown [expr {($vs + $vref - $h / 2.0) / 2.0}]
+    return [expr {[Width $discharge] * 1e-6 * [Lookup nfet_01v8_lvt $process $temp id_w -l [dict get $discharge l] -vds $vcDown -vgs $vgsN]}]
 }
 
 # --- Sizing ---------------------------------------------------------------------
@@ -1038,15 +1040,15 @@ proc ::pauta::osc::AddFigures {rows figures names what} {
 
 # The oscillator's V_ref, mean ramp rate in V/us and comparator bias at 0.9 V and 1.1 V, from
 # the model with the present timing table, or the bench's own VDD/2, VDD x 1 MHz and 25 nA
-# where there is no oscillator yet
-proc ::pauta::osc::Conditions {process temp cells design table} {
+# where there is no oscillator yet (an empty table)
+proc ::pauta::osc::Conditions {process temp geometry intent table} {
     set conditions [dict create]
     foreach vdd {0.9 1.1} {
         if {$table eq ""} {
             dict set conditions $vdd [list [expr {$vdd / 2.0}] $vdd 25e-9]
             continue
         }
-        set point [model [geometry $cells] $table [intent $design] $process $temp $vdd]
+        set point [model $geometry $table $intent $process $temp $vdd]
         dict set conditions $vdd [list [dict get $point v_ref] [expr {[dict get $point i_c] / [dict get $point c] * 1e-6}] \
             [dict get $point i_bias]]
     }
@@ -1063,8 +1065,12 @@ proc ::pauta::cli::cmptiming {args} {
 
     # Conditions from the sized oscillator when there is one and a table to start from
     set table ""
+    set geometry ""
+    set intent ""
     if {[file exists $output] && [file exists [file join [dict get $options -cells] pauta_osc.spice]]} {
         set table [dict create cmp [::pauta::osc::ReadTiming $output] pulse ""]
+        set geometry [::pauta::osc::geometry [dict get $options -cells]]
+        set intent [::pauta::osc::intent [dict get $options -design]]
         puts "pauta cmptiming: input at the oscillator's V_ref, ramp rate and bias, from [dict get $options -cells] and $output"
     } else {
         puts "pauta cmptiming: no sized oscillator yet, so the input is at VDD/2 and VDD x 1 MHz"
@@ -1075,7 +1081,7 @@ proc ::pauta::cli::cmptiming {args} {
     foreach process $::pauta::osc::processes {
         foreach temp $::pauta::osc::temps {
             puts "pauta cmptiming: $process, $temp C"
-            set conditions [::pauta::osc::Conditions $process $temp [dict get $options -cells] [dict get $options -design] $table]
+            set conditions [::pauta::osc::Conditions $process $temp $geometry $intent $table]
             lappend lines {*}[::pauta::osc::RunComparator $process $temp [dict get $options -cell] [dict get $options -deck] $conditions]
         }
     }
@@ -1097,7 +1103,7 @@ proc ::pauta::cli::cmptiming {args} {
             puts "pauta cmptiming: pulse generator at $process, $temp C"
             set conditions [dict create]
             foreach vdd {0.9 1.1} {
-                set point [::pauta::osc::model [::pauta::osc::geometry $cells] $table [::pauta::osc::intent [dict get $options -design]] $process $temp $vdd]
+                set point [::pauta::osc::model $geometry $table $intent $process $temp $vdd]
                 set overshoot [expr {[dict get $point i_up] / [dict get $point c] * [dict get $point t_rise]}]
                 dict set conditions $vdd [list [expr {[dict get $point v_ref] + [dict get $point h] / 2.0 + $overshoot}] \
                     [dict get $point c] [dict get $point i_up] [dict get $point i_dn]]

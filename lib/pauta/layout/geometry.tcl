@@ -76,12 +76,7 @@ proc ::pauta::layout::Shift {box dx dy} {
 
 # Read the paint of a .mag file in internal units: a dict of layer -> boxes, and the generator parameters
 proc ::pauta::layout::readMag {path} {
-    if {![file readable $path]} {
-        error "cell file $path is missing"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [::pauta::files::read $path "cell file $path is missing"] \n]
     if {[lindex $lines 0] ne "magic"} {
         error "$path is not a Magic cell"
     }

@@ -87,28 +87,12 @@ proc ::pauta::layout::runMagic {script folder log} {
 
 # Read the status that the Magic script writes last: DRC count, DRC reasons, placement failures
 proc ::pauta::layout::readStatus {path} {
-    if {![file readable $path]} {
-        error "Magic wrote no status file $path"
-    }
-    set channel [open $path]
-    set report [read $channel]
-    close $channel
+    set report [::pauta::files::read $path "Magic wrote no status file $path"]
     if {[catch {dict size $report}] || [lsort [dict keys $report]] ne {drc failures why}
             || ![string is integer -strict [dict get $report drc]] || [dict get $report drc] < 0} {
         error "unreadable Magic status in $path"
     }
     return $report
-}
-
-# Write a file through a temporary name
-proc ::pauta::layout::writeFile {path text} {
-    file mkdir [file dirname $path]
-    set temporary $path.[pid].tmp
-    set channel [open $temporary w]
-    fconfigure $channel -translation lf -encoding utf-8
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force -- $temporary $path
 }
 
 # Draw a design: probe the devices, plan, run Magic, check its outputs
@@ -123,14 +107,14 @@ proc ::pauta::layout::build {source} {
     # Probe the generated devices
     file delete -force $probeFolder
     file mkdir $probeFolder
-    writeFile [file join $probeFolder probe.tcl] [probeScript $design $routes]
+    ::pauta::files::write [file join $probeFolder probe.tcl] [probeScript $design $routes]
     runMagic probe.tcl $probeFolder [file normalize [file join $probeFolder magic.log]]
     set devices [readProbe $probeFolder]
 
     # Plan and draw the cell
     set plan [plan $design $routes $devices]
     set script [file join $folder $name.magic.tcl]
-    writeFile $script [magicScript $plan $source]
+    ::pauta::files::write $script [magicScript $plan $source]
     set mag [file join build mag $name.mag]
     set gds [file join build gds $name.gds]
     set status [file join $folder magic.status]

@@ -30,12 +30,7 @@ proc ::pauta::layout::probeScript {design routes} {
 # Read the probe's cell list into a dict of {generator parameters} -> geometry
 proc ::pauta::layout::readProbe {folder} {
     set path [file join $folder devices.txt]
-    if {![file readable $path]} {
-        error "the device probe wrote no $path"
-    }
-    set channel [open $path]
-    set entries [split [string trim [read $channel]] \n]
-    close $channel
+    set entries [split [string trim [::pauta::files::read $path "the device probe wrote no $path"]] \n]
     set devices [dict create]
     foreach entry $entries {
         lassign $entry key cell placed
