@@ -13,7 +13,7 @@ DESIGNS := signoff/pauta_osc signoff/pauta_ls
 TABLES = $(shell $(TCLSH) bin/pauta tables -names)
 REBUILT_TABLES := nfet_01v8_lvt/ss_m20 pfet_01v8_lvt/ff_85 nfet_03v3_nvt/tt_27 passives/tt_27
 
-.PHONY: all cells tables timing test clean
+.PHONY: all cells tables timing test study-supply study-draws clean
 
 OSC_CELLS := pauta_osc pauta_iref pauta_vref pauta_pulse
 OSC_LIB := lib/pauta/osc.tcl lib/pauta/tables.tcl $(NETLIST_LIB)
@@ -82,6 +82,14 @@ test: all
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
+
+# Bench supply on the oscillator with the comparator extracted from its layout, beside the schematic one
+study-supply:
+	SIGNOFF="$(SIGNOFF)" $(TCLSH) design/study/supply/run.tcl
+
+# Wide mismatch draws of bench freq on the schematic at five points, about 480 runs; CORES=N sets the cores
+study-draws:
+	SIGNOFF="$(SIGNOFF)" $(TCLSH) design/study/draws/run.tcl
 
 clean:
 	rm -rf build

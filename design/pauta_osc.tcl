@@ -1,7 +1,8 @@
 # pauta_osc design intent
 
-# Centre of the frequency row, with the kit's resistor temperature coefficients applied
-set target {process tt temp 27 vdd 1.0 f_mhz 1.0}
+# Centre of the frequency row, with the kit's resistor temperature coefficients applied. It lies
+# 3 % below 1.0 MHz, because the corrected frequency at ff, 85 C, 0.9 V runs about 30 % above it
+set target {process tt temp 27 vdd 1.0 f_mhz 0.97}
 
 # Reference: a pfet diode into the resistor, so that I_c follows V_g = VDD - V_SG. The
 # capacitor swings from 0 V to a set level that follows V_g, which cancels V_SG from the
@@ -34,8 +35,10 @@ set set_switch {w 2 l 1}
 set set_diode {w 4 l 2 units 1}
 set reset_switch {w 0.42 l 1}
 
-# Pulse width from one resistor segment of pulse_r_um and a MIM square of pulse_c_side_um
-set pulse {r_um 68 c_side_um 6.2}
+# Pulse width from one resistor segment of pulse_r_um and a MIM square of pulse_c_side_um.
+# The set pulse lasts long enough for the replica diode to take vc close to V_g, so that
+# V_s follows V_g over supply
+set pulse {r_um 116 c_side_um 6.2}
 
 # Logic of the pulse generator and the output buffer's second stage; pfets at L 1 um limit the
 # leakage and the crowbar current at ff, 85 C

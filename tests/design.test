@@ -37,10 +37,10 @@ test design-good-2 {variables set by the design are kept as values} -body {
 # Local nets
 set localHeader "cell c {a b}\ndevice m1 nfet_01v8 {x a y b} -w 1 -l 0.15\ndevice m2 pfet_01v8 {y x x a} -w 1 -l 0.15\n"
 
-test design-local-default {a design without local nets has an empty list of them and nothing else new} -body {
+test design-local-default {a design without local nets has an empty list of them, and the keys of a design are these} -body {
     set design [::pauta::design::load [file join $root tests cases netlist_small.tcl]]
     list [dict get $design local] [dict keys $design]
-} -result {{} {name ports devices local values}}
+} -result {{} {name ports devices local pairs decision values}}
 
 test design-local-1 {local nets are kept in the order named, over several statements, and are no values} -body {
     set design [loadText local "${localHeader}local y\nlocal x\n"]
@@ -68,6 +68,40 @@ foreach {name text message} {
 test design-local-no-cell {a local statement before the cell fails} -body {
     loadText local-nocell "local x\n$localHeader"
 } -returnCodes error -result "[file join $scratch local-nocell.tcl]: local comes before its cell"
+
+# Pairs and the decision node
+puts "design: pairs and the decision node"
+test design-pair-1 {pairs are kept in order and the decision as node and output} -body {
+    set design [loadText pairs "${localHeader}pair m1 m2\npair m2 m3\ndevice m3 nfet_01v8 {a y b b} -w 1 -l 0.15\ndecision y b\n"]
+    list [dict get $design pairs] [dict get $design decision] [dict get $design values]
+} -result {{{m1 m2} {m2 m3}} {y b} {}}
+
+test design-pair-2 {the comparator declares its pairs and its decision node} -body {
+    set design [::pauta::design::load [file join $root design pauta_cmp.tcl]]
+    list [llength [dict get $design pairs]] [dict get $design decision]
+} -result {7 {n2 out}}
+
+foreach {name text message} {
+    unknown         "pair m1 m9"                 {pair m1 m9: no device m9}
+    unknown-first   "pair m9 m1"                 {pair m9 m1: no device m9}
+    twice           "pair m1 m2\npair m1 m2"     {pair m1 m2 is named twice}
+    twice-reversed  "pair m1 m2\npair m2 m1"     {pair m2 m1 is named twice}
+    same            "pair m1 m1"                 {pair m1 m1 names one device twice}
+    not-port        "decision x y"               {decision output y is not a port}
+    no-node         "decision z b"               {decision node z reaches no device}
+    second          "decision x b\ndecision y a" {a second decision node y is named}
+    net-name        "decision x b=1"             {decision: net 'b=1' is not a plain net name}
+} {
+    test design-pair-bad-$name "a bad pair or decision fails: $name" -body {
+        loadText pair-$name "$localHeader$text\n"
+    } -returnCodes error -result "[file join $scratch pair-$name.tcl]: $message"
+}
+
+foreach statement {"pair m1 m2" "decision x b"} {
+    test design-pair-no-cell-[lindex $statement 0] "$statement before the cell fails" -body {
+        loadText nocell-[lindex $statement 0] "$statement\n$localHeader"
+    } -returnCodes error -result "[file join $scratch nocell-[lindex $statement 0].tcl]: [lindex $statement 0] comes before its cell"
+}
 
 # Bad designs
 test design-bad-missing {a missing file fails} -body {

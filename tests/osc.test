@@ -169,6 +169,33 @@ foreach {name file message} {
     } -returnCodes error -match glob -result $message
 }
 
+# Overdrive and delay of each decision
+puts "osc: comparator decisions as overdrive and delay"
+
+test osc-decision-1 {two rows give the hand values of overdrive and delay, and the delay at a third slope} -body {
+    set table [::pauta::osc::ReadTiming [file join $cases timing_decision.csv]]
+    nearAll [::pauta::osc::decision $table tt 27 0.5e6] \
+        {x_rise 0.024 t0_rise 40e-9 delay_rise 88e-9 x_fall 0 t0_fall 90e-9 delay_fall 90e-9}
+} -result 1
+
+test osc-decision-2 {each row's own slope gives back its delay, at both ends} -body {
+    set table [::pauta::osc::ReadTiming [file join $cases timing_decision.csv]]
+    list [near [dict get [::pauta::osc::decision $table tt 27 0.4e6] delay_rise] 100e-9 1e-15] \
+        [near [dict get [::pauta::osc::decision $table tt 27 0.6e6] delay_rise] 80e-9 1e-15]
+} -result {1 1}
+
+test osc-decision-3 {two rows at the same ramp rate fail} -body {
+    ::pauta::osc::decision [::pauta::osc::ReadTiming [file join $cases timing_rates.csv]] tt 27 0.5e6
+} -returnCodes error -result {the comparator timing table at tt, 27.0 C needs two different positive ramp rates}
+
+test osc-decision-4 {a slope that is not positive fails} -body {
+    ::pauta::osc::decision [::pauta::osc::ReadTiming [file join $cases timing_decision.csv]] tt 27 0
+} -returnCodes error -result {decision: ramp slope '0' must be a positive number}
+
+test osc-decision-5 {a temperature without rows fails} -body {
+    ::pauta::osc::decision [::pauta::osc::ReadTiming [file join $cases timing_decision.csv]] tt 85 0.5e6
+} -returnCodes error -result {the comparator timing table has no row at tt, 85.0 C}
+
 # Corrected frequency
 puts "osc: frequency with the resistor coefficients"
 

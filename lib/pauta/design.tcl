@@ -10,8 +10,10 @@ namespace eval ::pauta::design {
 proc ::pauta::design::load {path} {
     set script [ReadScript $path]
     set interp [interp create -safe]
-    set state [dict create name "" ports {} devices {} local {} values {}]
+    set state [dict create name "" ports {} devices {} local {} pairs {} decision {} values {}]
     interp alias $interp cell {} ::pauta::design::Cell $interp
+    interp alias $interp pair {} ::pauta::design::Pair $interp
+    interp alias $interp decision {} ::pauta::design::Decision $interp
     interp alias $interp device {} ::pauta::design::Device $interp
     interp alias $interp local {} ::pauta::design::Local $interp
     $interp eval [list set ::pauta_state $state]
@@ -38,6 +40,24 @@ proc ::pauta::design::load {path} {
     foreach port [dict get $state ports] {
         if {[llength [lsearch -all -exact $nets $port]] < 2} {
             error "$path: port $port reaches no device"
+        }
+    }
+
+    # Check the pairs and the decision node against the finished device list
+    foreach pair [dict get $state pairs] {
+        foreach name $pair {
+            if {![dict exists $state devices $name]} {
+                error "$path: pair [join $pair]: no device $name"
+            }
+        }
+    }
+    if {[llength [dict get $state decision]]} {
+        lassign [dict get $state decision] node output
+        if {$node ni $nets} {
+            error "$path: decision node $node reaches no device"
+        }
+        if {$output ni [dict get $state ports]} {
+            error "$path: decision output $output is not a port"
         }
     }
 
@@ -179,5 +199,41 @@ proc ::pauta::design::Local {interp args} {
         }
         dict lappend state local $net
     }
+    $interp eval [list set ::pauta_state $state]
+}
+
+# pair FIRST SECOND: two devices whose mismatch moves the decision
+proc ::pauta::design::Pair {interp first second} {
+    set state [$interp eval {set ::pauta_state}]
+    if {[dict get $state name] eq ""} {
+        error "pair comes before its cell"
+    }
+    if {$first eq $second} {
+        error "pair $first $second names one device twice"
+    }
+    foreach pair [dict get $state pairs] {
+        if {[lsort $pair] eq [lsort [list $first $second]]} {
+            error "pair $first $second is named twice"
+        }
+    }
+    dict lappend state pairs [list $first $second]
+    $interp eval [list set ::pauta_state $state]
+}
+
+# decision NODE OUTPUT: the node where the decision is made, and the output that feeds back
+proc ::pauta::design::Decision {interp node output} {
+    set state [$interp eval {set ::pauta_state}]
+    if {[dict get $state name] eq ""} {
+        error "decision comes before its cell"
+    }
+    if {[llength [dict get $state decision]]} {
+        error "a second decision node $node is named"
+    }
+    foreach net [list $node $output] {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
+            error "decision: net '$net' is not a plain net name"
+        }
+    }
+    dict set state decision [list $node $output]
     $interp eval [list set ::pauta_state $state]
 }

@@ -478,7 +478,6 @@ proc ::pauta::osc::model {geometry tables intent process temp vdd {tc 0}} {
     set vg [expr {$vdd - $vsg}]
     set vref [expr {$iref * [Resistance $passive [dict get $geometry below] $tc]}]
     set h [expr {[dict get $timing hyst_mv] * 1e-3}]
-    set td [expr {([dict get $timing delay_rise_ns] + [dict get $timing delay_fall_ns]) / 2.0 * 1e-9}]
 
     set tp [PulseWidth $geometry $passive $intent $pulse $process $temp $vdd $tc]
     set capacitance [TimingCapacitance $geometry $passive $intent $process $temp]
@@ -497,11 +496,54 @@ proc ::pauta::osc::model {geometry tables intent process temp vdd {tc 0}} {
 
     set ic [ChargeCurrent $vs $vref $h $iup $idn]
     set half [expr {$vs / 2.0}]
+
+    # Comparator decisions at this point's own ramp, as an overdrive over the ramp and a delay
+    set decision [decision [dict get $tables cmp] $process $temp [expr {$ic / $capacitance}]]
+    set td [expr {([dict get $decision delay_rise] + [dict get $decision delay_fall]) / 2.0}]
+    set overdrive [expr {[dict get $decision x_rise] + [dict get $decision x_fall]}]
+
     set period [period $capacitance $half $h $ic $td $tp]
     return [dict create f_mhz [expr {1e-6 / $period}] period_s $period i_ref $iref v_g $vg v_ref $vref \
         v_s $vs h $h t_d $td t_p $tp c $capacitance i_up $iup i_dn $idn i_c $ic i_copy $icopy \
         i_bias $ibias r_ohm $resistance cmp_idd [expr {[dict get $timing idd_ua] * 1e-6}] \
-        t_rise [expr {[dict get $timing delay_rise_ns] * 1e-9}]]
+        t_rise [dict get $decision delay_rise] x_cmp $overdrive \
+        t_0 [expr {([dict get $decision t0_rise] + [dict get $decision t0_fall]) / 2.0}] \
+        x [expr {$h + $overdrive - ($vg - $vs)}]]
+}
+
+# Each comparator decision split into an overdrive X that the ramp must cover and a delay
+# t_0, from its delays at the two supplies of the timing table, d = t_0 + X / s, and its
+# delay at the ramp slope SLOPE in V/s; SI units
+proc ::pauta::osc::decision {table process temp slope} {
+    set temp [expr {double($temp)}]
+    if {![dict exists $table $process $temp]} {
+        error "the comparator timing table has no row at $process, $temp C"
+    }
+    if {![::pauta::spice::IsNumber $slope] || $slope <= 0} {
+        error "decision: ramp slope '$slope' must be a positive number"
+    }
+    set rows [dict get $table $process $temp]
+    set supplies [lsort -real [dict keys $rows]]
+    if {[llength $supplies] != 2} {
+        error "the comparator timing table has [llength $supplies] supplies at $process, $temp C, not 2"
+    }
+    lassign $supplies low high
+    set slopeLow [expr {[dict get $rows $low rate_v_per_us] * 1e6}]
+    set slopeHigh [expr {[dict get $rows $high rate_v_per_us] * 1e6}]
+    if {$slopeLow <= 0 || $slopeHigh <= 0 || abs($slopeLow - $slopeHigh) < 1e-6 * $slopeHigh} {
+        error "the comparator timing table at $process, $temp C needs two different positive ramp rates"
+    }
+    set result [dict create]
+    foreach edge {rise fall} {
+        set delayLow [expr {[dict get $rows $low delay_${edge}_ns] * 1e-9}]
+        set delayHigh [expr {[dict get $rows $high delay_${edge}_ns] * 1e-9}]
+        set x [expr {($delayLow - $delayHigh) / (1.0 / $slopeLow - 1.0 / $slopeHigh)}]
+        set t0 [expr {$delayLow - $x / $slopeLow}]
+        dict set result x_$edge $x
+        dict set result t0_$edge $t0
+        dict set result delay_$edge [expr {max(0.0, $t0 + $x / $slope)}]
+    }
+    return $result
 }
 
 # Return the reference current, its V_SG and the resistance, from I (R) = VDD - V_SG(I)
@@ -748,6 +790,7 @@ proc ::pauta::osc::Report {intent sized geometry tables rows designPath} {
     set lines [ReportIntroduction $designPath]
     lappend lines {*}[ReportSizedValues $intent $sized]
     lappend lines {*}[ReportFrequency $rows]
+    lappend lines {*}[ReportOverdrive $rows]
     lappend lines {*}[ReportBranches $rows]
     return [join $lines \n]\n
 }
@@ -843,6 +886,39 @@ proc ::pauta::osc::ReportFrequency {rows} {
     } else {
         lappend lines "The largest predicted change over supply is [Fixed $worst 2] %, over the 2 % that"
         lappend lines "the design needs before layout, so it does not go on to layout as sized."
+    }
+    lappend lines ""
+    return $lines
+}
+
+# Lines of the fixed voltage in the swing and the comparator's delay at every point
+proc ::pauta::osc::ReportOverdrive {rows} {
+    set lines {}
+    lappend lines "Fixed voltage and delay"
+    lappend lines "-----------------------"
+    lappend lines ""
+    lappend lines "Each comparator decision is split into an overdrive that the ramp must cover and a"
+    lappend lines "delay, d = t_0 + X / s, from its delays at the two ramp slopes s of its timing table,"
+    lappend lines "and the model takes its delay at the point's own slope. X sums the hysteresis, the"
+    lappend lines "overdrive of both decisions and the shortfall of V_s below V_g, so that the ramps take"
+    lappend lines "R C (1 + X / V_g) / k; X_cmp is the overdrive of both decisions and t_0 their mean delay."
+    lappend lines ""
+    lappend lines ".. list-table::"
+    lappend lines "   :header-rows: 1"
+    lappend lines ""
+    lappend lines "   * - corner"
+    lappend lines "     - X_cmp"
+    lappend lines "     - t_0"
+    lappend lines "     - X at 0.9 V"
+    lappend lines "     - X at 1.1 V"
+    foreach row $rows {
+        set low [dict get $row point0.9]
+        set high [dict get $row point1.1]
+        lappend lines "   * - [dict get $row process], [dict get $row temp] C"
+        lappend lines "     - [Fixed [expr {[dict get $low x_cmp] * 1e3}] 1] mV"
+        lappend lines "     - [Fixed [expr {[dict get $low t_0] * 1e9}] 1] ns"
+        lappend lines "     - [Fixed [expr {[dict get $low x] * 1e3}] 1] mV"
+        lappend lines "     - [Fixed [expr {[dict get $high x] * 1e3}] 1] mV"
     }
     lappend lines ""
     return $lines

@@ -7,646 +7,820 @@ load pauta_cmp
 set failures {}
 
 # Devices
-box values 2765 1938 2765 1938
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mbias w 1 l 2 nf 1 m 1 guard 0 topc 0 botc 1
+box values 8735 2230 8735 2230
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mbias w 2 l 4 nf 1 m 1 guard 0 topc 0 botc 1
 select cell mbias
-if {[box values] ne {2765 1938 3353 2300}} {lappend failures "mbias placed at [box values], planned at 2765 1938 3353 2300"}
-box values 208 1938 208 1938
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mtail w 1 l 2 nf 5 m 1 guard 0 topc 0 botc 1
+if {[box values] ne {8735 2230 9723 2792}} {lappend failures "mbias placed at [box values], planned at 8735 2230 9723 2792"}
+box values 291 2230 291 2230
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mtail w 2 l 4 nf 7 m 1 guard 0 topc 0 botc 1
 select cell mtail
-if {[box values] ne {208 1938 2628 2300}} {lappend failures "mtail placed at [box values], planned at 208 1938 2628 2300"}
-box values 3423 1938 3423 1938
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mhys w 0.46 l 2 nf 1 m 1 guard 0 topc 0 botc 1
+if {[box values] ne {291 2230 6427 2792}} {lappend failures "mtail placed at [box values], planned at 291 2230 6427 2792"}
+box values 9860 2230 9860 2230
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mhys w 0.9 l 4 nf 1 m 1 guard 0 topc 0 botc 1
 select cell mhys
-if {[box values] ne {3423 1938 4011 2192}} {lappend failures "mhys placed at [box values], planned at 3423 1938 4011 2192"}
-box values 5068 1938 5068 1938
+if {[box values] ne {9860 2230 10848 2572}} {lappend failures "mhys placed at [box values], planned at 9860 2230 10848 2572"}
+box values 6631 2230 6631 2230
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrs w 2 l 4 nf 1 m 1 guard 0 topc 0 botc 1
+select cell mrs
+if {[box values] ne {6631 2230 7619 2792}} {lappend failures "mrs placed at [box values], planned at 6631 2230 7619 2792"}
+box values 6445 264 6445 264
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mds w 0.42 l 4 nf 1 m 1 guard 0 topc 1 botc 0
+select cell mds
+if {[box values] ne {6445 264 7361 462}} {lappend failures "mds placed at [box values], planned at 6445 264 7361 462"}
+box values 11858 2230 11858 2230
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrc w 2 l 4 nf 1 m 1 guard 0 topc 0 botc 1
+select cell mrc
+if {[box values] ne {11858 2230 12846 2792}} {lappend failures "mrc placed at [box values], planned at 11858 2230 12846 2792"}
+box values 15310 264 15310 264
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mdc w 0.42 l 16 nf 1 m 1 guard 0 topc 1 botc 0
+select cell mdc
+if {[box values] ne {15310 264 18626 462}} {lappend failures "mdc placed at [box values], planned at 15310 264 18626 462"}
+box values 7756 2230 7756 2230
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt min1 w 4 l 0.35 nf 2 m 1 guard 0 topc 0 botc 1
 select cell min1
-if {[box values] ne {5068 1938 5454 2900}} {lappend failures "min1 placed at [box values], planned at 5068 1938 5454 2900"}
-box values 5658 1938 5658 1938
+if {[box values] ne {7756 2230 8142 3192}} {lappend failures "min1 placed at [box values], planned at 7756 2230 8142 3192"}
+box values 8212 2230 8212 2230
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt min2 w 4 l 0.35 nf 2 m 1 guard 0 topc 0 botc 1
 select cell min2
-if {[box values] ne {5658 1938 6044 2900}} {lappend failures "min2 placed at [box values], planned at 5658 1938 6044 2900"}
-box values 5428 232 5428 232
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mla w 0.42 l 0.35 nf 1 m 1 guard 0 topc 1 botc 0
-select cell mla
-if {[box values] ne {5428 232 5614 430}} {lappend failures "mla placed at [box values], planned at 5428 232 5614 430"}
-box values 6043 232 6043 232
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mlb w 0.42 l 0.35 nf 1 m 1 guard 0 topc 1 botc 0
-select cell mlb
-if {[box values] ne {6043 232 6229 430}} {lappend failures "mlb placed at [box values], planned at 6043 232 6229 430"}
-box values 4740 1938 4740 1938
+if {[box values] ne {8212 2230 8598 3192}} {lappend failures "min2 placed at [box values], planned at 8212 2230 8598 3192"}
+box values 208 264 208 264
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mfa w 0.42 l 4 nf 7 m 1 guard 0 topc 1 botc 0
+select cell mfa
+if {[box values] ne {208 264 6272 462}} {lappend failures "mfa placed at [box values], planned at 208 264 6272 462"}
+box values 7637 264 7637 264
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mfb w 0.42 l 4 nf 7 m 1 guard 0 topc 1 botc 0
+select cell mfb
+if {[box values] ne {7637 264 13701 462}} {lappend failures "mfb placed at [box values], planned at 7637 264 13701 462"}
+box values 13771 148 13771 148
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mca w 1 l 0.35 nf 1 m 1 guard 0 topc 1 botc 0
+select cell mca
+if {[box values] ne {13771 148 13957 462}} {lappend failures "mca placed at [box values], planned at 13771 148 13957 462"}
+box values 14233 148 14233 148
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcb w 1 l 0.35 nf 1 m 1 guard 0 topc 1 botc 0
+select cell mcb
+if {[box values] ne {14233 148 14419 462}} {lappend failures "mcb placed at [box values], planned at 14233 148 14419 462"}
+box values 13011 2230 13011 2230
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mta w 0.84 l 1.5 nf 1 m 1 guard 0 topc 0 botc 1
+select cell mta
+if {[box values] ne {13011 2230 13499 2560}} {lappend failures "mta placed at [box values], planned at 13011 2230 13499 2560"}
+box values 13703 2230 13703 2230
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mtb w 0.84 l 1.5 nf 2 m 1 guard 0 topc 0 botc 1
+select cell mtb
+if {[box values] ne {13703 2230 14549 2560}} {lappend failures "mtb placed at [box values], planned at 13703 2230 14549 2560"}
+box values 11052 2230 11052 2230
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt msa w 0.42 l 0.35 nf 1 m 1 guard 0 topc 0 botc 1
 select cell msa
-if {[box values] ne {4740 1938 4998 2184}} {lappend failures "msa placed at [box values], planned at 4740 1938 4998 2184"}
-box values 6114 1938 6114 1938
+if {[box values] ne {11052 2230 11310 2476}} {lappend failures "msa placed at [box values], planned at 11052 2230 11310 2476"}
+box values 11380 2230 11380 2230
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt msb w 0.42 l 0.35 nf 1 m 1 guard 0 topc 0 botc 1
 select cell msb
-if {[box values] ne {6114 1938 6372 2184}} {lappend failures "msb placed at [box values], planned at 6114 1938 6372 2184"}
-box values 6505 232 6505 232
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcb w 0.42 l 0.35 nf 1 m 1 guard 0 topc 1 botc 0
-select cell mcb
-if {[box values] ne {6505 232 6691 430}} {lappend failures "mcb placed at [box values], planned at 6505 232 6691 430"}
-box values 6509 1938 6509 1938
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mpc w 0.42 l 1 nf 1 m 1 guard 0 topc 0 botc 1
-select cell mpc
-if {[box values] ne {6509 1938 6897 2184}} {lappend failures "mpc placed at [box values], planned at 6509 1938 6897 2184"}
-box values 7034 1938 7034 1938
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mpo w 0.42 l 1 nf 3 m 1 guard 0 topc 0 botc 1
-select cell mpo
-if {[box values] ne {7034 1938 7938 2184}} {lappend failures "mpo placed at [box values], planned at 7034 1938 7938 2184"}
-box values 6864 232 6864 232
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mna w 0.42 l 0.35 nf 3 m 1 guard 0 topc 1 botc 0
-select cell mna
-if {[box values] ne {6864 232 7306 430}} {lappend failures "mna placed at [box values], planned at 6864 232 7306 430"}
-box values 7876 232 7876 232
+if {[box values] ne {11380 2230 11638 2476}} {lappend failures "msb placed at [box values], planned at 11380 2230 11638 2476"}
+box values 14592 264 14592 264
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mxn w 0.42 l 0.35 nf 1 m 1 guard 0 topc 1 botc 0
 select cell mxn
-if {[box values] ne {7876 232 8062 430}} {lappend failures "mxn placed at [box values], planned at 7876 232 8062 430"}
-box values 8075 1938 8075 1938
+if {[box values] ne {14592 264 14778 462}} {lappend failures "mxn placed at [box values], planned at 14592 264 14778 462"}
+box values 14686 2230 14686 2230
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mxp w 0.42 l 0.6 nf 1 m 1 guard 0 topc 0 botc 1
 select cell mxp
-if {[box values] ne {8075 1938 8383 2184}} {lappend failures "mxp placed at [box values], planned at 8075 1938 8383 2184"}
-box values 8340 148 8340 148
+if {[box values] ne {14686 2230 14994 2476}} {lappend failures "mxp placed at [box values], planned at 14686 2230 14994 2476"}
+box values 14951 180 14951 180
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mon w 0.84 l 0.35 nf 1 m 1 guard 0 topc 1 botc 0
 select cell mon
-if {[box values] ne {8340 148 8526 430}} {lappend failures "mon placed at [box values], planned at 8340 148 8526 430"}
-box values 8520 1938 8520 1938
+if {[box values] ne {14951 180 15137 462}} {lappend failures "mon placed at [box values], planned at 14951 180 15137 462"}
+box values 15131 2230 15131 2230
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mop w 1 l 1 nf 1 m 1 guard 0 topc 0 botc 1
 select cell mop
-if {[box values] ne {8520 1938 8908 2300}} {lappend failures "mop placed at [box values], planned at 8520 1938 8908 2300"}
-box values 5684 232 5684 232
+if {[box values] ne {15131 2230 15519 2592}} {lappend failures "mop placed at [box values], planned at 15131 2230 15519 2592"}
+box values 18799 264 18799 264
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mbn w 0.42 l 0.35 nf 1 m 1 guard 0 topc 1 botc 0
 select cell mbn
-if {[box values] ne {5684 232 5870 430}} {lappend failures "mbn placed at [box values], planned at 5684 232 5870 430"}
-box values 4148 1938 4148 1938
+if {[box values] ne {18799 264 18985 462}} {lappend failures "mbn placed at [box values], planned at 18799 264 18985 462"}
+box values 15656 2230 15656 2230
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mbp w 0.42 l 1 nf 1 m 1 guard 0 topc 0 botc 1
 select cell mbp
-if {[box values] ne {4148 1938 4536 2184}} {lappend failures "mbp placed at [box values], planned at 4148 1938 4536 2184"}
+if {[box values] ne {15656 2230 16044 2476}} {lappend failures "mbp placed at [box values], planned at 15656 2230 16044 2476"}
 
 # Rings, stubs, tracks
-box values 0 1730 9116 3108
+box values 0 2022 19193 3400
 paint nwell
-box values 60 0 9056 88
+box values 60 0 19133 88
 paint psd
-box values 8968 0 9056 578
+box values 19045 0 19133 610
 paint psd
-box values 60 490 9056 578
+box values 60 522 19133 610
 paint psd
-box values 60 0 148 578
+box values 60 0 148 610
 paint psd
-box values 60 1790 9056 1878
+box values 60 2082 19133 2170
 paint nsd
-box values 8968 1790 9056 3048
+box values 19045 2082 19133 3340
 paint nsd
-box values 60 2960 9056 3048
+box values 60 3252 19133 3340
 paint nsd
-box values 60 1790 148 3048
+box values 60 2082 148 3340
 paint nsd
-box values 70 10 9046 78
+box values 70 10 19123 78
 paint li
-box values 8978 10 9046 568
+box values 19055 10 19123 600
 paint li
-box values 70 500 9046 568
+box values 70 532 19123 600
 paint li
-box values 70 10 138 568
+box values 70 10 138 600
 paint li
-box values 70 1800 9046 1868
+box values 70 2092 19123 2160
 paint li
-box values 8978 1800 9046 3038
+box values 19055 2092 19123 3330
 paint li
-box values 70 2970 9046 3038
+box values 70 3262 19123 3330
 paint li
-box values 70 1800 138 3038
+box values 70 2092 138 3330
 paint li
-box values 2804 2038 2856 2102
+box values 8777 2330 8823 3296
 paint m1
-box values 3265 2038 3311 3004
+box values 9632 2330 9684 2394
 paint m1
-box values 2863 1951 3255 1997
+box values 8833 2243 9790 2289
 paint m1
-box values 3027 1948 3091 2000
+box values 9726 2240 9790 2292
 paint m1
-box values 250 2038 296 3004
+box values 330 2666 382 2730
 paint m1
-box values 705 2174 757 2238
+box values 1191 2330 1237 3296
 paint m1
-box values 1166 2038 1212 3004
+box values 2046 2666 2098 2730
 paint m1
-box values 1621 2174 1673 2238
+box values 2907 2330 2953 3296
 paint m1
-box values 2082 2038 2128 3004
+box values 3762 2666 3814 2730
 paint m1
-box values 2537 2174 2589 2238
+box values 4623 2330 4669 3296
 paint m1
-box values 306 1951 2695 1997
+box values 5478 2666 5530 2730
 paint m1
-box values 2631 1948 2695 2000
+box values 6339 2330 6385 3296
 paint m1
-box values 3465 2038 3511 3004
+box values 389 2243 6494 2289
 paint m1
-box values 3920 2038 3972 2102
+box values 6430 2240 6494 2292
 paint m1
-box values 3521 1951 4078 1997
+box values 9902 2330 9948 3296
 paint m1
-box values 4014 1948 4078 2000
+box values 10757 2330 10809 2394
 paint m1
-box values 5107 2774 5159 2838
+box values 9958 2243 10915 2289
 paint m1
-box values 5235 2038 5287 2102
+box values 10851 2240 10915 2292
 paint m1
-box values 5363 2774 5415 2838
+box values 6670 2330 6722 2394
 paint m1
-box values 5166 1951 5521 1997
+box values 7531 2330 7577 3296
 paint m1
-box values 5457 1948 5521 2000
+box values 6564 2243 7521 2289
 paint m1
-box values 5697 2774 5749 2838
+box values 6564 2240 6628 2292
 paint m1
-box values 5825 2038 5877 2102
+box values 6451 44 6497 374
 paint m1
-box values 5953 2774 6005 2838
+box values 7306 310 7358 374
 paint m1
-box values 5591 1951 5946 1997
+box values 6507 406 7464 452
 paint m1
-box values 5591 1948 5655 2000
+box values 7400 403 7464 455
 paint m1
-box values 5431 278 5483 342
+box values 11900 2330 11946 3296
 paint m1
-box values 5562 44 5608 342
+box values 12755 2330 12807 2394
 paint m1
-box values 5325 374 5552 420
+box values 11791 2243 12748 2289
 paint m1
-box values 5325 371 5389 423
+box values 11791 2240 11855 2292
 paint m1
-box values 6049 44 6095 342
+box values 15313 310 15365 374
 paint m1
-box values 6174 278 6226 342
+box values 18574 44 18620 374
 paint m1
-box values 6105 374 6332 420
+box values 15207 406 18564 452
 paint m1
-box values 6268 371 6332 423
+box values 15207 403 15271 455
 paint m1
-box values 4779 2038 4831 2102
+box values 7795 3066 7847 3130
 paint m1
-box values 4907 2038 4959 2102
+box values 7923 2330 7975 2394
 paint m1
-box values 4673 1951 4900 1997
+box values 8051 3066 8103 3130
 paint m1
-box values 4673 1948 4737 2000
+box values 7689 2243 8044 2289
 paint m1
-box values 6153 2038 6205 2102
+box values 7689 2240 7753 2292
 paint m1
-box values 6281 2038 6333 2102
+box values 8251 3066 8303 3130
 paint m1
-box values 6212 1951 6439 1997
+box values 8379 2330 8431 2394
 paint m1
-box values 6375 1948 6439 2000
+box values 8507 3066 8559 3130
 paint m1
-box values 6511 44 6557 342
+box values 8310 2243 8665 2289
 paint m1
-box values 6636 278 6688 342
+box values 8601 2240 8665 2292
 paint m1
-box values 6402 374 6629 420
+box values 211 310 263 374
 paint m1
-box values 6402 371 6466 423
+box values 1072 44 1118 374
 paint m1
-box values 6551 2038 6597 3004
+box values 1927 310 1979 374
 paint m1
-box values 6806 2038 6858 2102
+box values 2788 44 2834 374
 paint m1
-box values 6607 1951 6799 1997
+box values 3643 310 3695 374
 paint m1
-box values 6671 1948 6735 2000
+box values 4504 44 4550 374
 paint m1
-box values 7076 2038 7122 3004
+box values 5359 310 5411 374
 paint m1
-box values 7331 2038 7383 2102
+box values 6220 44 6266 374
 paint m1
-box values 7592 2038 7638 3004
+box values 270 406 6375 452
 paint m1
-box values 7847 2038 7899 2102
+box values 6311 403 6375 455
 paint m1
-box values 6967 1951 7840 1997
+box values 7643 44 7689 374
 paint m1
-box values 6967 1948 7031 2000
+box values 8498 310 8550 374
 paint m1
-box values 6870 44 6916 342
+box values 9359 44 9405 374
 paint m1
-box values 6995 278 7047 342
+box values 10214 310 10266 374
 paint m1
-box values 7126 44 7172 342
+box values 11075 44 11121 374
 paint m1
-box values 7251 278 7303 342
+box values 11930 310 11982 374
 paint m1
-box values 6761 374 7244 420
+box values 12791 44 12837 374
 paint m1
-box values 6761 371 6825 423
+box values 13646 310 13698 374
 paint m1
-box values 7882 44 7928 342
+box values 7534 406 13639 452
 paint m1
-box values 8007 278 8059 342
+box values 7534 403 7598 455
 paint m1
-box values 7773 374 8000 420
+box values 13774 310 13826 374
 paint m1
-box values 7773 371 7837 423
+box values 13902 310 13954 374
 paint m1
-box values 8117 2038 8163 3004
+box values 13833 406 14060 452
 paint m1
-box values 8292 2038 8344 2102
+box values 13996 403 14060 455
 paint m1
-box values 8008 1951 8285 1997
+box values 14236 310 14288 374
 paint m1
-box values 8008 1948 8072 2000
+box values 14364 310 14416 374
 paint m1
-box values 8346 44 8392 342
+box values 14130 406 14357 452
 paint m1
-box values 8471 278 8523 342
+box values 14130 403 14194 455
 paint m1
-box values 8237 374 8464 420
+box values 13053 2330 13099 3296
 paint m1
-box values 8237 371 8301 423
+box values 13408 2330 13460 2394
 paint m1
-box values 8562 2038 8608 3004
+box values 13109 2243 13566 2289
 paint m1
-box values 8817 2038 8869 2102
+box values 13502 2240 13566 2292
 paint m1
-box values 8453 1951 8810 1997
+box values 13745 2330 13791 3296
 paint m1
-box values 8453 1948 8517 2000
+box values 14100 2330 14152 2394
 paint m1
-box values 5687 278 5739 342
+box values 14461 2330 14507 3296
 paint m1
-box values 5818 44 5864 342
+box values 13636 2243 14451 2289
 paint m1
-box values 5746 374 5973 420
+box values 13636 2240 13700 2292
 paint m1
-box values 5909 371 5973 423
+box values 11091 2330 11143 2394
 paint m1
-box values 4187 2038 4239 2102
+box values 11219 2330 11271 2394
 paint m1
-box values 4448 2038 4494 3004
+box values 10985 2243 11212 2289
 paint m1
-box values 4246 1951 4603 1997
+box values 10985 2240 11049 2292
 paint m1
-box values 4539 1948 4603 2000
+box values 11419 2330 11471 2394
 paint m1
-box values 70 10 9046 78
+box values 11547 2330 11599 2394
 paint m1
-box values 8978 10 9046 568
+box values 11478 2243 11705 2289
 paint m1
-box values 70 500 9046 568
+box values 11641 2240 11705 2292
 paint m1
-box values 70 10 138 568
+box values 14598 44 14644 374
 paint m1
-box values 70 1800 9046 1868
+box values 14723 310 14775 374
 paint m1
-box values 8978 1800 9046 3038
+box values 14489 406 14716 452
 paint m1
-box values 70 2970 9046 3038
+box values 14489 403 14553 455
 paint m1
-box values 70 1800 138 3038
+box values 14728 2330 14774 3296
 paint m1
-box values 5329 365 5385 571
+box values 14903 2330 14955 2394
+paint m1
+box values 14619 2243 14896 2289
+paint m1
+box values 14619 2240 14683 2292
+paint m1
+box values 14957 44 15003 374
+paint m1
+box values 15082 310 15134 374
+paint m1
+box values 14848 406 15075 452
+paint m1
+box values 14848 403 14912 455
+paint m1
+box values 15173 2330 15219 3296
+paint m1
+box values 15428 2330 15480 2394
+paint m1
+box values 15064 2243 15421 2289
+paint m1
+box values 15064 2240 15128 2292
+paint m1
+box values 18805 44 18851 374
+paint m1
+box values 18930 310 18982 374
+paint m1
+box values 18696 406 18923 452
+paint m1
+box values 18696 403 18760 455
+paint m1
+box values 15698 2330 15744 3296
+paint m1
+box values 15953 2330 16005 2394
+paint m1
+box values 15589 2243 15946 2289
+paint m1
+box values 15589 2240 15653 2292
+paint m1
+box values 70 10 19123 78
+paint m1
+box values 19055 10 19123 600
+paint m1
+box values 70 532 19123 600
+paint m1
+box values 70 10 138 600
+paint m1
+box values 70 2092 19123 2160
+paint m1
+box values 19055 2092 19123 3330
+paint m1
+box values 70 3262 19123 3330
+paint m1
+box values 70 2092 138 3330
+paint m1
+box values 209 310 265 603
+paint m2
+box values 1925 310 1981 603
+paint m2
+box values 3641 310 3697 603
+paint m2
+box values 5357 310 5413 603
+paint m2
+box values 6315 397 6371 1123
+paint m2
+box values 7304 310 7360 1123
+paint m2
+box values 7404 392 7460 466
+paint m2
+box values 7304 401 7460 457
+paint m2
+box values 7538 392 7594 466
+paint m2
+box values 7304 401 7594 457
+paint m2
+box values 8496 310 8552 1123
+paint m2
+box values 10212 310 10268 1123
+paint m2
+box values 11928 310 11984 1123
+paint m2
+box values 13644 310 13700 1123
+paint m2
+box values 13772 310 13828 374
+paint m2
+box values 13728 310 13828 374
+paint m2
+box values 13900 310 13956 603
 paint m2
-box values 5429 278 5485 434
+box values 14000 397 14056 863
 paint m2
-box values 5329 369 5485 425
+box values 14134 392 14190 466
 paint m2
-box values 5685 278 5741 1091
+box values 14000 401 14190 457
 paint m2
-box values 5913 365 5969 1611
+box values 14234 310 14290 1123
 paint m2
-box values 6172 278 6228 429
+box values 14362 310 14418 461
 paint m2
-box values 6272 365 6328 429
+box values 14493 397 14549 461
 paint m2
-box values 6406 365 6462 429
+box values 14362 397 14549 461
 paint m2
-box values 6161 365 6462 429
+box values 14721 310 14777 461
 paint m2
-box values 6634 278 6690 342
+box values 14852 397 14908 461
 paint m2
-box values 6634 278 6710 342
+box values 14721 397 14932 461
 paint m2
-box values 6765 365 6821 571
+box values 15080 310 15136 1643
 paint m2
-box values 6993 278 7049 429
+box values 15211 397 15267 863
 paint m2
-box values 7249 278 7305 429
+box values 15311 310 15367 466
 paint m2
-box values 7777 365 7833 429
+box values 15211 401 15367 457
 paint m2
-box values 6993 365 7833 429
+box values 18700 397 18756 1643
 paint m2
-box values 8005 278 8061 429
+box values 18928 310 18984 2163
 paint m2
-box values 8241 365 8297 429
+box values 6434 1829 6490 2298
 paint m2
-box values 8005 365 8321 429
+box values 6568 2229 6624 2303
 paint m2
-box values 8469 278 8525 1611
+box values 6434 2238 6624 2294
 paint m2
-box values 2635 1277 2691 2006
+box values 6668 1049 6724 2394
 paint m2
-box values 2802 1937 2858 2102
+box values 7693 2089 7749 2298
 paint m2
-box values 2635 1946 2858 2002
+box values 7921 529 7977 2394
 paint m2
-box values 3031 1937 3087 2011
+box values 8377 1049 8433 2394
 paint m2
-box values 2635 1946 3087 2002
+box values 8605 2089 8661 2298
 paint m2
-box values 3918 1797 3974 2102
+box values 9630 1829 9686 2394
 paint m2
-box values 4018 1277 4074 2006
+box values 9730 2229 9786 2303
 paint m2
-box values 4185 1017 4241 2102
+box values 9630 2238 9786 2294
 paint m2
-box values 4543 1537 4599 2006
+box values 10755 2089 10811 2394
 paint m2
-box values 4677 1937 4733 2011
+box values 10855 1829 10911 2298
 paint m2
-box values 4543 1946 4733 2002
+box values 10989 1569 11045 2298
 paint m2
-box values 4777 1797 4833 2102
+box values 11089 529 11145 2394
 paint m2
-box values 4905 497 4961 2102
+box values 11217 2089 11273 2394
 paint m2
-box values 5233 2033 5289 2107
+box values 11417 2325 11473 2399
 paint m2
-box values 4905 2042 5289 2098
+box values 11217 2334 11473 2390
 paint m2
-box values 5461 1277 5517 2006
+box values 11545 1049 11601 2394
 paint m2
-box values 5595 1667 5651 2006
+box values 11645 2089 11701 2298
 paint m2
-box values 5823 2038 5879 2102
+box values 11795 1829 11851 2298
 paint m2
-box values 6151 2038 6207 2102
+box values 12753 789 12809 2394
 paint m2
-box values 5823 2038 6217 2102
+box values 13406 2234 13462 2394
 paint m2
-box values 6279 1797 6335 2102
+box values 13506 2234 13562 2298
 paint m2
-box values 6379 1017 6435 2006
+box values 13640 2234 13696 2298
 paint m2
-box values 6675 1942 6731 2006
+box values 13406 2234 13784 2298
 paint m2
-box values 6804 1942 6860 2102
+box values 14098 2234 14154 2394
 paint m2
-box values 6971 1942 7027 2006
+box values 14623 2234 14679 2298
 paint m2
-box values 6654 1942 7027 2006
+box values 14098 2234 14679 2298
 paint m2
-box values 7329 1942 7385 2102
+box values 14901 2234 14957 2394
 paint m2
-box values 7845 1942 7901 2102
+box values 15068 2234 15124 2298
 paint m2
-box values 8012 1942 8068 2006
+box values 14876 2234 15124 2298
 paint m2
-box values 7329 1942 8068 2006
+box values 15426 1569 15482 2394
 paint m2
-box values 8290 1942 8346 2102
+box values 15593 2229 15649 2303
 paint m2
-box values 8457 1942 8513 2006
+box values 15426 2238 15649 2294
 paint m2
-box values 8265 1942 8513 2006
+box values 15951 2089 16007 2394
 paint m2
-box values 8815 1537 8871 2102
+box values 328 2666 384 3333
 paint m2
-box values 703 2174 759 3041
+box values 2044 2666 2100 3333
 paint m2
-box values 1619 2174 1675 3041
+box values 3760 2666 3816 3333
 paint m2
-box values 2535 2174 2591 3041
+box values 5476 2666 5532 3333
 paint m2
-box values 5105 2774 5161 3041
+box values 7793 3066 7849 3333
 paint m2
-box values 5361 2769 5417 2843
+box values 8049 3061 8105 3135
 paint m2
-box values 5105 2778 5417 2834
+box values 7793 3070 8105 3126
 paint m2
-box values 5695 2774 5751 3041
+box values 8249 3061 8305 3135
 paint m2
-box values 5951 2769 6007 2843
+box values 7793 3070 8305 3126
 paint m2
-box values 5695 2778 6007 2834
+box values 8505 3061 8561 3135
 paint m2
-box values 6161 397 6217 2070
+box values 7793 3070 8561 3126
 paint m2
-box values 6654 310 6710 1974
+box values 13728 342 13784 2266
 paint m2
-box values 7553 397 7609 1974
+box values 14427 429 14483 2266
 paint m2
-box values 8265 397 8321 1974
+box values 14876 429 14932 2266
 paint m2
-box values 4893 500 6833 568
+box values 197 532 13968 600
 paint m3
-box values 4173 1020 6447 1088
+box values 12741 792 15279 860
 paint m3
-box values 2623 1280 4086 1348
+box values 8365 1052 14302 1120
 paint m3
-box values 5449 1280 5609 1348
+box values 6303 1052 7372 1120
 paint m3
-box values 4531 1540 8883 1608
+box values 10977 1572 18768 1640
 paint m3
-box values 5583 1670 5743 1738
+box values 6422 1832 11863 1900
 paint m3
-box values 3906 1800 6347 1868
+box values 10743 2092 11285 2160
 paint m3
-box values 691 2970 5763 3038
+box values 8593 2092 8753 2160
 paint m3
-box values 188 27 8928 61
+box values 7681 2092 7841 2160
+paint m3
+box values 11633 2092 18996 2160
+paint m3
+box values 316 3262 7861 3330
+paint m3
+box values 188 27 19005 61
 paint psc
-box values 188 517 8928 551
+box values 188 549 19005 583
 paint psc
-box values 87 128 121 450
+box values 87 128 121 482
 paint psc
-box values 8995 128 9029 450
+box values 19072 128 19106 482
 paint psc
-box values 188 1817 8928 1851
+box values 188 2109 19005 2143
 paint nsc
-box values 188 2987 8928 3021
+box values 188 3279 19005 3313
 paint nsc
-box values 87 1918 121 2920
+box values 87 2210 121 3212
 paint nsc
-box values 8995 1918 9029 2920
+box values 19072 2210 19106 3212
 paint nsc
-box values 188 27 8928 61
+box values 188 27 19005 61
 paint mcon
-box values 188 517 8928 551
+box values 188 549 19005 583
 paint mcon
-box values 87 128 121 450
+box values 87 128 121 482
 paint mcon
-box values 8995 128 9029 450
+box values 19072 128 19106 482
 paint mcon
-box values 188 1817 8928 1851
+box values 188 2109 19005 2143
 paint mcon
-box values 188 2987 8928 3021
+box values 188 3279 19005 3313
 paint mcon
-box values 87 1918 121 2920
+box values 87 2210 121 3212
 paint mcon
-box values 8995 1918 9029 2920
+box values 19072 2210 19106 3212
 paint mcon
-box values 5331 371 5383 423
+box values 211 316 263 368
 paint via1
-box values 5431 284 5483 336
+box values 1927 316 1979 368
 paint via1
-box values 5687 284 5739 336
+box values 3643 316 3695 368
 paint via1
-box values 5915 371 5967 423
+box values 5359 316 5411 368
 paint via1
-box values 6174 284 6226 336
+box values 6317 403 6369 455
 paint via1
-box values 6274 371 6326 423
+box values 7306 316 7358 368
 paint via1
-box values 6408 371 6460 423
+box values 7406 403 7458 455
 paint via1
-box values 6636 284 6688 336
+box values 7540 403 7592 455
 paint via1
-box values 6767 371 6819 423
+box values 8498 316 8550 368
 paint via1
-box values 6995 284 7047 336
+box values 10214 316 10266 368
 paint via1
-box values 7251 284 7303 336
+box values 11930 316 11982 368
 paint via1
-box values 7779 371 7831 423
+box values 13646 316 13698 368
 paint via1
-box values 8007 284 8059 336
+box values 13774 316 13826 368
 paint via1
-box values 8243 371 8295 423
+box values 13902 316 13954 368
 paint via1
-box values 8471 284 8523 336
+box values 14002 403 14054 455
 paint via1
-box values 2637 1948 2689 2000
+box values 14136 403 14188 455
 paint via1
-box values 2804 2044 2856 2096
+box values 14236 316 14288 368
 paint via1
-box values 3033 1948 3085 2000
+box values 14364 316 14416 368
 paint via1
-box values 3920 2044 3972 2096
+box values 14495 403 14547 455
 paint via1
-box values 4020 1948 4072 2000
+box values 14723 316 14775 368
 paint via1
-box values 4187 2044 4239 2096
+box values 14854 403 14906 455
 paint via1
-box values 4545 1948 4597 2000
+box values 15082 316 15134 368
 paint via1
-box values 4679 1948 4731 2000
+box values 15213 403 15265 455
 paint via1
-box values 4779 2044 4831 2096
+box values 15313 316 15365 368
 paint via1
-box values 4907 2044 4959 2096
+box values 18702 403 18754 455
 paint via1
-box values 5235 2044 5287 2096
+box values 18930 316 18982 368
 paint via1
-box values 5463 1948 5515 2000
+box values 6436 2240 6488 2292
 paint via1
-box values 5597 1948 5649 2000
+box values 6570 2240 6622 2292
 paint via1
-box values 5825 2044 5877 2096
+box values 6670 2336 6722 2388
 paint via1
-box values 6153 2044 6205 2096
+box values 7695 2240 7747 2292
 paint via1
-box values 6281 2044 6333 2096
+box values 7923 2336 7975 2388
 paint via1
-box values 6381 1948 6433 2000
+box values 8379 2336 8431 2388
 paint via1
-box values 6677 1948 6729 2000
+box values 8607 2240 8659 2292
 paint via1
-box values 6806 2044 6858 2096
+box values 9632 2336 9684 2388
 paint via1
-box values 6973 1948 7025 2000
+box values 9732 2240 9784 2292
 paint via1
-box values 7331 2044 7383 2096
+box values 10757 2336 10809 2388
 paint via1
-box values 7847 2044 7899 2096
+box values 10857 2240 10909 2292
 paint via1
-box values 8014 1948 8066 2000
+box values 10991 2240 11043 2292
 paint via1
-box values 8292 2044 8344 2096
+box values 11091 2336 11143 2388
 paint via1
-box values 8459 1948 8511 2000
+box values 11219 2336 11271 2388
 paint via1
-box values 8817 2044 8869 2096
+box values 11419 2336 11471 2388
 paint via1
-box values 705 2180 757 2232
+box values 11547 2336 11599 2388
 paint via1
-box values 1621 2180 1673 2232
+box values 11647 2240 11699 2292
 paint via1
-box values 2537 2180 2589 2232
+box values 11797 2240 11849 2292
 paint via1
-box values 5107 2780 5159 2832
+box values 12755 2336 12807 2388
 paint via1
-box values 5363 2780 5415 2832
+box values 13408 2336 13460 2388
 paint via1
-box values 5697 2780 5749 2832
+box values 13508 2240 13560 2292
 paint via1
-box values 5953 2780 6005 2832
+box values 13642 2240 13694 2292
 paint via1
-box values 4905 506 4961 562
+box values 14100 2336 14152 2388
+paint via1
+box values 14625 2240 14677 2292
+paint via1
+box values 14903 2336 14955 2388
+paint via1
+box values 15070 2240 15122 2292
+paint via1
+box values 15428 2336 15480 2388
+paint via1
+box values 15595 2240 15647 2292
+paint via1
+box values 15953 2336 16005 2388
+paint via1
+box values 330 2672 382 2724
+paint via1
+box values 2046 2672 2098 2724
+paint via1
+box values 3762 2672 3814 2724
+paint via1
+box values 5478 2672 5530 2724
+paint via1
+box values 7795 3072 7847 3124
+paint via1
+box values 8051 3072 8103 3124
+paint via1
+box values 8251 3072 8303 3124
+paint via1
+box values 8507 3072 8559 3124
+paint via1
+box values 209 538 265 594
 paint via2
-box values 5329 506 5385 562
+box values 1925 538 1981 594
 paint via2
-box values 6765 506 6821 562
+box values 3641 538 3697 594
 paint via2
-box values 4185 1026 4241 1082
+box values 5357 538 5413 594
 paint via2
-box values 5685 1026 5741 1082
+box values 7921 538 7977 594
 paint via2
-box values 6379 1026 6435 1082
+box values 11089 538 11145 594
 paint via2
-box values 4543 1546 4599 1602
+box values 13900 538 13956 594
 paint via2
-box values 5913 1546 5969 1602
+box values 6315 1058 6371 1114
 paint via2
-box values 8469 1546 8525 1602
+box values 6668 1058 6724 1114
 paint via2
-box values 8815 1546 8871 1602
+box values 7304 1058 7360 1114
 paint via2
-box values 2635 1286 2691 1342
+box values 8377 1058 8433 1114
 paint via2
-box values 4018 1286 4074 1342
+box values 8496 1058 8552 1114
 paint via2
-box values 3918 1806 3974 1862
+box values 10212 1058 10268 1114
 paint via2
-box values 4777 1806 4833 1862
+box values 11545 1058 11601 1114
 paint via2
-box values 6279 1806 6335 1862
+box values 11928 1058 11984 1114
 paint via2
-box values 5461 1286 5517 1342
+box values 13644 1058 13700 1114
 paint via2
-box values 5595 1676 5651 1732
+box values 14234 1058 14290 1114
 paint via2
-box values 703 2976 759 3032
+box values 12753 798 12809 854
 paint via2
-box values 1619 2976 1675 3032
+box values 14000 798 14056 854
 paint via2
-box values 2535 2976 2591 3032
+box values 15211 798 15267 854
 paint via2
-box values 5105 2976 5161 3032
+box values 10989 1578 11045 1634
 paint via2
-box values 5695 2976 5751 3032
+box values 15080 1578 15136 1634
+paint via2
+box values 15426 1578 15482 1634
+paint via2
+box values 18700 1578 18756 1634
+paint via2
+box values 11645 2098 11701 2154
+paint via2
+box values 15951 2098 16007 2154
+paint via2
+box values 18928 2098 18984 2154
+paint via2
+box values 6434 1838 6490 1894
+paint via2
+box values 9630 1838 9686 1894
+paint via2
+box values 10855 1838 10911 1894
+paint via2
+box values 11795 1838 11851 1894
+paint via2
+box values 7693 2098 7749 2154
+paint via2
+box values 8605 2098 8661 2154
+paint via2
+box values 10755 2098 10811 2154
+paint via2
+box values 11217 2098 11273 2154
+paint via2
+box values 328 3268 384 3324
+paint via2
+box values 2044 3268 2100 3324
+paint via2
+box values 3760 3268 3816 3324
+paint via2
+box values 5476 3268 5532 3324
+paint via2
+box values 7793 3268 7849 3324
 paint via2
 
 # Ports
-box values 4524 2970 4592 3038
+box values 9562 3262 9630 3330
 label vdd FreeSans 40 0 0 0 c m1
 port make 1
-box values 4524 10 4592 78
+box values 9562 10 9630 78
 label vss FreeSans 40 0 0 0 c m1
 port make 2
-box values 5449 1280 5517 1348
+box values 7681 2092 7749 2160
 label inp FreeSans 40 0 0 0 c m3
 port make 3
-box values 5583 1670 5651 1738
+box values 8593 2092 8661 2160
 label inn FreeSans 40 0 0 0 c m3
 port make 4
-box values 2623 1280 2691 1348
+box values 6422 1832 6490 1900
 label ibias FreeSans 40 0 0 0 c m3
 port make 5
-box values 4531 1540 4599 1608
+box values 10977 1572 11045 1640
 label out FreeSans 40 0 0 0 c m3
 port make 6
 
@@ -657,7 +831,7 @@ drc check
 drc catchup
 set errors [drc listall count total]
 set why [drc listall why]
-box values 0 0 9116 3108
+box values 0 0 19193 3400
 foreach cell [linsert [cellname list children pauta_cmp] 0 pauta_cmp] {writeall force $cell}
 gds write ../gds/pauta_cmp.gds
 set status [open ../pauta_cmp/magic.status w]

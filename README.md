@@ -11,7 +11,8 @@ layouts in Magic with the kit's own device generators and hands every block to
 `signoff`.
 
 The comparator `pauta_cmp` is netlisted, laid out, extracted and measured at
-every corner in CI (`doc/comparator.rst`). The device tables, from which the
+every corner in CI, and `pauta decision` pushes its decision against the kit's
+mismatch inside the oscillator (`doc/comparator.rst`). The device tables, from which the
 sizing run reads every device figure, are built and committed
 (`doc/tables.rst`). `pauta size design/pauta_osc.tcl` sizes the oscillator from
 them and writes its four cells and its sizing report (`doc/oscillator.rst`,
@@ -68,14 +69,14 @@ package named by the statement of work is used as named.
 
 | path | content |
 |---|---|
-| `bin/pauta`, `lib/pauta/` | the tool: `pauta netlist DESIGN`, `pauta layout DESIGN`, `pauta tables`, `pauta lookup`, `pauta tablecheck`, `pauta size DESIGN`, `pauta cmptiming`, `pauta predict` (the post step of bench `freq`) |
+| `bin/pauta`, `lib/pauta/` | the tool: `pauta netlist DESIGN`, `pauta layout DESIGN`, `pauta tables`, `pauta lookup`, `pauta tablecheck`, `pauta size DESIGN`, `pauta cmptiming`, `pauta predict` (the post step of bench `freq`), `pauta decision` (the command of bench `decision`) |
 | `lib/pauta/layout.tcl`, `lib/pauta/layout/` | the layout generator: its dimensions, costs and wiring estimates in `layout.tcl`, and one file a step (below) |
 | `tables/` | generated device and passive tables, committed |
-| `design/` | design intent of each cell, and the studies behind it |
+| `design/` | design intent of each cell, and the studies behind it (`make study-supply` runs the oscillator with the comparator's extracted netlist, `make study-draws` the wide mismatch draws; neither runs in CI) |
 | `cells/` | generated SPICE subcircuits, committed |
 | `benches/` | ngspice testbenches that signoff runs |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
-| `tests/` | tcltest files, those of the layout generator one a step (`layout_*.test`, with shared helpers in `layout_helpers.tcl`); `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults that signoff applies |
+| `tests/` | tcltest files, those of the layout generator one a step (`layout_*.test`, with shared helpers in `layout_helpers.tcl`); `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults that signoff applies, and `tests/misses` the cases that fail today and stay in as listed misses, which `tests/all.tcl` counts apart |
 | `doc/` | the comparator and oscillator notes, the sizing report, the device tables, the design review table, the CI budget |
 
 `pauta layout` runs the steps of `lib/pauta/layout/` in this order:
