@@ -3,38 +3,46 @@ Comparator pauta_cmp
 
 ``pauta_cmp`` decides when the timing-capacitor voltage ``vc`` crosses
 V_ref. Its bench and its rows hold V_ref at VDD/2; in the oscillator V_ref is
-0.4 of V_g, 0.15 V to 0.38 V (Oscillator pauta_osc). Its delay adds dead time
-to every half period, its hysteresis removes the rest point at V_ref, and its
-input noise sets most of the period jitter. It runs from VDD 0.9 V to 1.1 V on
-low-threshold devices only, from a bias current that the oscillator's beta
-multiplier supplies, about 25 nA at 27 C.
+0.4 of V_g, 0.15 V to 0.38 V (Oscillator pauta_osc), and ``vc`` runs from 0 V
+up to the set level V_s. Its output must be right at every point of that ramp
+in every mismatch sample, its delay adds dead time to every half period, its
+hysteresis removes the rest point at V_ref, and its input noise sets most of
+the period jitter. It runs from VDD 0.9 V to 1.1 V on low-threshold devices
+only, from a bias current that the oscillator's beta multiplier supplies,
+about 25 nA at 27 C.
 
 Design
 ------
 
-A pfet_01v8_lvt input pair (``min1``, ``min2``) with a 125 nA tail drives two
-nfet_01v8_lvt diodes (``a``, ``b``), so the first stage swings only a few tens
-of millivolts. A push-pull gain stage turns the two branch currents into the
-high-impedance node ``n2``: ``mna`` copies ``a`` three times and pulls ``n2``
-down, and ``mcb`` copies ``b`` into the pfet mirror ``mpc``/``mpo``, which
-pulls it up three times as hard. ``n2`` therefore rises with ``inp``, and only
-its swing is rail to rail. A minimum inverter (``mxn``/``mxp``) and an output
-inverter (``mon``/``mop``) drive ``out`` and the oscillator's load, and a
-third inverter gives ``outb``.
+A pfet_01v8_lvt input pair (``min1``, ``min2``) with a 175 nA tail is folded
+into two nfet_01v8_lvt sinks (``mfa``, ``mfb``) of 175 nA each. Their drains,
+the fold nodes ``fa`` and ``fb``, are held at 0.05 V (ss, -20 C, 0.9 V) to
+0.11 V (ff, 85 C, 1.1 V) by the nfet cascodes ``mca`` and ``mcb``, whose gates
+a long diode (``mdc``, L 16 um) sets about 50 mV to 80 mV above the sinks' own
+gate (``pauta decision``'s deck at zero push with ``vc`` at V_ref). At ss,
+-20 C that leaves the sinks a little short of saturation, about 2.5 U_T. The sinks' current less the pair's current flows up
+through the cascodes. On the ``inp`` side it enters the pfet diode ``mta``,
+which ``mtb`` copies twice into the gain node ``n2``; on the ``inn`` side the
+cascode ``mcb`` pulls ``n2`` down directly. ``n2`` therefore rises with
+``inp``, and it swings rail to rail. A minimum inverter (``mxn``/``mxp``) and
+an output inverter (``mon``/``mop``) drive ``out`` and the oscillator's load,
+and a third inverter gives ``outb``.
 
 The hysteresis is a current ΔI (``mhys``) that the switches ``msa`` and
-``msb`` steer into ``a`` while ``out`` is low and into ``b`` while it is high,
-so the pair must overcome ΔI before the output turns. In weak inversion the
-hysteresis is h = 2 n U_T ΔI / I_side, which follows absolute temperature and
-not the process. Because the two half periods of the oscillator together move
-``vc`` by VDD plus h, the period does not depend on the comparator's offset or
-threshold to first order, only the duty cycle does.
+``msb`` steer into ``fa`` while ``out`` is low and into ``fb`` while it is
+high, so the pair must overcome ΔI before the output turns. In weak inversion
+the hysteresis is h = 2 n U_T ΔI / I_side, which follows absolute temperature
+and not the process. Because the two half periods of the oscillator together
+move ``vc`` by VDD plus h, the period does not depend on the comparator's
+offset or threshold to first order, only the duty cycle does. The 1:2 mirror
+gives an offset of about n U_T ln 2, 24 mV to 40 mV after extraction, which
+moves only the duty cycle.
 
-Every stage is biased from a constant current, not one that follows VDD. A
-slewing node whose swing is fixed (``a``, ``b``) then moves at the same rate at
-0.9 V and 1.1 V, and ``n2`` reaches VDD/2 at nearly the same time at both
-supplies, because the ramp on ``inp`` and the distance to VDD/2 both grow with
-VDD. The oscillator's reference must supply this current.
+Every stage is biased from a constant current, not one that follows VDD, so
+the decision takes nearly the same time at 0.9 V and 1.1 V. The bias mirrors
+(``mbias``, ``mtail``, ``mhys``, ``mrs``, ``mrc``) are pfets of W 2 um and
+L 4 um a unit, so that the tail, the sinks and ΔI keep their ratios in every
+mismatch sample. The oscillator's reference must supply their current.
 
 =========  =========  ==================================================
 port       direction  meaning
@@ -52,19 +60,96 @@ port       direction  meaning
 =========  =========  ==================================================
 
 The sizes are in ``design/pauta_cmp.tcl``, and ``pauta netlist`` writes them to
-``cells/pauta_cmp.spice``. The sizing run will take them over from the device
-tables. Three facts of the kit set them:
+``cells/pauta_cmp.spice``. Three facts of the kit set them:
 
 * The pair is at L 0.35 um. There the pfet_01v8_lvt threshold falls by about
   100 mV against L 1 um, which keeps the tail pfet out of triode at ss, -20 C
-  and 0.9 V, where the input common mode is 0.45 V (Comparator input-stage
-  study).
+  and 0.9 V, where the bench's input common mode is 0.45 V (Comparator
+  input-stage study).
 * A short pfet_01v8_lvt leaks at ff and 85 C: 262 nA per um of W at L 0.35 um,
   44 nA at L 0.5 um, 12 nA at L 0.7 um and 4.5 nA at L 1 um (V_GS 0, V_DS
-  1.1 V). Every pfet that mirrors with unequal V_DS or must turn off is
-  therefore at L 0.6 um or more.
-* The bias mirror is at L 2 um, which keeps the tail current within about
-  25 % of its ratio from 0.1 V to 0.45 V of V_DS.
+  1.1 V). The mirror ``mta``/``mtb``, which must turn ``n2`` off, is at
+  L 1.5 um.
+* The kit's threshold mismatch is 5.456 mV um for nfet_01v8_lvt and
+  10.89 mV um for pfet_01v8_lvt, divided by the square root of W L and of the
+  number of units (``libs.tech/combined/continuous/models_global.spice``). In
+  weak inversion 10 mV of threshold moves a current by about 30 %.
+
+Decision at every point of the ramp
+-----------------------------------
+
+The first design fed the pair into nfet diode loads. With ``inp`` at 0 V the
+tail must sit a V_SG above 0 V, but the diode on the ``inp`` side sits at its
+own V_GS, and at ff, 85 C the pfet_01v8_lvt V_SG at the tail current (under
+0.2 V) is below the nfet_01v8_lvt diode's V_GS (about 0.36 V). The tail then
+rose onto the diode node until ``min2`` took part of the current, so the two
+branch currents differed by only about 1.3 to 1 at ff, 85 C, 0.9 V with the
+hysteresis on the wrong side, and the push-pull stage compared them through
+single W 0.42 um mirrors whose threshold difference has a sigma of 16 mV to
+20 mV. In 33 of 360 mismatch draws the output stayed high with ``vc`` at 0 V
+and the oscillator stopped.
+
+The folded design keeps the pair's drains near 0.1 V, so ``min1`` takes the
+whole tail with ``inp`` at 0 V and ``min2`` stays off: the tail sits below
+V_ref + V_SG(min2). The decision then compares the sinks with the tail, not
+two diode currents. With ``vc`` at 0 V and the hysteresis held on the wrong
+side, ``fa`` carries I_fa - I_tail, which is about zero, so ``mtb`` hardly
+pulls ``n2`` up, while ``mcb`` pulls it down with I_fb - ΔI. With ``vc`` at
+V_g, ``min1`` is off, ``mtb`` pulls up with twice I_fa - ΔI and ``mcb``
+carries what is left of I_fb - I_tail. The currents at ``n2``, held at VDD/2,
+on the nominal schematic in the oscillator (``pauta decision`` at zero push):
+
+==================  ===============================  ===============================
+point               ``vc`` at 0 V: down / up         ``vc`` at V_g: up / down
+==================  ===============================  ===============================
+ff, 85 C, 0.9 V     170 nA / 10.6 nA                 382 nA / 0.02 nA
+ff, -20 C, 0.9 V    81.6 nA / 0.01 nA                172 nA / 0.00 nA
+ss, -20 C, 0.9 V    60.7 nA / 0.00 nA                116 nA / 0.00 nA
+tt, 27 C, 1.0 V     109 nA / 0.03 nA                 228 nA / 0.00 nA
+==================  ===============================  ===============================
+
+The pairs that carry the decision, with the sigma of their threshold
+difference from the kit's model at the drawn W, L and units
+(``pauta decision`` computes the same figures):
+
+==================  ==================================  ========
+pair                what it moves                       sigma
+==================  ==================================  ========
+``min1``, ``min2``  input offset                        9.20 mV
+``mta``, ``mtb``    the copy that pulls ``n2`` up       11.88 mV
+``mds``, ``mfa``    the ``inp`` side's sink             4.50 mV
+``mds``, ``mfb``    the ``inn`` side's sink             4.50 mV
+``mtail``, ``mrs``  the tail against the sinks          4.12 mV
+``mtail``, ``mhys`` ΔI against the tail                 5.92 mV
+``mca``, ``mcb``    the fold nodes' voltage             13.04 mV
+==================  ==================================  ========
+
+Decision check
+--------------
+
+Thirty transient draws cannot show such a failure gone, so ``pauta decision``
+checks it deterministically. It writes a copy of the comparator's netlist with
+a source in series with the gate of the second device of each pair named in
+``design/pauta_cmp.tcl`` (``pair A B``), holds every gate on ``out`` at the
+wrong level, which opens the hysteresis loop, and places the copy in the
+oscillator with ``vc`` held at 0 V (the output must be low) and at V_g, the
+level that V_s approaches from below (the output must be high). At each end it
+first finds the adverse sign of each source, one at a time, from the current
+into ``n2`` held at VDD/2 (``decision n2 out`` names the node), then sweeps
+all sources together from 0 to 8 sigma, once with ``n2`` held and once free.
+The margin of an end is the push, in sigma, at which the held current turns or
+the free output crosses VDD/2, whichever comes first. One ngspice process runs
+the 9 temperatures and supplies of a corner, and the bench ``decision`` holds
+the least margin of its 18 ends to at least 3 sigma at tt, ss and ff.
+
+Each source sits on one gate, as named, and the place matters a little,
+because a push on one gate of the input pair also moves its common mode: at
+ff, 85 C, 0.9 V the ``vc`` = 0 V end gives 3.81 sigma with the source on
+``min2`` and 3.97 sigma with it on ``min1`` (``tests/decision.test``, a listed
+miss in ``tests/misses``). The design names the input pair with the lower of
+the two. A plain deck with fixed sources at the reported margin less and more
+0.3 sigma gives the right and the wrong output there, which holds the
+reported figure to a second simulation.
 
 Testbench
 ---------
@@ -129,57 +214,64 @@ row                  figure                          limit
 Results
 -------
 
-The worst value of each row over its 12 points, on the extracted netlist
-(report of ``signoff run signoff/pauta_osc.toml`` in ``bash .ci/run`` on a
-fresh clone of commit 054d2d7) and on the schematic (``signoff sim
-signoff/pauta_osc.toml cmp --schematic`` on the same design):
+The worst value of each row over its 12 points, on the extracted netlist and
+on the schematic (report of ``signoff run signoff/pauta_osc.toml`` in
+``bash .ci/run`` on a fresh clone of commit 1486277; the schematic column from
+``signoff sim signoff/pauta_osc.toml cmp --schematic`` on the same design):
 
 ===================  ====================  =============  ============  ==========
 row                  worst point           schematic      extracted     limit
 ===================  ====================  =============  ============  ==========
-``cmp_delay_rise``   ss, -20 C, 0.9 V      39.4 ns        79.0 ns       40 ns
-``cmp_delay_fall``   ss, -20 C, 0.9 V      41.3 ns        73.3 ns       40 ns
-``cmp_ddelay_rise``  ss, -20 C             9.3 ns         16.5 ns       5 ns
-``cmp_ddelay_fall``  ss, -20 C             8.6 ns         14.2 ns       5 ns
-``cmp_hyst``         ff, 85 C              12.2 to 29.6   12.2 to 29.6  10 to 30 mV
-``cmp_current``      ff, 85 C, 1.1 V       0.456 uA       0.484 uA      0.5 uA
-``cmp_noise``        ff, 85 C              1.28 mV        1.37 mV       1.5 mV
+``cmp_delay_rise``   tt, -20 C, 0.9 V      90.5 ns        155.5 ns      40 ns
+``cmp_delay_fall``   ss, -20 C, 0.9 V      67.2 ns        121.5 ns      40 ns
+``cmp_ddelay_rise``  tt, -20 C             3.78 ns        6.81 ns       5 ns
+``cmp_ddelay_fall``  ff, 85 C (extracted)  4.62 ns        10.0 ns       5 ns
+``cmp_hyst``         ss, -20 C             13.4 to 20.3   13.4 to 20.3  10 to 30 mV
+``cmp_current``      ff, 85 C, 1.1 V       0.439 uA       0.499 uA      0.5 uA
+``cmp_noise``        ff, 85 C              1.27 mV        1.36 mV       1.5 mV
 ===================  ====================  =============  ============  ==========
 
 The hysteresis, current and noise rows are met at every point. The delay rows
-miss at all 12 points (53.0 ns to 79.0 ns rising, 45.6 ns to 73.3 ns
-falling), the rising delay change at all 6 (6.3 ns to 16.5 ns) and the
-falling delay change at 3 of 6 (0.3 ns to 14.2 ns). They stand in
-``signoff/pending`` with these figures.
+miss at all 12 points after extraction and the delay-change rows at 4 and 3
+of 6, and they stand in
+``signoff/pending`` with these figures. The row ``decision``, at least
+3 sigma, gives 3.64, 3.44 and 3.65 sigma at tt, ss and ff on the schematic, each
+at -20 C, 0.9 V with ``vc`` at 0 V.
 
 Why the delay rows are out of reach
 -----------------------------------
 
-After ``inp`` crosses the trip point, the push-pull current into ``n2`` grows
-as G_m s t, where s is the ramp's slope and G_m is set by the tail current and
+After ``inp`` crosses the trip point, the current into ``n2`` grows as
+G_m s t, where s is the ramp's slope and G_m is set by the tail current and
 the mirror ratio, so ``n2`` reaches VDD/2 after about t = sqrt(C_n2 VDD / (G_m
 s)). Because s follows VDD, that time barely changes with the supply.
-``design/review/dead_zone.sp`` (``tclsh design/review/run.tcl``, schematic)
-splits the rising decision at ss, -20 C into 39.2 ns (0.9 V) and 31.1 ns
-(1.1 V) for ``n2`` to reach VDD/2, and 17.6 ns and 8.3 ns from there to ``out``
-at VDD/2. At tt, 27 C the second part is 10.7 ns and 5.4 ns, and at ff, 85 C
-9.4 ns and 4.3 ns. The output buffer's dead zone alone therefore changes by
-more than 5 ns at every corner: at VDD/2 the nfet_01v8_lvt carries about
-9 nA per um at ss, -20 C and 0.9 V against 160 nA per um at 1.1 V, so ``n2``
-must overshoot VDD/2 by 100 mV to 150 mV at 0.9 V before the buffer moves.
+For the first design, ``design/review/dead_zone.sp`` (``tclsh
+design/review/run.tcl``, schematic) split the rising decision at ss, -20 C into
+39.2 ns (0.9 V) and 31.1 ns (1.1 V) for ``n2`` to reach VDD/2, and 17.6 ns and
+8.3 ns from there to ``out`` at VDD/2. At tt, 27 C the second part was 10.7 ns
+and 5.4 ns, and at ff, 85 C 9.4 ns and 4.3 ns. The output buffer's dead zone
+alone therefore changes by more than 5 ns at every corner: at VDD/2 the
+nfet_01v8_lvt carries about 9 nA per um at ss, -20 C and 0.9 V against
+160 nA per um at 1.1 V, so ``n2`` must overshoot VDD/2 by 100 mV to 150 mV at
+0.9 V before the buffer moves.
 
-More current does not remove it. In the study with estimated wiring described
-under Designs tried, four times the tail current (1.6 uA in all at ff, 85 C)
-brought the rising delay at ss, -20 C to 31 ns but left its change at 8 ns, of
-which 7.4 ns was the buffer. Halving the delay within the 0.5 uA row would
-need four times today's G_m / C_n2. The extracted wiring, 2.8 fF to 5.7 fF on
-nodes of 3.5 fF to 6.5 fF of device capacitance, roughly doubles every delay.
+More current does not remove it. In a study with estimated wiring, four times
+the first design's tail current (1.6 uA in all at ff, 85 C) brought the rising
+delay at ss, -20 C to 31 ns but left its change at 8 ns, of which 7.4 ns was
+the buffer. The folded design is slower still: its output is single ended, so
+G_m is the pair's own transconductance times the 1:2 copy, against three times
+in the first design's push-pull stage, and the fold node adds a pole. In the
+oscillator the slowness costs dead time but little supply rejection: at the
+oscillator's own ramp the rising delay changes by -0.3 ns to -6.6 ns and the
+falling delay by -10.6 ns to +2.9 ns from 0.9 V to 1.1 V
+(``tables/pauta_cmp/timing.csv``), because the ramp and the distance to VDD/2
+both grow with VDD.
 
-The next design must switch its buffer at VDD/2 with a drive that does not
-depend on VDD minus the threshold, for example a level shift that follows
-each device's own threshold and slews as fast as ``n2`` in both directions.
-Attempt 2 below shows that a source-follower shift does the first but not the
-second.
+A design that meets the delay rows must switch its buffer at VDD/2 with a
+drive that does not depend on VDD minus the threshold, for example a level
+shift that follows each device's own threshold and slews as fast as ``n2`` in
+both directions. Attempt 2 below shows that a source-follower shift does the
+first but not the second.
 
 What the oscillator inherits
 ----------------------------
@@ -191,18 +283,19 @@ with the hysteresis at each supply:
 ============  ========  ========  ==========  ==============
 point         0.9 V     1.1 V     change      hysteresis
 ============  ========  ========  ==========  ==============
-tt, -20 C     12.77 %   10.85 %   -1.92 %     16.7, 16.3 mV
-tt, 85 C      11.90 %   10.97 %   -0.93 %     21.9, 21.6 mV
-ss, -20 C     15.23 %   12.15 %   -3.08 %     13.0, 12.2 mV
-ss, 85 C      13.22 %   11.60 %   -1.62 %     15.6, 15.4 mV
-ff, -20 C     11.08 %   9.87 %    -1.21 %     21.6, 21.1 mV
-ff, 85 C      10.96 %   10.29 %   -0.67 %     29.6, 28.5 mV
+tt, -20 C     26.25 %   25.13 %   -1.12 %     14.8, 14.7 mV
+tt, 85 C      20.91 %   20.96 %   0.05 %      18.7, 18.7 mV
+ss, -20 C     27.44 %   26.37 %   -1.07 %     13.7, 13.4 mV
+ss, 85 C      22.38 %   21.70 %   -0.68 %     17.4, 17.4 mV
+ff, -20 C     24.20 %   23.77 %   -0.43 %     16.4, 16.4 mV
+ff, 85 C      19.88 %   20.47 %   0.59 %      20.3, 20.2 mV
 ============  ========  ========  ==========  ==============
 
-The bench prints the same shares as ``dead_pct`` and their change as
-``ddead_pct``. The change of dead time alone moves the period by up to 3.1 %
-at ss, -20 C, against the 5 % that the supply row allows for the whole
-oscillator and the 2 % that the sizing run allows before layout.
+The bench prints the same shares as ``dead_pct``. At the bench's ramp of
+VDD x 1 MHz the dead time is about twice the first design's, but it changes by
+at most 1.1 % of the period from 0.9 V to 1.1 V, against 3.1 % for the first
+design. In the oscillator the ramp is slower, 0.3 V/us to 0.8 V/us, and the
+sizing run takes each delay at its own ramp (Sizing of pauta_osc).
 
 Designs tried
 -------------
@@ -225,7 +318,7 @@ driven through source followers  140 / 60.9     6.0 / 9.1      0.693 uA     28.5
 that shift ``n2`` by a threshold
 3: as 1, with ``a``, ``b``,      79.0 / 73.3    16.5 / 14.2    0.259 uA     13.0 mV
 ``c``, ``n2`` and ``x`` wired    55.2 / 47.7    6.3 / 0.3      0.484 uA     28.5 mV
-locally (this design)
+locally (the first design)
 ===============================  =============  =============  ===========  ==========
 
 Attempt 2 followed the threshold at ss, -20 C, and in a study with estimated
@@ -263,6 +356,37 @@ VDD, 5 fF load):
 * hysteresis steered by ``n2`` against ``inn`` instead of by ``out``: 5 mV to
   11 mV of hysteresis and 46 ns to 76 ns of delay.
 
+
+The folded designs were chosen in scratch runs on the schematic, with the
+comparator's bench (``signoff sim signoff/pauta_osc.toml cmp --schematic``)
+and ``pauta decision`` at tt, ss and ff on the oscillator's committed cells of
+the time; their netlists were not kept. Figures are the worst of each row.
+
+==========================================  ============  ========  ========  ==========
+design                                      rise / fall   noise     current   decision
+==========================================  ============  ========  ========  ==========
+pair folded into sinks, push-pull stage     101 / 84 ns   1.90 mV   0.432 uA  not run
+after it
+single-ended, cascodes sharing the sinks'   102 / 95 ns   1.51 mV   0.342 uA  not run
+gate (the fold nodes fall into triode)
+single-ended, cascodes on their own long    68 / 64 ns    1.12 mV   0.449 uA  2.35 sigma
+diode
+as above, bias mirrors W 2 um, L 4 um       68 / 63 ns    1.10 mV   0.432 uA  2.75 sigma
+as above, tail 8 units against 7 of each    72 / 64 ns    0.97 mV   0.438 uA  2.15 sigma
+sink
+1:2 copy into ``n2``, W 0.84 um, L 1.5 um   91 / 67 ns    1.27 mV   0.439 uA  3.44 sigma
+(this design)
+==========================================  ============  ========  ========  ==========
+
+A tail larger than the sinks lowers the margin, because with ``vc`` at 0 V the
+tail current that ``fa`` cannot take flows through ``min2`` into ``fb``. Two
+variants of this design were also carried through layout and extraction:
+bias mirrors of W 1.4 um and L 2.8 um, which gave 4.63 sigma and a faster
+start but 0.507 uA after extraction, over the 0.5 uA row, and the same with
+a first inverter of twice the length, which cut the current to 0.478 uA but
+moved the oscillator's supply row to 7.44 % at ss, -20 C on the schematic,
+because the weaker inverter's dead zone grows at 0.9 V.
+
 Layout
 ------
 
@@ -282,39 +406,18 @@ them). ``tests/layout_plan.test`` holds the script that it writes for
 for line, so a change to the generator that moves any shape of the comparator
 fails that test.
 
-The design file names the high-impedance nodes with ``local a b c n2 x``. The
+The design file names the high-impedance nodes with ``local at n2 x``. The
 placement keeps their devices next to each other, and each is joined beside
 its row and carried across the channel by one straight metal2 wire, under the
 tracks, instead of a track of its own. Where the placement cannot line up a
-net's terminals, the net goes on the channel and ``pauta layout`` says so.
-Today ``a`` does, because other nets' stubs split its terminals in the nfet
-row into two runs.
+net's terminals, the net goes on the channel and ``pauta layout`` says so;
+today all three are wired locally.
 
-Wiring on each high-impedance node, as the sum of the extracted capacitors on
-it (``signoff extract signoff/pauta_osc.toml pauta_cmp``), against the device
-capacitance measured by an AC probe at 200 MHz on the extracted netlist with
-its wiring capacitors taken out (tt, 27 C, 1.0 V, both inputs at VDD/2, out
-held low; a scratch deck, not kept):
-
-========  ================  ================  ==========
-node      on the channel    wired locally     devices
-========  ================  ================  ==========
-``a``     6.05 fF           5.71 fF           6.5 fF
-``b``     4.56 fF           3.90 fF           4.0 fF
-``c``     3.90 fF           3.81 fF           4.9 fF
-``n2``    3.93 fF           3.40 fF           3.5 fF
-``x``     4.17 fF           2.75 fF           5.7 fF
-========  ================  ================  ==========
-
-The first column is attempt 1 and the second attempt 3 (Designs tried). Most
-of what is left on ``a`` and ``b`` is the input pair's own metal: ``a`` couples
-about 1 fF to ``tail`` through ``min1``'s 4 um fingers, and both lie over the
-substrate. On the earlier design the same change took ``a``, ``b``, ``c`` and
-``n2`` from 4.70, 5.70, 4.16 and 3.73 fF to 3.76, 4.20, 3.77 and 2.85 fF. The
-joins within a row are metal2 on the via pads, because the 0.16 um between the
-strips' tops and the gate bar leaves no room for a metal1 wire.
-
-The cell is 45.58 um x 15.54 um (714 um2 as signoff measures it, with the
+The cell is 95.97 um x 17.00 um (1643 um2 as signoff measures it, with the
 implants), clean in Magic's full DRC and the kit's KLayout deck, and matches
-its schematic in LVS. Its extracted wiring is 86.9 fF, of which 43.6 fF lies
-between ``vdd`` and ``vss``.
+its schematic in LVS. Its extracted wiring (``signoff extract
+signoff/pauta_osc.toml pauta_cmp``, as ``make study-supply`` runs it) is
+201.6 fF, of which 90.5 fF lies between ``vdd`` and ``vss``. The
+high-impedance nodes ``at``, ``n2`` and ``x`` carry 4.8 fF, 3.2 fF and
+3.0 fF, and the fold nodes ``fa`` and ``fb`` 13.5 fF and 9.7 fF, most of it
+the input pair's own metal.

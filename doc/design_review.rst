@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, and
-a second review of the plan added three cases (entries 9, 10 and 12). The
-table keeps each finding with its failing case, its severity, the fix and what
-covers it now. A finding whose part is not built yet is covered by its row in
+a second review of the plan added three cases (entries 9, 10 and 12). A review
+of the plan's change after the first oscillator was measured added entries 13
+to 17; 13, 14 and 17 are taken up below, and 15 and 16 come with the lock
+benches and the centring of the corrected frequency. The table keeps each
+finding with its failing case, its severity, the fix and what covers it now. A finding whose part is not built yet is covered by its row in
 ``signoff/pending``, which CI prints.
 
 .. list-table::
@@ -151,6 +153,59 @@ covers it now. A finding whose part is not built yet is covered by its row in
        shaped like the oscillator's output. The locked rows span 24 points,
        not 81.
      - The CI budget (CI budget, Planned runs).
+   * - 13
+     - Thirty fixed seeds cannot show the stopped-oscillator failure gone:
+       a design that still stops in 2 % of samples passes 30 seeds more
+       often than not.
+     - high
+     - A deterministic guard: ``vc`` held at 0 V and at V_s in DC at all
+       27 points, every pair that carries the decision pushed against it
+       by 3 sigma of the kit's mismatch model, and the output must stay
+       right. The 30-seed row stays as confirmation, and review draws use
+       seeds above any used before.
+     - Bench ``decision`` (``pauta decision``, Comparator pauta_cmp,
+       Decision check) and its row, at least 3 sigma: 3.64, 3.44 and 3.65 sigma at tt, ss and ff in the clean-clone run of 1486277, each at -20 C, 0.9 V with ``vc`` at 0 V. Row
+       ``freq_mc_ff85``, 30 seeds at ff, 85 C, 0.9 V: 1.042 MHz to 1.239 MHz. Planted
+       fault ``cmp_first`` puts the first comparator back and fails both
+       (``tests/faults/cmp_first.patch``), and ``tests/decision.test``
+       fails it at ff, 85 C, 0.9 V (0.13 sigma). The wider draws of
+       Oscillator pauta_osc, Mismatch draws, are outside CI.
+   * - 14
+     - A dead-time rule aims at the wrong quantity: the extracted comparator
+       adds a fixed overdrive, in the ratio of 1 / V_g, which the ramp must
+       cover, and the hysteresis is a term of the same kind that no budget
+       held.
+     - high
+     - Every fixed voltage in the swing is summed into X, the ramps take
+       R C (1 + X / V_g) / k, the sizing run predicts X and the delay at
+       every point, and the supply change after extraction must be at most
+       4 %.
+     - ``pauta size`` splits each decision of the comparator's timing table
+       into an overdrive and a delay and reports X and t_0 at every point
+       (Sizing of pauta_osc, Fixed voltage and delay; ``tests/osc.test``
+       holds the split to a hand case). ``make study-supply`` runs bench
+       ``supply`` on the oscillator with the comparator's extracted
+       netlist: at most 3.42 % (tt, -20 C) at its nine points, inside the
+       4 % (Oscillator pauta_osc, Comparator inside the oscillator).
+   * - 17
+     - The comparator's bias falls at the slowest corner (0.84 times its
+       27 C value at -20 C) and has a zero-current state that the
+       hysteresis does not remove, and the start-up row covers six points
+       without mismatch.
+     - medium
+     - The comparator is sized at ss, -20 C and counted at ff, 85 C,
+       1.1 V, the start-up device's leakage is in the current budget, and
+       every mismatch draw starts from a supply ramp.
+     - The comparator's rows are judged at ss, -20 C, 0.9 V for delay and
+       at ff, 85 C, 1.1 V for current (row ``cmp_current``, 0.499 uA
+       after extraction). Row ``current`` measures the whole oscillator,
+       start-up device included (1.681 uA at ff, 85 C, 1.1 V). Bench
+       ``freq`` ramps VDD from 0 V in 1 us, so each of the 30 samples of
+       ``freq_mc`` and of ``freq_mc_ff85`` starts the bias from its
+       zero-current state; row ``startup`` holds the six nominal points.
+       At ss, -20 C the bias node takes about 9 us to settle, and some
+       mismatch draws there start too late for bench ``freq`` to measure
+       them (Oscillator pauta_osc, Mismatch draws).
 
 Two risks were named without a failing case. The comparator's input headroom
 at ss, -20 C and 0.9 V is covered by the input-stage study (Comparator

@@ -47,6 +47,11 @@ proc ::supply::comparator {path} {
     return [string range $text $first [lindex $end 1]]
 }
 
+# Take a plain decimal number only, so that nan and inf count as missing
+proc ::supply::isNumber {word} {
+    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $word]
+}
+
 proc ::supply::capacitors {block} {
     return [regexp -all -line {^C} $block]
 }
@@ -73,7 +78,7 @@ proc ::supply::simulate {config folder names} {
     set dfreq [dict create]
     foreach line [lrange [split [string trim [readFile $table]] \n] 1 end] {
         lassign [split $line ,] row where value
-        if {$row eq "supply" && [string is double -strict $value]
+        if {$row eq "supply" && [isNumber $value]
                 && [regexp {^(\w+) temp=(\S+)$} $where -> process temp]} {
             dict set dfreq $process [expr {double($temp)}] $value
         }
@@ -100,7 +105,7 @@ proc ::supply::simulate {config folder names} {
             dict set figures $process $temp cells [file join $run cells.spice]
             dict set figures $process $temp dfreq_pct [dict get $dfreq $process $key]
             foreach name $names {
-                if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
+                if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![isNumber $value]} {
                     error "$run/run.log prints no $name"
                 }
                 dict set figures $process $temp $name $value
@@ -122,6 +127,9 @@ proc ::supply::main {} {
     set extracted [file join build study supply extracted pauta_cmp.spice]
     set config design/study/supply/pauta_osc_extracted.toml
     set started [clock seconds]
+
+    # Remove the last table first, so that a failed run leaves none to read
+    file delete [file join $build results.tsv]
 
     # Build the netlists and the comparator's layout
     if {[command make]} {
