@@ -41,6 +41,12 @@ let f3 = periods/(b3 - a3)
 let fmax = max(f1, max(f2, f3))
 let fmin = min(f1, min(f2, f3))
 let dfreq = (fmax - fmin)/f2*100
+let f1_mhz = f1/1e6
+let f2_mhz = f2/1e6
+let f3_mhz = f3/1e6
+echo "f1_mhz = $&f1_mhz"
+echo "f2_mhz = $&f2_mhz"
+echo "f3_mhz = $&f3_mhz"
 echo "dfreq_pct = $&dfreq"
 .endc
 .end

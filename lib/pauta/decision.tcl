@@ -239,6 +239,8 @@ proc ::pauta::decision::deck {headerLines netlist design options} {
     set pairs [dict get $design pairs]
     lassign [dict get $design decision] node output
     set devices [devices $cmpBody]
+
+    # Name a pair's missing device before the copy is written
     foreach pair $pairs {
         pairSigma $devices {*}$pair
     }
@@ -407,8 +409,13 @@ proc ::pauta::cli::decision {args} {
     }
     foreach option {-temps -supplies} {
         set values [dict get $options $option]
-        if {[llength $values] == 0 || [llength [lmap value $values {expr {[::pauta::spice::IsNumber $value] ? [continue] : 1}}]]} {
+        if {[llength $values] == 0} {
             error "$option needs a list of numbers, not '$values'"
+        }
+        foreach value $values {
+            if {![::pauta::spice::IsNumber $value]} {
+                error "$option needs a list of numbers, not '$values'"
+            }
         }
     }
 
