@@ -11,12 +11,14 @@ DESIGNS := signoff/pauta_osc signoff/pauta_ls
 
 # Every table, and the ones that CI rebuilds for signoff's [[rebuilt]] check
 TABLES = $(shell $(TCLSH) bin/pauta tables -names)
-REBUILT_TABLES := nfet_01v8_lvt/ss_m20 pfet_01v8_lvt/ff_85 nfet_03v3_nvt/tt_27 passives/tt_27
+REBUILT_TABLES := nfet_01v8_lvt/w0p42/ss_m20 pfet_01v8_lvt/w4/ff_85 pfet_01v8_lvt/w4/tt_27 nfet_03v3_nvt/w1/tt_27 passives/tt_27
 
-.PHONY: all cells tables timing test study-supply study-draws clean
+.PHONY: all cells tables timing test study-supply study-draws study-tc clean
 
 OSC_CELLS := pauta_osc pauta_iref pauta_vref pauta_pulse
-OSC_LIB := lib/pauta/osc.tcl lib/pauta/tables.tcl $(NETLIST_LIB)
+OSC_LIB := lib/pauta/osc.tcl lib/pauta/timing.tcl lib/pauta/tables.tcl $(NETLIST_LIB)
+TIMING_TABLES := tables/pauta_cmp/timing.csv tables/pauta_pulse/timing.csv \
+	tables/pauta_cmp/timing_extracted.csv tables/pauta_pulse/timing_extracted.csv
 
 all: build/cells/pauta_cmp.spice $(OSC_CELLS:%=build/cells/%.spice) build/gds/pauta_cmp.gds $(REBUILT_TABLES:%=build/tables/%.csv)
 
@@ -26,7 +28,7 @@ build/cells/pauta_cmp.spice: design/pauta_cmp.tcl $(PAUTA) $(NETLIST_LIB)
 	$(TCLSH) bin/pauta netlist design/pauta_cmp.tcl -o $@
 
 # The sizing run writes the oscillator's four cells and its report in one go
-$(OSC_CELLS:%=build/cells/%.spice) build/doc/sizing.rst &: design/pauta_osc.tcl cells/pauta_cmp.spice tables/pauta_cmp/timing.csv tables/pauta_pulse/timing.csv $(PAUTA) $(OSC_LIB)
+$(OSC_CELLS:%=build/cells/%.spice) build/doc/sizing.rst &: design/pauta_osc.tcl cells/pauta_cmp.spice $(TIMING_TABLES) $(PAUTA) $(OSC_LIB)
 	@mkdir -p build/cells build/doc
 	$(TCLSH) bin/pauta size design/pauta_osc.tcl -cells build/cells -report build/doc/sizing.rst
 
@@ -36,11 +38,19 @@ cells: build/cells/pauta_cmp.spice $(OSC_CELLS:%=build/cells/%.spice) build/doc/
 	for cell in $(OSC_CELLS); do cp build/cells/$$cell.spice cells/$$cell.spice || exit 1; done
 	cp build/doc/sizing.rst doc/sizing.rst
 
-# The comparator's and the pulse generator's timing at the oscillator's operating point, 18
-# ngspice runs; after a change of either cell run it, then make cells, and repeat once so the
-# tables and the cells agree
-timing:
+# The comparator's and the pulse generator's timing at the oscillator's operating point, on the
+# comparator's schematic and on its netlist extracted from the layout, 36 ngspice runs; after a
+# change of either cell run it, then make cells, and repeat once so the tables and the cells agree
+timing: build/extracted/pauta_cmp.spice
 	$(TCLSH) bin/pauta cmptiming
+	$(TCLSH) bin/pauta cmptiming -cell build/extracted/pauta_cmp.spice \
+		-o tables/pauta_cmp/timing_extracted.csv -pulse tables/pauta_pulse/timing_extracted.csv
+
+# The comparator as signoff extracts it from its layout
+build/extracted/pauta_cmp.spice: build/gds/pauta_cmp.gds
+	rm -f $@
+	$(SIGNOFF) extract -j 2 signoff/pauta_osc.toml pauta_cmp --out build/extract --to build/extracted
+	test -s $@
 
 # Device and passive tables, one ngspice run each, so make -j runs them side by side
 build/tables/%.csv: $(PAUTA) $(TABLE_LIB)
@@ -90,6 +100,11 @@ study-supply:
 # Wide mismatch draws of bench freq on the schematic at five points, about 480 runs; CORES=N sets the cores
 study-draws:
 	SIGNOFF="$(SIGNOFF)" $(TCLSH) design/study/draws/run.tcl
+
+# Bench freq at two cold points on a copy of the cells whose resistors carry the kit's
+# coefficients at -20 C, against the corrected frequency of the plain run
+study-tc:
+	SIGNOFF="$(SIGNOFF)" $(TCLSH) design/study/tc/run.tcl
 
 clean:
 	rm -rf build

@@ -1,8 +1,12 @@
 # pauta_osc design intent
 
-# Centre of the frequency row, with the kit's resistor temperature coefficients applied. It lies
-# 3 % below 1.0 MHz, because the corrected frequency at ff, 85 C, 0.9 V runs about 30 % above it
-set target {process tt temp 27 vdd 1.0 f_mhz 0.97}
+# The reference current is set at this point
+set target {process tt temp 27 vdd 1.0}
+
+# Band of the frequency rows. The corrected frequency with the extracted comparator is centred
+# in it over all 27 points, because the kit's resistor coefficients are referred to 25 C
+# (0.995 at 27 C, 1.12 at -20 C, 0.86 at 85 C) and so move the two ends of the row unequally
+set band {low_mhz 0.7 high_mhz 1.3}
 
 # Reference: a pfet diode into the resistor, so that I_c follows V_g = VDD - V_SG. The
 # capacitor swings from 0 V to a set level that follows V_g, which cancels V_SG from the
@@ -47,5 +51,8 @@ set logic {nw 0.42 nl 0.35 pw 0.84 pl 1}
 # The output buffer's first stage sees the slow RC edge of d, so it is long to limit crowbar current
 set buffer {nw 0.42 nl 2 pw 0.42 pl 2}
 
-# Timing capacitor: the MIM is sized by the run for the target, on top of the node's own capacitance
-set timing_capacitor {wiring_ff 5 junction_ff 4}
+# Timing capacitor: the MIM is sized by the run, on top of the node's own capacitance. The
+# schematic has no wiring until the oscillator's layout exists. The junctions are the drains on
+# vc and the set diode's floating source; in bench freq at tt, 27 C, 1.0 V the node carried
+# 166 fF in all on a MIM of 158.4 fF, of which the input pair's gate is 4.7 fF
+set timing_capacitor {wiring_ff 0 junction_ff 3}

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, and
 a second review of the plan added three cases (entries 9, 10 and 12). A review
 of the plan's change after the first oscillator was measured added entries 13
-to 17; 13, 14 and 17 are taken up below, and 15 and 16 come with the lock
-benches and the centring of the corrected frequency. The table keeps each
+to 17; 13, 14, 16 and 17 are taken up below, and 15 comes with the lock
+benches. The table keeps each
 finding with its failing case, its severity, the fix and what covers it now. A finding whose part is not built yet is covered by its row in
 ``signoff/pending``, which CI prints.
 
@@ -63,11 +63,11 @@ finding with its failing case, its severity, the fix and what covers it now. A f
        -1.47e-3 - 5e-7 x 2000 = -2.47e-3 per K, so R moves by +12.2 % at
        -20 C and -13.4 % at 85 C against 27 C, more than the plan's +7 % and
        -8 %. ``pauta tablecheck`` holds R at tt and 27 C to the plan's
-       7.37 kohm per um. ``pauta size`` centres the design at 1.0 MHz at
-       tt, 27 C and 1.0 V with the coefficients applied, ``pauta predict``
-       reads SIGNOFF_TEMP and fails without a table there
-       (``tests/osc.test``), and row ``freq_tc`` holds the corrected
-       frequency on the schematic.
+       7.37 kohm per um. ``pauta size`` centres the corrected frequency
+       over all 27 points (entry 16), ``pauta predict`` reads SIGNOFF_TEMP
+       and interpolates between the tables that bracket it, failing only
+       outside -20 C to 85 C (``tests/predict_temp.test``), and row
+       ``freq_tc`` holds the corrected frequency on the schematic.
    * - 5
      - A native nfet_03v3_nvt diode sits at 2.4 mV to 6.4 mV and does not
        mirror.
@@ -187,6 +187,31 @@ finding with its failing case, its severity, the fix and what covers it now. A f
        ``supply`` on the oscillator with the comparator's extracted
        netlist: at most 3.42 % (tt, -20 C) at its nine points, inside the
        4 % (Oscillator pauta_osc, Comparator inside the oscillator).
+   * - 16
+     - The resistor-corrected frequency runs out of margin at the cold end
+       after extraction: centred at tt, 27 C, the corrected range was
+       0.865 MHz to 1.274 MHz on the schematic, and the extracted comparator
+       takes ss, -20 C, 0.9 V to about 0.73 MHz once corrected.
+     - medium
+     - The sizing run centres the corrected frequency between its worst
+       points over all 27, with the extracted comparator's timing, and the
+       correction scales every part of the period that a res_xhigh_po sets.
+     - ``pauta size`` bisects the MIM side until the lowest and the highest
+       corrected frequency have equal margins, with
+       ``tables/pauta_cmp/timing_extracted.csv`` (Oscillator pauta_osc,
+       Centre of the band): 0.735 MHz and 1.265 MHz in the model.
+       ``tests/osc_centre.test`` holds the choice of the ends in both
+       orders, the balance and the scaling of the pulse width and of t_0 to
+       hand values. ``make study-tc`` holds the correction to bench ``freq``
+       with the resistors scaled by the kit's coefficient, within 1.02 % at
+       tt and ss, -20 C and at ff, 85 C, 0.9 V. The finding is not closed.
+       With the extracted comparator the corrected frequency runs 0.757 MHz
+       to 1.318 MHz (``make study-supply`` times the correction), over
+       1.3 MHz at ff, 85 C, 0.9 V and 1.0 V, because the model runs 4.0 %
+       under the simulation there and 2.9 % at the cold end. On the
+       schematic, whose comparator is faster, ``freq_tc`` runs to 1.450 MHz
+       and ``freq_mc_ff85`` to 1.377 MHz. Both rows are held on the
+       schematic in ``signoff/pending`` with these figures.
    * - 17
      - The comparator's bias falls at the slowest corner (0.84 times its
        27 C value at -20 C) and has a zero-current state that the

@@ -134,35 +134,38 @@ same bench with the schematic comparator beside it. The sizing run splits each
 comparator decision of its timing table into an overdrive X_cmp, which the
 ramp must cover, and a delay t_0 (Sizing of pauta_osc, Fixed voltage and
 delay). The table gives the change of frequency from 0.9 V to 1.1 V with both
-comparators, and the model's t_0 and X, the sum of the hysteresis, both
-overdrives and the shortfall of V_s below V_g, at each point (``make
-study-supply`` on the design of commit 1486277):
+comparators, and the frequencies with the extracted comparator (``make
+study-supply`` on the cells of issue 16, MIM side 9.49 um; the design of
+commit 1486277, 10.13 um, is in brackets):
 
-============  ===========  ===========  =========  ============  ============
-point         extracted    schematic    t_0        X at 0.9 V    X at 1.1 V
-============  ===========  ===========  =========  ============  ============
-tt, -20 C     3.42 %       2.21 %       74.3 ns    -100.1 mV     -111.0 mV
-tt, 27 C      0.99 %       0.99 %       64.6 ns    -134.7 mV     -142.3 mV
-tt, 85 C      1.60 %       3.45 %       58.1 ns    -167.9 mV     -171.1 mV
-ss, -20 C     2.60 %       1.50 %       76.7 ns    -79.8 mV      -94.1 mV
-ss, 27 C      1.46 %       0.94 %       63.3 ns    -109.1 mV     -121.2 mV
-ss, 85 C      0.31 %       1.02 %       55.2 ns    -140.6 mV     -148.8 mV
-ff, -20 C     1.65 %       0.56 %       75.1 ns    -126.7 mV     -133.3 mV
-ff, 27 C      1.58 %       2.36 %       67.0 ns    -162.5 mV     -165.1 mV
-ff, 85 C      2.23 %       4.73 %       59.6 ns    -191.6 mV     -190.4 mV
-============  ===========  ===========  =========  ============  ============
+============  ===============  ===============  =========  =========  =========
+point         extracted        schematic        0.9 V      1.0 V      1.1 V
+============  ===============  ===============  =========  =========  =========
+tt, -20 C     4.06 % (3.42 %)  2.73 % (2.21 %)  0.887 MHz  0.905 MHz  0.924 MHz
+tt, 27 C      0.95 % (0.99 %)  0.33 % (0.99 %)  0.982 MHz  0.989 MHz  0.991 MHz
+tt, 85 C      0.62 % (1.60 %)  2.31 % (3.45 %)  1.066 MHz  1.060 MHz  1.061 MHz
+ss, -20 C     3.35 % (2.60 %)  4.88 % (1.50 %)  0.837 MHz  0.839 MHz  0.865 MHz
+ss, 27 C      3.96 % (1.46 %)  1.90 % (0.94 %)  0.911 MHz  0.930 MHz  0.948 MHz
+ss, 85 C      0.63 % (0.31 %)  0.41 % (1.02 %)  1.011 MHz  1.015 MHz  1.017 MHz
+ff, -20 C     2.27 % (1.65 %)  0.73 % (0.56 %)  0.948 MHz  0.964 MHz  0.970 MHz
+ff, 27 C      0.11 % (1.58 %)  1.62 % (2.36 %)  1.038 MHz  1.037 MHz  1.037 MHz
+ff, 85 C      1.78 % (2.23 %)  3.56 % (4.73 %)  1.142 MHz  1.127 MHz  1.122 MHz
+============  ===============  ===============  =========  =========  =========
 
-The extracted comparator keeps the change at or under 3.42 %, inside the 4 %
-that the plan wants after extraction. X is negative at every point because
-the shortfall of V_s below V_g, 100 mV to 180 mV, outweighs the hysteresis and
-the overdrives. It changes by at most 15 mV from 0.9 V to 1.1 V, about 1.3 %
-of the period at ss, -20 C.
+With the extracted comparator the change reaches 4.06 % at tt, -20 C, over
+the 4 % that the plan wants after extraction and inside the row's 5 %. The
+smaller MIM that the centring of issue 16 chose makes the pulses and the
+comparator's delays a larger share of the period, and both move with VDD. The
+sizing report gives the model's t_0 and X at every point (Sizing of
+pauta_osc, Fixed voltage and delay). X is negative at every point, -52 mV to
+-148 mV, because the shortfall of V_s below V_g outweighs the hysteresis and
+the overdrives.
 
 The length of the set pulse's resistor balances the two terms that move with
 VDD: a short pulse leaves V_s far below V_g, which slows the ramps as VDD
 rises at 85 C, and a long one adds a pulse width that falls with VDD at
 -20 C. Each length was sized (``make timing`` and ``make cells``, twice),
-extracted and run through the study; the last is this design:
+extracted and run through the study; the last row is this design:
 
 ==============================================  ================  ================
 design                                          extracted, worst  schematic, worst
@@ -174,13 +177,119 @@ folded comparator, 136 um                       4.61 % tt, -20 C  3.50 % ss, -20
 folded comparator, 100 um                       4.95 % tt, -20 C  4.41 % ff, 85 C
 folded comparator, 116 um                       4.56 % tt, -20 C  3.72 % ff, 85 C
 folded comparator, 116 um, centred at 0.97 MHz  3.42 % tt, -20 C  4.73 % ff, 85 C
+folded comparator, 116 um, centred on the box   4.06 % tt, -20 C  4.88 % ss, -20 C
 ==============================================  ================  ================
 
-Every design but the last was centred at 1.0 MHz at tt, 27 C, 1.0 V with the
+The first six designs were centred at 1.0 MHz at tt, 27 C, 1.0 V with the
 kit's resistor coefficients. At 116 um that centre put the corrected frequency
-at 1.315 MHz at ff, 85 C, 0.9 V, over the ``freq_tc`` row, so the centre is
-0.97 MHz; the larger timing MIM that this needs makes the pulses a smaller
-share of the period.
+at 1.315 MHz at ff, 85 C, 0.9 V, over the ``freq_tc`` row, so the design of
+commit 1486277 was centred at 0.97 MHz. The last is centred over the whole box
+(Centre of the band).
+
+Centre of the band
+------------------
+
+The kit's res_xhigh_po coefficients are referred to 25 C, so the resistors with
+them are 1.117 times the plain body at -20 C, 0.995 times at 27 C and 0.862
+times at 85 C (passive tables). A centre at one point therefore leaves unequal
+margins at the two ends of ``freq_tc``. The sizing run instead bisects the MIM
+side until the lowest and the highest corrected frequency over all 27 points
+have the same margin to 0.7 MHz and to 1.3 MHz, with the comparator's and the
+pulse generator's timing as extracted from the comparator's layout
+(``tables/pauta_cmp/timing_extracted.csv``, written by ``make timing``). The
+correction scales every part of the period that a res_xhigh_po sets: the
+reference current and V_ref, the pulse width by the pulse resistor's change,
+and the comparator's t_0 by the inverse change of its bias current. The sizing
+report gives the result (Sizing of pauta_osc, Centre of the band): 0.735 MHz
+at ss, -20 C, 0.9 V and 1.265 MHz at ff, 85 C, 0.9 V, 35 kHz from each edge,
+with a MIM side of 9.49 um.
+
+``make study-tc`` checks the correction against bench ``freq`` on a copy of
+the cells whose resistor bodies are drawn longer or shorter by the kit's
+coefficient at that temperature (``design/study/tc``, on the cells of issue 16):
+
+================  =========  ==========  ===============  ===========  =======
+point             k          f, plain    f, corrected     f, scaled    error
+================  =========  ==========  ===============  ===========  =======
+tt, -20 C, 1.0 V  1.11662    1.0378 MHz  0.9350 MHz       0.9304 MHz   0.49 %
+ss, -20 C, 0.9 V  1.11662    0.9562 MHz  0.8644 MHz       0.8557 MHz   1.02 %
+ff, 85 C, 0.9 V   0.86152    1.2571 MHz  1.4503 MHz       1.4587 MHz   -0.57 %
+================  =========  ==========  ===============  ===========  =======
+
+Before the pulse width and the bias were scaled, the error at tt, -20 C was
+4.2 %. Both ends of the centring stand on the extracted comparator, whose
+decisions take 70 ns to 90 ns longer than the schematic one's, so on the
+schematic the corrected frequency runs 0.864 MHz to 1.450 MHz, and 9 of its 27
+points lie over 1.3 MHz (Figures). With the extracted comparator, the
+frequencies of ``make study-supply`` times the correction of bench ``freq`` at
+the same point give 0.757 MHz at ss, -20 C, 0.9 V and 1.318 MHz at ff, 85 C,
+0.9 V. The model runs 2.9 % under that simulation at the cold end and 4.0 %
+under it at the hot end, so the hot end has 18 kHz less margin than the
+sizing run predicts. ``freq_tc`` holds on the schematic until the oscillator's
+layout exists, and its row in ``signoff/pending`` says so.
+
+Prediction
+----------
+
+``pauta predict``, the post step of bench ``freq``, runs the sizing run's
+model at the bench's own point. Every lookup reads the device table at the
+unit width that the cell draws (Device tables), because the kit's models are
+binned in W. With the tables of W 1 um only, the model had overestimated the
+reference current by about 3 %, and that had hidden a timing capacitance
+counted 23 fF too high: on the schematic at tt, 27 C, 1.0 V the node ``vc``
+carries 166 fF, of which 158.4 fF is the MIM and 4.7 fF the input pair's
+gate, while the set diode's gate, whose source floats between set pulses and
+follows ``vc``, adds little. The model now leaves that gate out.
+
+Between the tables' temperatures, the model runs at the two temperatures
+that bracket the point and interpolates every figure linearly in
+temperature, then takes the frequency from the interpolated period. Below
+-20 C, above 85 C and at a process without tables (only tt, ss and ff are
+built) it fails with a message that names the range. Interpolating each
+lookup instead left the model 6.9 % off at 56 C, because the errors of the
+mirrors' currents no longer cancel. ``tests/predict_temp.test`` runs the
+model at tt, 1.0 V: 1.1029 MHz at 27 C, 1.1301 MHz at 56 C and 1.1587 MHz at
+85 C, and 1.1310 MHz at 56 C from tables built at 56 C
+(``tests/cases/tables_56``), 0.08 % apart.
+
+The prediction error at every point, as bench ``freq`` prints it on the
+schematic, model less simulation, before (commit 1486277, clean-clone CI
+run) and after (``signoff sim signoff/pauta_osc.toml freq --schematic
+--samples 0`` on the cells of issue 16):
+
+=========  ============  ===========  ============  ===========  ============  ===========
+point      0.9 V before  0.9 V after  1.0 V before  1.0 V after  1.1 V before  1.1 V after
+=========  ============  ===========  ============  ===========  ============  ===========
+tt, -20 C  -2.79 %       -0.37 %      -3.84 %       -0.71 %      -3.01 %       +0.10 %
+tt, 27 C   -3.98 %       -1.08 %      -3.69 %       -0.91 %      -2.79 %       +0.15 %
+tt, 85 C   -5.52 %       -1.86 %      -4.77 %       -1.54 %      -3.68 %       -0.70 %
+ss, -20 C  -2.70 %       +0.84 %      -2.94 %       +0.84 %      -2.39 %       +1.65 %
+ss, 27 C   -3.38 %       +0.82 %      -3.55 %       +0.45 %      -2.58 %       +1.44 %
+ss, 85 C   -4.51 %       -0.50 %      -4.70 %       -0.71 %      -3.52 %       +0.53 %
+ff, -20 C  -4.00 %       -2.06 %      -3.83 %       -2.02 %      -2.91 %       -1.21 %
+ff, 27 C   -3.92 %       -2.10 %      -4.12 %       -1.63 %      -2.93 %       -0.99 %
+ff, 85 C   -6.68 %       -4.39 %      -5.33 %       -3.11 %      -4.51 %       -2.51 %
+=========  ============  ===========  ============  ===========  ============  ===========
+
+The error is largest at ff, 85 C, 0.9 V in both. The model takes the mirrors'
+DC currents at the mean drain voltage of each ramp, while in the transient
+the falling current runs from 138 nA to 206 nA against 157 nA in DC (tt,
+27 C, 1.0 V, on a trial sizing of issue 16), so part of the remaining error is dynamic. Off the grid of the
+tables, bench ``freq`` now gives its figures at every draw that had none:
+
+====================  ==========  ==========
+point                 f           prediction
+====================  ==========  ==========
+ff, 37.7 C, 1.033 V   1.1547 MHz  -1.42 %
+ff, 56.8 C, 0.921 V   1.2026 MHz  -3.07 %
+tt, -2.4 C, 1.011 V   1.0690 MHz  -1.04 %
+ss, 33.9 C, 1.042 V   1.0807 MHz  +0.32 %
+ss, -15.2 C, 0.96 V   0.9758 MHz  +0.89 %
+tt, -12.0 C, 0.998 V  1.0515 MHz  -0.92 %
+====================  ==========  ==========
+
+(each ``signoff sim signoff/pauta_osc.toml freq --schematic --corner C --at
+vdd=V --at temp=T --samples 0`` on the cells of issue 16).
 
 Mismatch draws
 --------------

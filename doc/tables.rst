@@ -5,10 +5,37 @@ The sizing run reads every device figure from tables that ``pauta tables``
 builds in ngspice from the kit's ``sky130.lib.spice``. There is a table for
 each of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at tt, ss and ff, each
 at -20 C, 27 C and 85 C, which are the processes and temperatures that the
-specification's rows span. A passive table at the same nine points holds
-res_xhigh_po_0p35 and cap_mim_m3_1. The tables are generated files and are
-committed in ``tables/DEVICE/PROCESS_TEMP.csv`` (for example
-``tables/nfet_01v8_lvt/ss_m20.csv``).
+specification's rows span, and at each unit width that the design files draw.
+A passive table at the same nine points holds res_xhigh_po_0p35 and
+cap_mim_m3_1. The tables are generated files and are committed in
+``tables/DEVICE/wW/PROCESS_TEMP.csv`` (for example
+``tables/pfet_01v8_lvt/w4/ss_m20.csv``, with W 0.42 um written ``w0p42``) and
+``tables/passives/PROCESS_TEMP.csv``.
+
+Unit widths
+-----------
+
+The kit's models are binned in W as well as in L, and a device's current per
+um of width changes from one width to the next, most across a bin edge. At L
+2 um, V_SD 0.4 V and V_SG 0.3625 V, tt, 27 C, pfet_01v8_lvt carries
+13.6 nA per um at W 1 um, 11.6 at 2 um and 9.15 at 4 um. So each device has its
+own tables at every unit width drawn in ``design/pauta_cmp.tcl`` and
+``design/pauta_osc.tcl``, and at W 1 um for the table checks. ``bin/pauta
+tables -names`` reads the design files to list them:
+
+==============  ==================================  ==================================
+device          unit widths (um)                    the kit's bin edges in W (um)
+==============  ==================================  ==================================
+nfet_01v8_lvt   0.42, 0.84, 1, 2                    0.42, 1, 3, 5, 7
+pfet_01v8_lvt   0.42, 0.84, 0.9, 1, 2, 4            0.42, 0.55, 1, 3, 5, 7
+nfet_03v3_nvt   1                                   0.42, 0.7, 1, 4
+==============  ==================================  ==================================
+
+The bin edges are the ``wmin`` and ``wmax`` of the model cards in the kit's
+``models_fet.spice``. A design that draws a new width needs its tables before
+the sizing run can read it (``make tables``), and a lookup at a width without a
+table is an error that names the widths there are. Draw a wider device as
+more units at a tabled width, not as one unit of a new width.
 
 Building the tables
 -------------------
@@ -17,25 +44,29 @@ From the repository root::
 
     make -j2 tables
 
-This builds all 36 tables in ``build/tables/`` and copies them into
-``tables/``. Each table is one ngspice process with one thread, so ``make -j``
-runs them side by side. On two cores (``taskset -c 0,1 make -j2 tables``) the
-whole set took 72 s, 137 core-seconds. A table takes about 4 s, most of it
-spent loading the kit's models. To build one table somewhere else, name it::
+This builds all 108 tables (99 device tables and 9 passive ones) in
+``build/tables/`` and copies them into ``tables/``. Each table is one ngspice
+process with one thread, so ``make -j`` runs them side by side. With
+``make -j6 tables`` the whole set took 65 s, 368 core-seconds. A table takes
+about 4 s, most of it spent loading the kit's models. To build one table
+somewhere else, name it::
 
-    bin/pauta tables -dir build/tables nfet_01v8_lvt/ss_m20
+    bin/pauta tables -dir build/tables pfet_01v8_lvt/w4/ss_m20
 
 ``bin/pauta tables -names`` lists every name. A table is written to a
 temporary file and renamed, so a run that is cut short or fails leaves no
-table behind. ``make`` builds four of them (``nfet_01v8_lvt/ss_m20``,
-``pfet_01v8_lvt/ff_85``, ``nfet_03v3_nvt/tt_27`` and ``passives/tt_27``), and
-signoff's ``rebuilt`` check compares them with the committed copies.
+table behind. ``make`` builds five of them (``nfet_01v8_lvt/w0p42/ss_m20``,
+``pfet_01v8_lvt/w4/ff_85``, ``pfet_01v8_lvt/w4/tt_27``,
+``nfet_03v3_nvt/w1/tt_27`` and ``passives/tt_27``), and signoff's ``rebuilt``
+check compares them with the committed copies.
 
 What a device table holds
 -------------------------
 
-Each device is swept with its bulk on its source at W 1 um, at a set of
-lengths and drain voltages, against V_GS. For the pfet every voltage and
+Each device is swept with its bulk on its source at its unit width, at a set
+of lengths and drain voltages, against V_GS. A note line after the title
+states the width (``# W 4 um, ...``), and a table whose width is missing or is
+not the one asked for is refused. For the pfet every voltage and
 current is a magnitude (V_SG, V_SD, and the current out of its drain).
 
 ==============  ======================================  ================================
@@ -72,32 +103,28 @@ two bins that do not join. At tt, 27 C, V_DS 0.4 V and V_GS 0.1 V its table
 gives 9.29 uA/um at L 0.59 um and 3.71 uA/um at 0.6 um. The table has 0.59 um
 and 0.6 um on either side of the step, and a lookup between them is an error.
 
-The kit's models are binned in W as well, with edges at 1, 3, 5 and 7 um for
-the lvt devices (and 0.55 um for the pfet) and at 0.7, 1 and 4 um for the
-native. A device whose W lies in another bin than the table's 1 um can differ
-from the table, so run such a device in ngspice where that matters.
-
 Looking up a figure
 -------------------
 
 ``pauta lookup`` prints one figure, interpolated from the table of a device,
-process and temperature. You give the length and the drain voltage and one of
-V_GS, gm/ID or I_D/W, or the length and I_D/W of a diode::
+process, temperature and unit width. You give the width, the length and the
+drain voltage and one of V_GS, gm/ID or I_D/W, or the width, length and I_D/W
+of a diode::
 
-    $ bin/pauta lookup nfet_01v8_lvt tt 27 vgs -l 1 -vds 0.4 -gm_id 20
+    $ bin/pauta lookup nfet_01v8_lvt tt 27 vgs -w 1 -l 1 -vds 0.4 -gm_id 20
     vgs = 0.51362
-    $ bin/pauta lookup nfet_01v8_lvt tt 27 id_w -l 1 -vds 0.4 -gm_id 20
+    $ bin/pauta lookup nfet_01v8_lvt tt 27 id_w -w 1 -l 1 -vds 0.4 -gm_id 20
     id_w = 0.41158
-    $ bin/pauta lookup nfet_01v8_lvt ff 85 id_w -l 0.5 -vds 1.98 -vgs 0
+    $ bin/pauta lookup nfet_01v8_lvt ff 85 id_w -w 1 -l 0.5 -vds 1.98 -vgs 0
     id_w = 3.5517e-05
-    $ bin/pauta lookup nfet_03v3_nvt tt 27 vgs -l 0.5 -diode -id_w 0.2
+    $ bin/pauta lookup nfet_03v3_nvt tt 27 vgs -w 1 -l 0.5 -diode -id_w 0.2
     vgs = 0.0024477
 
 So an nfet_01v8_lvt of L 1 um at gm/ID 20 needs 0.41 uA per um of width and
 sits at 514 mV, and a native diode of W 1 um and L 0.5 um carrying 200 nA sits
 at 2.4 mV, deep in triode, which is why it cannot be a mirror diode. In Tcl
 the same lookups are ``::pauta::tables::lookup DEVICE PROCESS TEMP FIGURE
--l L -vds V -gm_id X`` and so on, and ``::pauta::tables::peak`` returns the
+-w W -l L -vds V -gm_id X`` and so on, and ``::pauta::tables::peak`` returns the
 largest value of a figure over V_GS with the V_GS where it lies.
 
 The lookup interpolates in ln L across lengths. Across drain voltages, ln I_D
@@ -108,12 +135,25 @@ interpolated in its logarithm and every other figure linearly. A lookup by
 gm/ID uses the part of the curve above the peak gm/ID, where gm/ID falls as
 V_GS rises.
 
-A lookup outside a table is an error, never the edge value. So are a missing
-table, a garbled line, a missing column, a grid with a hole, a truncated
-table, a gm/ID above the curve's peak and a kit other than sky130::
+Between the tables' temperatures, a lookup reads the two tables that bracket
+the temperature and interpolates linearly in temperature, I_D/W in its
+logarithm. A table built at exactly that temperature is read instead when the
+folder holds one. Each figure is interpolated on its own, so two figures that
+the design sets against each other, such as a mirror's V_GS and its output
+current, carry errors that do not cancel. The oscillator's prediction
+therefore interpolates its result, not its lookups (Oscillator pauta_osc,
+Prediction between temperatures). Outside -20 C to 85 C and at a process other
+than tt, ss and ff a lookup fails.
 
-    $ bin/pauta lookup nfet_01v8_lvt tt 27 gm_id -l 1 -vds 0.4 -vgs 1.3
-    pauta: V_GS 1.3 V is outside table tables/nfet_01v8_lvt/tt_27.csv (0 to 1.2 V)
+A lookup outside a table is an error, never the edge value. So are a missing
+table, a width without a table, a garbled line, a missing column, a grid with
+a hole, a truncated table, a gm/ID above the curve's peak and a kit other than
+sky130 (paths are printed in full, and shortened here)::
+
+    $ bin/pauta lookup nfet_01v8_lvt tt 27 gm_id -w 1 -l 1 -vds 0.4 -vgs 1.3
+    pauta: V_GS 1.3 V is outside table tables/nfet_01v8_lvt/w1/tt_27.csv (0 to 1.2 V)
+    $ bin/pauta lookup pfet_01v8_lvt tt 27 id_w -w 3 -l 2 -vds 0.4 -vgs 0.362
+    pauta: no table of pfet_01v8_lvt at W 3 um in tables; it holds W 0.42, 0.84, 0.9, 1, 2, 4 um, and pauta tables builds every width that the design files draw
 
 Accuracy
 --------
@@ -129,12 +169,19 @@ operating point between gate steps, at a grid L and    0.41 %         1 %       
 V_DS, each figure of each device (tt, 27 C)
 operating point between the steps of L, V_DS and       2.40 %         10 %           met
 V_GS, each figure of each device (tt, 27 C)
+operating point at the mirrors' unit widths,           0.39 %         1 %            met
+pfet_01v8_lvt W 4 um, L 2 um and nfet_01v8_lvt W 2
+um, L 4 um, each figure (tt, 27 C)
 peak gm/ID of nfet_01v8_lvt (L 1 um, V_DS 0.4 V, tt,   0.36 %         10 %           met
 27 C) against 1/(n U_T)
 diode V_GS at 200 nA against the plan's figures        3.19 %         5 %            met
 R of res_xhigh_po_0p35 (tt, 27 C) against 7.37 kohm    0.08 %         1 %            met
 per um
 =====================================================  =============  =============  ======
+
+At W 4 um the pfet's table gives 9.24 nA per um at V_SG 0.3625 V against 9.25
+from ngspice, where its table at W 1 um would give 13.7, so a lookup that read
+the wrong width fails this check by far.
 
 The peak gm/ID is 29.12 per V, at V_GS 0.175 V. The subthreshold slope of the
 same table's drain current over the 100 mV around that point gives n = 1.332,

@@ -146,10 +146,10 @@ test osc-timing-2 {0.9 V gives the 0.9 V row} -body {
         {vcm_v 0.45 rate_v_per_us 0.9 ibias_na 25 delay_rise_ns 40 delay_fall_ns 36 hyst_mv 20 idd_ua 0.3}
 } -result 1
 
-test osc-timing-3 {a temperature without rows fails} -body {
+test osc-timing-3 {a temperature outside the table fails} -body {
     set table [::pauta::osc::ReadTiming [file join $cases timing_good.csv]]
     ::pauta::osc::timing $table tt 85 1.0
-} -returnCodes error -result {the comparator timing table has no row at tt, 85.0 C}
+} -returnCodes error -result {temperature 85.0 C is outside the comparator timing table at tt (27.0 C to 27.0 C)}
 
 foreach {name vdd} {low 0.85 high 1.15} {
     test osc-timing-vdd-$name "VDD $vdd V outside the table fails" -body {
@@ -192,9 +192,101 @@ test osc-decision-4 {a slope that is not positive fails} -body {
     ::pauta::osc::decision [::pauta::osc::ReadTiming [file join $cases timing_decision.csv]] tt 27 0
 } -returnCodes error -result {decision: ramp slope '0' must be a positive number}
 
-test osc-decision-5 {a temperature without rows fails} -body {
+test osc-decision-5 {a temperature outside the table fails} -body {
     ::pauta::osc::decision [::pauta::osc::ReadTiming [file join $cases timing_decision.csv]] tt 85 0.5e6
-} -returnCodes error -result {the comparator timing table has no row at tt, 85.0 C}
+} -returnCodes error -result {temperature 85.0 C is outside the comparator timing table at tt (27.0 C to 27.0 C)}
+
+# Repeated rows, more supplies and other temperatures
+puts "osc: timing tables with repeated rows, three supplies and other temperatures"
+
+foreach {name file message} {
+    1 timing_repeat.csv         {*: row 'tt,27,1.1,0.55,1.1,25,32,29,18,0.34' repeats process tt, 27 C, 1.1 V}
+    2 timing_repeat_swapped.csv {*: row 'tt,27,1.1,0.55,1.1,25,30,28,18,0.34' repeats process tt, 27 C, 1.1 V}
+} {
+    test osc-timing-repeat-$name "a table like $file fails at its second row of the same key" -body {
+        ::pauta::osc::ReadTiming [file join $cases $file]
+    } -returnCodes error -match glob -result $message
+}
+
+test osc-timing-supply-1 {1.0 V gives the 1.0 V row, not the mean of 0.9 V and 1.1 V} -body {
+    set table [::pauta::osc::ReadTiming [file join $cases timing_three.csv]]
+    nearAll [::pauta::osc::timing $table tt 27 1.0] \
+        {vcm_v 0.6 rate_v_per_us 1.2 ibias_na 25 delay_rise_ns 30 delay_fall_ns 31 hyst_mv 17 idd_ua 0.36}
+} -result 1
+
+test osc-timing-supply-2 {0.95 V lies halfway between the 0.9 V and 1.0 V rows} -body {
+    set table [::pauta::osc::ReadTiming [file join $cases timing_three.csv]]
+    nearAll [::pauta::osc::timing $table tt 27 0.95] \
+        {vcm_v 0.525 rate_v_per_us 1.05 ibias_na 25 delay_rise_ns 35 delay_fall_ns 33.5 hyst_mv 18.5 idd_ua 0.33}
+} -result 1
+
+test osc-timing-supply-3 {1.05 V lies halfway between the 1.0 V and 1.1 V rows} -body {
+    set table [::pauta::osc::ReadTiming [file join $cases timing_three.csv]]
+    nearAll [::pauta::osc::timing $table tt 27 1.05] \
+        {vcm_v 0.575 rate_v_per_us 1.15 ibias_na 25 delay_rise_ns 32 delay_fall_ns 29.5 hyst_mv 17.5 idd_ua 0.35}
+} -result 1
+
+# Hand value: 56 C is (56 - 27) / (85 - 27) = 0.5 of the way from 27 C to 85 C, so
+# delay_rise_ns at 0.9 V is 40 + 0.5 (30 - 40) = 35.
+test osc-timing-temp-1 {56 C lies between the 27 C and 85 C rows, at the linear value} -body {
+    set table [::pauta::osc::ReadTiming [file join $cases timing_temps.csv]]
+    set point [::pauta::osc::timing $table tt 56 0.9]
+    set result [near [dict get $point delay_rise_ns] 35]
+    dict for {name value} $point {
+        set cold [dict get $table tt 27.0 0.9 $name]
+        set hot [dict get $table tt 85.0 0.9 $name]
+        lappend result [expr {$value > min($cold, $hot) && $value < max($cold, $hot)}]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1}
+
+test osc-timing-temp-2 {27 C and 85 C give the stored rows} -body {
+    set table [::pauta::osc::ReadTiming [file join $cases timing_temps.csv]]
+    list [expr {[::pauta::osc::TimingRows $table tt 27] eq [dict get $table tt 27.0]}] \
+        [expr {[::pauta::osc::TimingRows $table tt 85] eq [dict get $table tt 85.0]}]
+} -result {1 1}
+
+foreach {name temp} {3 86 4 26} {
+    test osc-timing-temp-$name "$temp C outside the table's 27 C to 85 C fails" -body {
+        ::pauta::osc::timing [::pauta::osc::ReadTiming [file join $cases timing_temps.csv]] tt $temp 1.0
+    } -returnCodes error \
+        -result "temperature $temp.0 C is outside the comparator timing table at tt (27.0 C to 85.0 C)"
+}
+
+test osc-timing-temp-5 {a process without rows fails} -body {
+    ::pauta::osc::timing [::pauta::osc::ReadTiming [file join $cases timing_temps.csv]] ss 56 1.0
+} -returnCodes error -result {the comparator timing table has no rows at process ss}
+
+test osc-timing-temp-6 {other supplies at the two temperatures around it fail} -body {
+    ::pauta::osc::timing [::pauta::osc::ReadTiming [file join $cases timing_unmatched.csv]] tt 56 0.9
+} -returnCodes error -result {the comparator timing table at tt holds other supplies at 27.0 C than at 85.0 C}
+
+# Least-squares decisions
+puts "osc: comparator decisions fitted over three supplies"
+
+# Hand value: at 0.5 V/us, 1 / s = 2 us/V, so the rise takes 40 + 24 (2) = 88 ns and the
+# fall 50 + 12 (2) = 74 ns.
+test osc-decision-6 {three rows on a line give back its overdrive and delay} -body {
+    set table [::pauta::osc::ReadTiming [file join $cases timing_line.csv]]
+    nearAll [::pauta::osc::decision $table tt 27 0.5e6] \
+        {x_rise 0.024 t0_rise 40e-9 delay_rise 88e-9 x_fall 0.012 t0_fall 50e-9 delay_fall 74e-9}
+} -result 1
+
+# Hand value, with u = 1 / s in us/V and d in ns: u = 4, 2, 1 with mean 7/3, so
+# sum (u - mean)^2 = (25 + 1 + 16) / 9 = 14/3. The rise delays 82, 54, 54 have mean 190/3
+# and sum (u - mean) (d - mean) = (5 (56) + (-1) (-28) + (-4) (-28)) / 9 = 140/3, so
+# X = 10 mV and t_0 = 190/3 - 10 (7/3) = 40 ns. The fall delays 81, 67, 67 have mean 215/3
+# and the sum (5 (28) + (-1) (-14) + (-4) (-14)) / 9 = 70/3, so X = 5 mV and t_0 = 60 ns.
+# At 0.5 V/us (u = 2) that is 60 ns and 70 ns, not the 1.0 V row's own 54 ns and 67 ns.
+test osc-decision-7 {three rows off a line give the least-squares overdrive and delay} -body {
+    set table [::pauta::osc::ReadTiming [file join $cases timing_scatter.csv]]
+    nearAll [::pauta::osc::decision $table tt 27 0.5e6] \
+        {x_rise 0.010 t0_rise 40e-9 delay_rise 60e-9 x_fall 0.005 t0_fall 60e-9 delay_fall 70e-9}
+} -result 1
+
+test osc-decision-8 {two rows whose ramp rates differ by 2e-7 of their value fail} -body {
+    ::pauta::osc::decision [::pauta::osc::ReadTiming [file join $cases timing_close.csv]] tt 27 0.5e6
+} -returnCodes error -result {the comparator timing table at tt, 27.0 C needs two different positive ramp rates}
 
 # Corrected frequency
 puts "osc: frequency with the resistor coefficients"
@@ -311,9 +403,9 @@ test osc-predict-2 {a log at the predicted frequency gives an error near 0 %} -b
     list $status [expr {[figure $output predict_error_pct] < 0.01}]
 } -result {0 1}
 
-test osc-predict-3 {a temperature without tables fails} -body {
-    lassign [predict tt 50 1.0 -log [file join $cases freq_good.txt]] status output message
-    list $status [string match {pauta: *50*} $message]
+test osc-predict-3 {a temperature above the tables fails} -body {
+    lassign [predict tt 86 1.0 -log [file join $cases freq_good.txt]] status output message
+    list $status [string match {pauta: *86*} $message]
 } -result {1 1}
 
 test osc-predict-4 {no SIGNOFF_PROCESS fails} -body {

@@ -67,7 +67,8 @@ proc ::pauta::osc::intent {path} {
         interp delete $interp
     }
     set needed {
-        target {process temp vdd f_mhz}
+        target {process temp vdd}
+        band {low_mhz high_mhz}
         reference {w l units}
         reference_current_na {}
         resistor {segments tap_segments}
@@ -108,8 +109,11 @@ proc ::pauta::osc::intent {path} {
                 error "$path: $name has no $key"
             }
             set item [dict get $value $key]
-            if {$key ne "process" && (![::pauta::spice::IsNumber $item] || ($key ne "temp" && $item <= 0))} {
+            if {$key ne "process" && (![::pauta::spice::IsNumber $item] || ($key ne "temp" && $item <= 0 && $name ne "timing_capacitor"))} {
                 error "$path: $name $key must be a positive number, not '$item'"
+            }
+            if {$name eq "timing_capacitor" && $item < 0} {
+                error "$path: $name $key must not be negative, not '$item'"
             }
             if {$key in {units segments tap_segments k rb_segments} && ![regexp {^[1-9][0-9]*$} $item]} {
                 error "$path: $name $key must be a whole number, not '$item'"
@@ -119,6 +123,9 @@ proc ::pauta::osc::intent {path} {
     set resistor [dict get $values resistor]
     if {[dict get $resistor tap_segments] >= [dict get $resistor segments]} {
         error "$path: resistor tap_segments must be fewer than its segments"
+    }
+    if {[dict get $values band low_mhz] >= [dict get $values band high_mhz]} {
+        error "$path: band low_mhz must lie below its high_mhz"
     }
     return $values
 }
@@ -373,71 +380,6 @@ proc ::pauta::osc::geometry {folder} {
     return $geometry
 }
 
-# --- Comparator timing ----------------------------------------------------------------
-
-# Read the comparator's timing table into process -> temp -> vdd -> figures
-proc ::pauta::osc::ReadTiming {path {columns ""}} {
-    if {$columns eq ""} {
-        set columns $::pauta::osc::timingColumns
-    }
-    set timingColumns $columns
-    if {![file readable $path]} {
-        error "comparator timing table $path is missing; pauta cmptiming writes it"
-    }
-    set lines [lsearch -all -inline -not -regexp [::pauta::spice::ReadLines $path] {^\s*#}]
-    if {[lindex $lines 0] ne [join $timingColumns ,]} {
-        error "comparator timing table $path: header '[lindex $lines 0]' is not '[join $timingColumns ,]'"
-    }
-    set table [dict create]
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $timingColumns]} {
-            error "comparator timing table $path: garbled row '$line'"
-        }
-        foreach name [lrange $timingColumns 1 end] value [lrange $fields 1 end] {
-            if {![::pauta::spice::IsNumber $value]} {
-                error "comparator timing table $path: garbled row '$line'"
-            }
-        }
-        lassign $fields process temp vdd
-        set row [dict create]
-        foreach name [lrange $timingColumns 3 end] value [lrange $fields 3 end] {
-            dict set row $name $value
-        }
-        dict set table $process [expr {double($temp)}] [expr {double($vdd)}] $row
-    }
-    if {[dict size $table] == 0} {
-        error "comparator timing table $path has no rows"
-    }
-    return $table
-}
-
-# The comparator's and the pulse generator's timing tables, as the model takes them
-proc ::pauta::osc::ReadTables {cmpPath pulsePath} {
-    return [dict create cmp [ReadTiming $cmpPath] pulse [ReadTiming $pulsePath $::pauta::osc::pulseColumns]]
-}
-
-# Timing at a point, linear in VDD between the two supplies the bench runs
-proc ::pauta::osc::timing {table process temp vdd} {
-    set temp [expr {double($temp)}]
-    if {![dict exists $table $process $temp]} {
-        error "the comparator timing table has no row at $process, $temp C"
-    }
-    set rows [dict get $table $process $temp]
-    set supplies [lsort -real [dict keys $rows]]
-    set low [lindex $supplies 0]
-    set high [lindex $supplies end]
-    if {$vdd < $low - 1e-9 || $vdd > $high + 1e-9 || $low == $high} {
-        error "VDD $vdd V is outside the comparator timing table ($low V to $high V) at $process, $temp C"
-    }
-    set weight [expr {($vdd - $low) / ($high - $low)}]
-    set result [dict create]
-    dict for {name value} [dict get $rows $low] {
-        dict set result $name [expr {$value + $weight * ([dict get $rows $high $name] - $value)}]
-    }
-    return $result
-}
-
 # --- Model of one point -------------------------------------------------------------
 
 proc ::pauta::osc::Lookup {device process temp figure args} {
@@ -464,8 +406,27 @@ proc ::pauta::osc::Mim {passive device} {
     return [expr {[dict get $passive c_ff_per_um2] * ([dict get $device w] + $dw) * ([dict get $device l] + $dw) * 1e-15}]
 }
 
-# Predict the operating point and the period at one point; SI units inside
+# Predict the operating point and the period at one point; SI units inside. Between the
+# tables' temperatures every figure is interpolated linearly from the two tables' predictions,
+# and the frequency from the interpolated period. Interpolating each lookup instead would set
+# a mirror's output against its diode with errors that do not cancel
 proc ::pauta::osc::model {geometry tables intent process temp vdd {tc 0}} {
+    set weights [::pauta::tables::TempWeights $::pauta::tables::folder passives $process $temp]
+    if {[llength $weights] == 2} {
+        return [ModelAt $geometry $tables $intent $process [lindex $weights 0] $vdd $tc]
+    }
+    set result [dict create]
+    foreach {at weight} $weights {
+        dict for {name value} [ModelAt $geometry $tables $intent $process $at $vdd $tc] {
+            dict set result $name [expr {([dict exists $result $name] ? [dict get $result $name] : 0.0) + $weight * $value}]
+        }
+    }
+    dict set result f_mhz [expr {1e-6 / [dict get $result period_s]}]
+    return $result
+}
+
+# The prediction at one temperature of the tables
+proc ::pauta::osc::ModelAt {geometry tables intent process temp vdd tc} {
     set passive [::pauta::tables::passive $process $temp]
     set timing [timing [dict get $tables cmp] $process $temp $vdd]
     set pulse ""
@@ -485,7 +446,7 @@ proc ::pauta::osc::model {geometry tables intent process temp vdd {tc 0}} {
     # Charge source, at the mean of its drain voltage over the rising ramp
     set charge [dict get $geometry charge]
     set vcUp [expr {($vref + $h / 2.0) / 2.0}]
-    set iup [expr {[Width $charge] * 1e-6 * [Lookup pfet_01v8_lvt $process $temp id_w -l [dict get $charge l] -vds [expr {$vdd - $vcUp}] -vgs $vsg]}]
+    set iup [expr {[Width $charge] * 1e-6 * [Lookup pfet_01v8_lvt $process $temp id_w -w [dict get $charge w] -l [dict get $charge l] -vds [expr {$vdd - $vcUp}] -vgs $vsg]}]
 
     lassign [CopyCurrent $geometry $process $temp $vdd $iref $vsg] icopy vgsN
     set ibias [BiasCurrent $geometry $passive $process $temp $tc]
@@ -499,6 +460,16 @@ proc ::pauta::osc::model {geometry tables intent process temp vdd {tc 0}} {
 
     # Comparator decisions at this point's own ramp, as an overdrive over the ramp and a delay
     set decision [decision [dict get $tables cmp] $process $temp [expr {$ic / $capacitance}]]
+
+    # Stretch the comparator's delays by its bias resistor's change, since a delay set by the
+    # bias current goes as its inverse
+    if {$tc} {
+        set stretch [expr {[BiasCurrent $geometry $passive $process $temp 0] / $ibias}]
+        foreach edge {rise fall} {
+            dict set decision t0_$edge [expr {[dict get $decision t0_$edge] * $stretch}]
+            dict set decision delay_$edge [expr {max(0.0, [dict get $decision t0_$edge] + [dict get $decision x_$edge] * $capacitance / $ic)}]
+        }
+    }
     set td [expr {([dict get $decision delay_rise] + [dict get $decision delay_fall]) / 2.0}]
     set overdrive [expr {[dict get $decision x_rise] + [dict get $decision x_fall]}]
 
@@ -509,41 +480,6 @@ proc ::pauta::osc::model {geometry tables intent process temp vdd {tc 0}} {
         t_rise [dict get $decision delay_rise] x_cmp $overdrive \
         t_0 [expr {([dict get $decision t0_rise] + [dict get $decision t0_fall]) / 2.0}] \
         x [expr {$h + $overdrive - ($vg - $vs)}]]
-}
-
-# Each comparator decision split into an overdrive X that the ramp must cover and a delay
-# t_0, from its delays at the two supplies of the timing table, d = t_0 + X / s, and its
-# delay at the ramp slope SLOPE in V/s; SI units
-proc ::pauta::osc::decision {table process temp slope} {
-    set temp [expr {double($temp)}]
-    if {![dict exists $table $process $temp]} {
-        error "the comparator timing table has no row at $process, $temp C"
-    }
-    if {![::pauta::spice::IsNumber $slope] || $slope <= 0} {
-        error "decision: ramp slope '$slope' must be a positive number"
-    }
-    set rows [dict get $table $process $temp]
-    set supplies [lsort -real [dict keys $rows]]
-    if {[llength $supplies] != 2} {
-        error "the comparator timing table has [llength $supplies] supplies at $process, $temp C, not 2"
-    }
-    lassign $supplies low high
-    set slopeLow [expr {[dict get $rows $low rate_v_per_us] * 1e6}]
-    set slopeHigh [expr {[dict get $rows $high rate_v_per_us] * 1e6}]
-    if {$slopeLow <= 0 || $slopeHigh <= 0 || abs($slopeLow - $slopeHigh) < 1e-6 * $slopeHigh} {
-        error "the comparator timing table at $process, $temp C needs two different positive ramp rates"
-    }
-    set result [dict create]
-    foreach edge {rise fall} {
-        set delayLow [expr {[dict get $rows $low delay_${edge}_ns] * 1e-9}]
-        set delayHigh [expr {[dict get $rows $high delay_${edge}_ns] * 1e-9}]
-        set x [expr {($delayLow - $delayHigh) / (1.0 / $slopeLow - 1.0 / $slopeHigh)}]
-        set t0 [expr {$delayLow - $x / $slopeLow}]
-        dict set result x_$edge $x
-        dict set result t0_$edge $t0
-        dict set result delay_$edge [expr {max(0.0, $t0 + $x / $slope)}]
-    }
-    return $result
 }
 
 # Return the reference current, its V_SG and the resistance, from I (R) = VDD - V_SG(I)
@@ -559,7 +495,7 @@ proc ::pauta::osc::ReferenceCurrent {geometry passive process temp vdd tc} {
     set high 5e-6
     for {set step 0} {$step < 60} {incr step} {
         set current [expr {sqrt($low * $high)}]
-        set vsg [Lookup $p $process $temp vgs -l $lengthRef -diode 1 -id_w [expr {$current * 1e6 / $widthRef}]]
+        set vsg [Lookup $p $process $temp vgs -w [dict get $reference w] -l $lengthRef -diode 1 -id_w [expr {$current * 1e6 / $widthRef}]]
         if {$current * $resistance > $vdd - $vsg} {
             set high $current
         } else {
@@ -567,38 +503,38 @@ proc ::pauta::osc::ReferenceCurrent {geometry passive process temp vdd tc} {
         }
     }
     set iref [expr {sqrt($low * $high)}]
-    set vsg [Lookup $p $process $temp vgs -l $lengthRef -diode 1 -id_w [expr {$iref * 1e6 / $widthRef}]]
+    set vsg [Lookup $p $process $temp vgs -w [dict get $reference w] -l $lengthRef -diode 1 -id_w [expr {$iref * 1e6 / $widthRef}]]
     return [list $iref $vsg $resistance]
 }
 
 # Pulse width from the pulse generator's table, or before there is one from its RC to the
 # logic threshold at half the supply, with the gates of the nand and the nor on d
 proc ::pauta::osc::PulseWidth {geometry passive intent pulse process temp vdd tc} {
+    # Scale the table's width, simulated without the coefficients, by its resistor's change
     if {$pulse ne ""} {
-        return [expr {([dict get $pulse tps_ns] + [dict get $pulse tpr_ns]) / 2.0 * 1e-9}]
+        set resistor [list [dict get $geometry pulse_r l]]
+        set scale [expr {[Resistance $passive $resistor $tc] / [Resistance $passive $resistor 0]}]
+        return [expr {([dict get $pulse tps_ns] + [dict get $pulse tpr_ns]) / 2.0 * 1e-9 * $scale}]
     }
     set p pfet_01v8_lvt
     set n nfet_01v8_lvt
     set logic [dict get $intent logic]
-    set gates [expr {2.0 * [dict get $logic nw] * [Lookup $n $process $temp cgg_w -l [dict get $logic nl] -vds 0.05 -vgs [expr {$vdd / 2.0}]] \
-        + 2.0 * [dict get $logic pw] * [Lookup $p $process $temp cgg_w -l [dict get $logic pl] -vds 0.05 -vgs [expr {$vdd / 2.0}]]}]
+    set gates [expr {2.0 * [dict get $logic nw] * [Lookup $n $process $temp cgg_w -w [dict get $logic nw] -l [dict get $logic nl] -vds 0.05 -vgs [expr {$vdd / 2.0}]] \
+        + 2.0 * [dict get $logic pw] * [Lookup $p $process $temp cgg_w -w [dict get $logic pw] -l [dict get $logic pl] -vds 0.05 -vgs [expr {$vdd / 2.0}]]}]
     set pulseR [Resistance $passive [list [dict get $geometry pulse_r l]] $tc]
     set pulseC [expr {[Mim $passive [dict get $geometry pulse_c]] + $gates * 1e-15}]
     return [expr {$pulseR * $pulseC * log(2.0)}]
 }
 
-# Timing capacitance: MIM, the input pair's gate, the set diode's gate when it is off,
-# and the intent's wiring and junctions
+# Timing capacitance: MIM, the input pair's gate, and the intent's wiring and junctions. The
+# set diode's gate adds little, because its source floats between set pulses and follows vc
 proc ::pauta::osc::TimingCapacitance {geometry passive intent process temp} {
     set p pfet_01v8_lvt
     set input [dict get $geometry input]
-    set pairGate [Lookup $p $process $temp cgg_w -l [dict get $input l] -vds 0.2 -vgs 0.4]
-    set setDiode [dict get $geometry set_diode]
-    set diodeGate [Lookup $p $process $temp cgg_w -l [dict get $setDiode l] -vds 0.05 -vgs 0]
+    set pairGate [Lookup $p $process $temp cgg_w -w [dict get $input w] -l [dict get $input l] -vds 0.2 -vgs 0.4]
     set extra [dict get $intent timing_capacitor]
     return [expr {[Mim $passive [dict get $geometry mim]] \
-        + 1e-15 * ($pairGate * [Width $input] / 2.0 + $diodeGate * [Width $setDiode] \
-        + [dict get $extra wiring_ff] + [dict get $extra junction_ff])}]
+        + 1e-15 * ($pairGate * [Width $input] / 2.0 + [dict get $extra wiring_ff] + [dict get $extra junction_ff])}]
 }
 
 # Return the current copied into the nmos diode and that diode's V_GS
@@ -607,10 +543,10 @@ proc ::pauta::osc::CopyCurrent {geometry process temp vdd iref vsg} {
     set n nfet_01v8_lvt
     set copy [dict get $geometry copy]
     set nmos [dict get $geometry nmos]
-    set vgsN [Lookup $n $process $temp vgs -l [dict get $nmos l] -diode 1 -id_w [expr {$iref * 1e6 / [Width $nmos]}]]
+    set vgsN [Lookup $n $process $temp vgs -w [dict get $nmos w] -l [dict get $nmos l] -diode 1 -id_w [expr {$iref * 1e6 / [Width $nmos]}]]
     for {set step 0} {$step < 3} {incr step} {
-        set icopy [expr {[Width $copy] * 1e-6 * [Lookup $p $process $temp id_w -l [dict get $copy l] -vds [expr {$vdd - $vgsN}] -vgs $vsg]}]
-        set vgsN [Lookup $n $process $temp vgs -l [dict get $nmos l] -diode 1 -id_w [expr {$icopy * 1e6 / [Width $nmos]}]]
+        set icopy [expr {[Width $copy] * 1e-6 * [Lookup $p $process $temp id_w -w [dict get $copy w] -l [dict get $copy l] -vds [expr {$vdd - $vgsN}] -vgs $vsg]}]
+        set vgsN [Lookup $n $process $temp vgs -w [dict get $nmos w] -l [dict get $nmos l] -diode 1 -id_w [expr {$icopy * 1e6 / [Width $nmos]}]]
     }
     return [list $icopy $vgsN]
 }
@@ -651,8 +587,8 @@ proc ::pauta::osc::SetLevel {geometry pulse process temp vdd capacitance tp vg v
         set idn [DischargeCurrent $geometry $process $temp $vs $vref $h $vgsN]
         set iend [expr {$capacitance * $slope / $tp + $idn}]
         set density [expr {$iend * 1e6 / $widthSet}]
-        set slope [expr {1.0 / [Lookup $p $process $temp gm_id -l [dict get $setDiode l] -diode 1 -id_w $density]}]
-        set vs [expr {$vdd - [Lookup $p $process $temp vgs -l [dict get $setDiode l] -diode 1 -id_w $density]}]
+        set slope [expr {1.0 / [Lookup $p $process $temp gm_id -w [dict get $setDiode w] -l [dict get $setDiode l] -diode 1 -id_w $density]}]
+        set vs [expr {$vdd - [Lookup $p $process $temp vgs -w [dict get $setDiode w] -l [dict get $setDiode l] -diode 1 -id_w $density]}]
     }
     return [list $vs $idn]
 }
@@ -661,13 +597,14 @@ proc ::pauta::osc::SetLevel {geometry pulse process temp vdd capacitance tp vg v
 proc ::pauta::osc::DischargeCurrent {geometry process temp vs vref h vgsN} {
     set discharge [dict get $geometry discharge]
     set vcDown [expr {($vs + $vref - $h / 2.0) / 2.0}]
-    return [expr {[Width $discharge] * 1e-6 * [Lookup nfet_01v8_lvt $process $temp id_w -l [dict get $discharge l] -vds $vcDown -vgs $vgsN]}]
+    return [expr {[Width $discharge] * 1e-6 * [Lookup nfet_01v8_lvt $process $temp id_w -w [dict get $discharge w] -l [dict get $discharge l] -vds $vcDown -vgs $vgsN]}]
 }
 
 # --- Sizing ---------------------------------------------------------------------
 
-# Size the resistor for the reference current and the MIM for the target frequency
-proc ::pauta::osc::size {intent comparator tables} {
+# Size the resistors for the reference current and the comparator's bias, and the MIM so
+# that the corrected frequency over every point of the row has equal margins to its band
+proc ::pauta::osc::size {intent comparator centring} {
     set target [dict get $intent target]
     set process [dict get $target process]
     set temp [dict get $target temp]
@@ -678,7 +615,7 @@ proc ::pauta::osc::size {intent comparator tables} {
     set current [expr {[dict get $intent reference_current_na] * 1e-9}]
 
     # Resistor: V_g over the reference current, split into equal segments
-    set vsg [::pauta::tables::lookup pfet_01v8_lvt $process $temp vgs -l [dict get $reference l] -diode 1 \
+    set vsg [::pauta::tables::lookup pfet_01v8_lvt $process $temp vgs -w [dict get $reference w] -l [dict get $reference l] -diode 1 \
         -id_w [expr {$current * 1e6 / $width}]]
     set segments [dict get $intent resistor segments]
     set total [expr {($vdd - $vsg) / $current}]
@@ -693,19 +630,20 @@ proc ::pauta::osc::size {intent comparator tables} {
     set biasSegment [expr {($difference / $wanted / $count - [dict get $passive r_ends_ohm]) / [dict get $passive r_ohm_per_um]}]
     set biasSegment [expr {round($biasSegment * 100.0) / 100.0}]
 
-    # MIM side: the frequency falls as the side grows, so bisect on it
-    # A MIM too large for the set pulse to clear V_ref counts as too slow
+    # MIM side: the frequency falls as the side grows, so bisect on the difference of the
+    # margins. A MIM too large for the set pulse to clear V_ref counts as too slow
     set low 2.0
     set high 30.0
     for {set step 0} {$step < 24} {incr step} {
         set side [expr {($low + $high) / 2.0}]
-        if {[catch {Trial $intent $comparator $tables $segment $biasSegment $side $process $temp $vdd} f]} {
-            if {![string match "*does not clear V_ref*" $f]} {
-                error $f
+        if {[catch {Spread [Trial $intent $comparator $segment $biasSegment $side] $centring $intent} spread]} {
+            if {![string match "*does not clear V_ref*" $spread]} {
+                error $spread
             }
-            set f 0.0
+            set high $side
+            continue
         }
-        if {$f > [dict get $target f_mhz]} {
+        if {[Balance $intent $spread] > 0} {
             set low $side
         } else {
             set high $side
@@ -715,22 +653,51 @@ proc ::pauta::osc::size {intent comparator tables} {
     return [dict create segment_um $segment bias_segment_um $biasSegment mim_side_um $side]
 }
 
+# Lowest and highest corrected frequency over every point, as {f process temp vdd} each
+proc ::pauta::osc::Spread {geometry tables intent} {
+    variable processes
+    variable temps
+    variable supplies
+    set lowest ""
+    set highest ""
+    foreach process $processes {
+        foreach temp $temps {
+            foreach vdd $supplies {
+                set f [dict get [model $geometry $tables $intent $process $temp $vdd 1] f_mhz]
+                if {$lowest eq "" || $f < [lindex $lowest 0]} {
+                    set lowest [list $f $process $temp $vdd]
+                }
+                if {$highest eq "" || $f > [lindex $highest 0]} {
+                    set highest [list $f $process $temp $vdd]
+                }
+            }
+        }
+    }
+    return [list $lowest $highest]
+}
+
+# Margin to the band's lower edge less the margin to its upper edge, in MHz
+proc ::pauta::osc::Balance {intent spread} {
+    lassign $spread lowest highest
+    set band [dict get $intent band]
+    return [expr {([lindex $lowest 0] - [dict get $band low_mhz]) - ([dict get $band high_mhz] - [lindex $highest 0])}]
+}
+
 # V_GS of the multiplier's diode less that of its K-wide partner, both at CURRENT
 proc ::pauta::osc::BiasDifference {bias process temp current} {
     set width [dict get $bias w]
     set length [dict get $bias l]
-    set one [::pauta::tables::lookup nfet_01v8_lvt $process $temp vgs -l $length -diode 1 -id_w [expr {$current * 1e6 / $width}]]
-    set many [::pauta::tables::lookup nfet_01v8_lvt $process $temp vgs -l $length -diode 1 \
+    set one [::pauta::tables::lookup nfet_01v8_lvt $process $temp vgs -w $width -l $length -diode 1 -id_w [expr {$current * 1e6 / $width}]]
+    set many [::pauta::tables::lookup nfet_01v8_lvt $process $temp vgs -w $width -l $length -diode 1 \
         -id_w [expr {$current * 1e6 / ($width * [dict get $bias k])}]]
     return [expr {$one - $many}]
 }
 
-# Frequency of a trial sizing, with the kit's resistor coefficients applied
-proc ::pauta::osc::Trial {intent comparator tables segment biasSegment side process temp vdd} {
+# Geometry of a trial sizing
+proc ::pauta::osc::Trial {intent comparator segment biasSegment side} {
     set folder [WriteCells $intent [dict create segment_um $segment bias_segment_um $biasSegment mim_side_um $side] \
         [file join $::pauta::osc::root build size trial] $comparator]
-    set geometry [geometry $folder]
-    return [dict get [model $geometry $tables $intent $process $temp $vdd 1] f_mhz]
+    return [geometry $folder]
 }
 
 # Write the cells into FOLDER, with a copy of the comparator's netlist beside them
@@ -786,9 +753,10 @@ proc ::pauta::osc::Fixed {value digits} {
 }
 
 # The sizing report, in reStructuredText
-proc ::pauta::osc::Report {intent sized geometry tables rows designPath} {
+proc ::pauta::osc::Report {intent sized geometry tables rows designPath spread} {
     set lines [ReportIntroduction $designPath]
     lappend lines {*}[ReportSizedValues $intent $sized]
+    lappend lines {*}[ReportCentre $intent $spread]
     lappend lines {*}[ReportFrequency $rows]
     lappend lines {*}[ReportOverdrive $rows]
     lappend lines {*}[ReportBranches $rows]
@@ -843,8 +811,33 @@ proc ::pauta::osc::ReportSizedValues {intent sized} {
         "comparator bias resistor" "[dict get $intent bias rb_segments] x [::pauta::files::decimal [dict get $sized bias_segment_um]] um" \
             "[dict get $intent comparator_bias_na] nA at [dict get $target temp] C" \
         "timing MIM" "[::pauta::files::decimal [dict get $sized mim_side_um]] um square" \
-            "[dict get $target f_mhz] MHz at that point, with the kit's resistor coefficients"] {
+            "equal margins of the corrected frequency to [dict get $intent band low_mhz] MHz and [dict get $intent band high_mhz] MHz"] {
         lappend lines "   * - $name" "     - $value" "     - $from"
+    }
+    lappend lines ""
+    return $lines
+}
+
+# Lines of the worst corrected frequencies with the extracted comparator and their margins
+proc ::pauta::osc::ReportCentre {intent spread} {
+    set lines {}
+    lappend lines "Centre of the band"
+    lappend lines "------------------"
+    lappend lines ""
+    lappend lines "The timing MIM is sized so that the frequency corrected by the kit's resistor"
+    lappend lines "coefficients, with the comparator's timing as extracted from its layout"
+    lappend lines "(``tables/pauta_cmp/timing_extracted.csv`` and ``tables/pauta_pulse/timing_extracted.csv``),"
+    lappend lines "keeps the same margin to both edges of the band at its worst points over all 27."
+    lappend lines ""
+    lappend lines ".. list-table::"
+    lappend lines "   :header-rows: 1"
+    lappend lines ""
+    lappend lines "   * - end" "     - point" "     - frequency" "     - margin"
+    lassign $spread lowest highest
+    foreach label {lowest highest} point [list $lowest $highest] edge [list [dict get $intent band low_mhz] [dict get $intent band high_mhz]] {
+        lassign $point f process temp vdd
+        lappend lines "   * - $label" "     - $process, $temp C, $vdd V" "     - [Fixed $f 3] MHz" \
+            "     - [Fixed [expr {abs($f - $edge)}] 3] MHz to $edge MHz"
     }
     lappend lines ""
     return $lines
@@ -981,24 +974,29 @@ proc ::pauta::osc::Options {arguments defaults usage} {
 
 # pauta size DESIGN.tcl ?-cells DIR? ?-report PATH?
 proc ::pauta::cli::size {args} {
-    set usage "pauta size DESIGN.tcl ?-cells DIR? ?-report PATH? ?-timing PATH? ?-pulse PATH? ?-comparator PATH?"
+    set usage "pauta size DESIGN.tcl ?-cells DIR? ?-report PATH? ?-timing PATH? ?-pulse PATH? ?-centre_timing PATH? ?-centre_pulse PATH? ?-comparator PATH?"
     if {[llength $args] < 1} {
         error "usage: $usage"
     }
     set rest [lassign $args designPath]
     set options [::pauta::osc::Options $rest [dict create -cells cells -report doc/sizing.rst \
-        -timing tables/pauta_cmp/timing.csv -pulse tables/pauta_pulse/timing.csv -comparator cells/pauta_cmp.spice] $usage]
+        -timing tables/pauta_cmp/timing.csv -pulse tables/pauta_pulse/timing.csv \
+        -centre_timing tables/pauta_cmp/timing_extracted.csv -centre_pulse tables/pauta_pulse/timing_extracted.csv \
+        -comparator cells/pauta_cmp.spice] $usage]
     set intent [::pauta::osc::intent $designPath]
     set timing [::pauta::osc::ReadTables [dict get $options -timing] [dict get $options -pulse]]
+    set centring [::pauta::osc::ReadTables [dict get $options -centre_timing] [dict get $options -centre_pulse]]
     set folder [dict get $options -cells]
-    puts "pauta size: sizing from $designPath, [dict get $options -timing] and [dict get $options -pulse]"
+    puts "pauta size: sizing from $designPath, centred with [dict get $options -centre_timing] and [dict get $options -centre_pulse]"
     set comparator [dict get $options -comparator]
-    set sized [::pauta::osc::size $intent $comparator $timing]
+    set sized [::pauta::osc::size $intent $comparator $centring]
     ::pauta::osc::WriteCells $intent $sized $folder $comparator $designPath
     puts "pauta size: wrote [join [lmap cell $::pauta::osc::cells {file join $folder $cell.spice}] {, }]"
     set geometry [::pauta::osc::geometry $folder]
     set rows [::pauta::osc::Survey $geometry $timing $intent]
-    ::pauta::files::write [dict get $options -report] [::pauta::osc::Report $intent $sized $geometry $timing $rows $designPath]
+    set spread [::pauta::osc::Spread $geometry $centring $intent]
+    set report [::pauta::osc::Report $intent $sized $geometry $timing $rows $designPath $spread]
+    ::pauta::files::write [dict get $options -report] $report
     puts "pauta size: wrote [dict get $options -report]"
 }
 

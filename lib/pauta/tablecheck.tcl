@@ -2,14 +2,18 @@
 
 namespace eval ::pauta::tablecheck {
     # Bias points at tt and 27 C: between the gate steps of the tables at a grid
-    # length and drain voltage, and between the steps of all three
+    # length and drain voltage, and between the steps of all three. The last two are at the
+    # unit widths of the reference diode and the charge mirror (W 4 um, whose current per um
+    # is a third below that of W 1 um at this bias) and of the nmos mirror
     variable points {
-        {kind op device nfet_01v8_lvt l 0.5 vds 0.4 vgs 0.4125}
-        {kind op device pfet_01v8_lvt l 1 vds 0.4 vgs 0.4625}
-        {kind op device nfet_03v3_nvt l 0.6 vds 0.4 vgs 0.1125}
-        {kind between device nfet_01v8_lvt l 0.6 vds 0.3 vgs 0.5125}
-        {kind between device pfet_01v8_lvt l 0.6 vds 0.3 vgs 0.5125}
-        {kind between device nfet_03v3_nvt l 0.65 vds 0.3 vgs 0.1125}
+        {kind op device nfet_01v8_lvt w 1 l 0.5 vds 0.4 vgs 0.4125}
+        {kind op device pfet_01v8_lvt w 1 l 1 vds 0.4 vgs 0.4625}
+        {kind op device nfet_03v3_nvt w 1 l 0.6 vds 0.4 vgs 0.1125}
+        {kind between device nfet_01v8_lvt w 1 l 0.6 vds 0.3 vgs 0.5125}
+        {kind between device pfet_01v8_lvt w 1 l 0.6 vds 0.3 vgs 0.5125}
+        {kind between device nfet_03v3_nvt w 1 l 0.65 vds 0.3 vgs 0.1125}
+        {kind op device pfet_01v8_lvt w 4 l 2 vds 0.4 vgs 0.3625}
+        {kind op device nfet_01v8_lvt w 2 l 4 vds 0.4 vgs 0.4125}
     }
 
     # Diodes of W 1 um and L 0.5 um at 200 nA, and the resistor, as measured for
@@ -24,7 +28,7 @@ namespace eval ::pauta::tablecheck {
     variable limits {op 1.0 between 10.0 slope 10.0 diode 5.0 resistor 1.0}
 
     # Peak gm/ID case and the span of the slope that gives n
-    variable peakCase {device nfet_01v8_lvt process tt temp 27 l 1 vds 0.4}
+    variable peakCase {device nfet_01v8_lvt process tt temp 27 w 1 l 1 vds 0.4}
     variable slopeSpan 0.1
 
     variable boltzmann 1.380649e-23
@@ -78,7 +82,7 @@ proc ::pauta::tablecheck::Deck {} {
         incr index
         set device [dict get $point device]
         set sign [expr {[dict get $::pauta::tables::devices $device polarity] eq "n" ? 1 : -1}]
-        set width [dict get $::pauta::tables::devices $device width]
+        set width [dict get $point w]
         set model sky130_fd_pr__$device
         lappend lines "Vg$index g$index 0 [expr {$sign * [dict get $point vgs]}]"
         lappend lines "Vd$index d$index 0 [expr {$sign * [dict get $point vds]}]"
@@ -116,7 +120,7 @@ proc ::pauta::tablecheck::OperatingPoints {folder run} {
     foreach point $points {
         incr index
         dict with point {}
-        set width [dict get $::pauta::tables::devices $device width]
+        set width $w
         foreach name {id gm gds cgg} {
             set $name [lindex [dict get $figures p${index}_$name] end]
         }
@@ -126,8 +130,8 @@ proc ::pauta::tablecheck::OperatingPoints {folder run} {
         set simulated [dict create id_w [expr {$id / $width * 1e6}] gm_id [expr {$gm / $id}] \
             gds_id [expr {$gds / $id}] cgg_w [expr {$cgg / $width * 1e15}]]
         dict for {figure expected} $simulated {
-            set value [::pauta::tables::lookup $device tt 27 $figure -l $l -vds $vds -vgs $vgs -dir $folder]
-            lappend records [Record "$kind $device L $l $figure" $value $expected [dict get $units $figure] $kind]
+            set value [::pauta::tables::lookup $device tt 27 $figure -w $w -l $l -vds $vds -vgs $vgs -dir $folder]
+            lappend records [Record "$kind $device W $w L $l $figure" $value $expected [dict get $units $figure] $kind]
         }
     }
     return $records
@@ -140,11 +144,11 @@ proc ::pauta::tablecheck::PeakSlope {folder} {
     variable boltzmann
     variable charge
     dict with peakCase {}
-    lassign [::pauta::tables::peak $device $process $temp gm_id -l $l -vds $vds -dir $folder] top at
+    lassign [::pauta::tables::peak $device $process $temp gm_id -w $w -l $l -vds $vds -dir $folder] top at
     set low [expr {max($at - $slopeSpan / 2.0, 0.0)}]
     set high [expr {$low + $slopeSpan}]
-    set currentLow [::pauta::tables::lookup $device $process $temp id_w -l $l -vds $vds -vgs $low -dir $folder]
-    set currentHigh [::pauta::tables::lookup $device $process $temp id_w -l $l -vds $vds -vgs $high -dir $folder]
+    set currentLow [::pauta::tables::lookup $device $process $temp id_w -w $w -l $l -vds $vds -vgs $low -dir $folder]
+    set currentHigh [::pauta::tables::lookup $device $process $temp id_w -w $w -l $l -vds $vds -vgs $high -dir $folder]
     set thermal [expr {$boltzmann * ($temp + 273.15) / $charge}]
     set slope [expr {$high - $low}]
     set factor [expr {$slope / ($thermal * log($currentHigh / $currentLow))}]
@@ -158,7 +162,7 @@ proc ::pauta::tablecheck::Diodes {folder} {
     set records {}
     foreach entry $diodes {
         lassign $entry device process temp expected
-        set value [::pauta::tables::lookup $device $process $temp vgs -l 0.5 -diode -id_w 0.2 -dir $folder]
+        set value [::pauta::tables::lookup $device $process $temp vgs -w 1 -l 0.5 -diode -id_w 0.2 -dir $folder]
         lappend records [Record "diode $device $process $temp C" [expr {$value * 1e3}] $expected mV diode]
     }
     return $records

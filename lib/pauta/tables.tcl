@@ -14,10 +14,15 @@ namespace eval ::pauta::tables {
     # bins that do not join at 0.6 um (its current falls by more than half there), so no lookup
     # interpolates across that step
     variable devices {
-        nfet_01v8_lvt {polarity n width 1 lengths {0.35 0.5 0.7 1 1.4 2 4 8} gates {0 1.2 0.025}}
-        pfet_01v8_lvt {polarity p width 1 lengths {0.35 0.5 0.7 1 1.4 2 4 8} gates {0 2 0.025}}
-        nfet_03v3_nvt {polarity n width 1 lengths {0.5 0.55 0.59 0.6 0.7 0.8 0.9} gates {-0.4 1.2 0.025} steps {0.6}}
+        nfet_01v8_lvt {polarity n lengths {0.35 0.5 0.7 1 1.4 2 4 8} gates {0 1.2 0.025}}
+        pfet_01v8_lvt {polarity p lengths {0.35 0.5 0.7 1 1.4 2 4 8} gates {0 2 0.025}}
+        nfet_03v3_nvt {polarity n lengths {0.5 0.55 0.59 0.6 0.7 0.8 0.9} gates {-0.4 1.2 0.025} steps {0.6}}
     }
+
+    # The kit's models are binned in W as well, so each device has a table at every unit
+    # width that these design files draw, and at W 1 um for the table checks
+    variable designs {design/pauta_cmp.tcl design/pauta_osc.tcl}
+    variable baseWidth 1
     variable drains {0.05 0.1 0.2 0.4 1 2}
 
     # Diode currents per width, from 1e-4 uA/um to 10 uA/um in ten steps a decade
@@ -32,24 +37,83 @@ namespace eval ::pauta::tables {
 }
 namespace eval ::pauta::cli {
     variable summaries
-    dict set summaries tables "build device and passive tables: pauta tables ?-dir DIR? ?-kit KIT? ?DEVICE/PROCESS_TEMP ...?; -names lists them"
-    dict set summaries lookup "look up a table figure: pauta lookup DEVICE PROCESS TEMP FIGURE -l L (-vds V (-vgs|-gm_id|-id_w) X | -diode -id_w X)"
+    dict set summaries tables "build device and passive tables: pauta tables ?-dir DIR? ?-kit KIT? ?DEVICE/wW/PROCESS_TEMP ...?; -names lists them"
+    dict set summaries lookup "look up a table figure: pauta lookup DEVICE PROCESS TEMP FIGURE -w W -l L (-vds V (-vgs|-gm_id|-id_w) X | -diode -id_w X)"
 }
 
-# Names of every table, as DEVICE/PROCESS_TEMP
+# Names of every table, as DEVICE/wW/PROCESS_TEMP and passives/PROCESS_TEMP
 proc ::pauta::tables::names {} {
-    variable devices
     variable processes
     variable temps
+    set folders {}
+    dict for {device list} [widths] {
+        foreach width $list {
+            lappend folders $device/[WidthName $width]
+        }
+    }
+    lappend folders passives
     set names {}
-    foreach device [list {*}[dict keys $devices] passives] {
+    foreach folder $folders {
         foreach process $processes {
             foreach temp $temps {
-                lappend names $device/[CornerName $process $temp]
+                lappend names $folder/[CornerName $process $temp]
             }
         }
     }
     return $names
+}
+
+# Unit widths of each device, as device -> sorted widths in um: W 1 um and every width
+# that the design files draw
+proc ::pauta::tables::widths {} {
+    variable devices
+    variable designs
+    variable baseWidth
+    variable root
+    set result [dict create]
+    foreach device [dict keys $devices] {
+        dict set result $device [list [::pauta::files::decimal $baseWidth]]
+    }
+    foreach path $designs {
+        foreach {model width} [DrawnWidths [file join $root $path]] {
+            if {[dict exists $result $model]} {
+                dict lappend result $model [::pauta::files::decimal $width]
+            }
+        }
+    }
+    dict for {device list} $result {
+        dict set result $device [lsort -real -unique $list]
+    }
+    return $result
+}
+
+# Model and W of every device a design file draws. A file that declares a cell is read as
+# one; the oscillator's intent file is built into its cells with placeholder passives,
+# because only the passives depend on the sizing run
+proc ::pauta::tables::DrawnWidths {path} {
+    set script [::pauta::design::ReadScript $path]
+    set cells {}
+    if {[regexp -line {^\s*cell\s} $script]} {
+        lappend cells [::pauta::design::load $path]
+    } else {
+        set placeholder [dict create segment_um 10 bias_segment_um 10 mim_side_um 10]
+        set cells [::pauta::osc::build [::pauta::osc::intent $path] $placeholder]
+    }
+    set pairs {}
+    foreach cell $cells {
+        dict for {name device} [dict get $cell devices] {
+            lappend pairs [dict get $device model] [dict get $device w]
+        }
+    }
+    return $pairs
+}
+
+# W 0.42 gives w0p42
+proc ::pauta::tables::WidthName {width} {
+    if {![::pauta::spice::IsNumber $width] || $width <= 0} {
+        error "width '$width' is not a positive number"
+    }
+    return w[string map {. p} [::pauta::files::decimal $width]]
 }
 
 # tt and -20 give tt_m20
@@ -64,25 +128,32 @@ proc ::pauta::tables::CornerName {process temp} {
     return ${process}_$text
 }
 
-# Split DEVICE/PROCESS_TEMP into device, process and temperature
+# Split DEVICE/wW/PROCESS_TEMP or passives/PROCESS_TEMP into device, process, temperature and width
 proc ::pauta::tables::ParseName {name} {
     variable devices
     variable processes
-    if {![regexp {^([a-z0-9_]+)/([a-z]+)_(m?)(0|[1-9][0-9]*)$} $name -> device process minus degrees]} {
-        error "table name '$name' is not DEVICE/PROCESS_TEMP (such as nfet_01v8_lvt/ss_m20)"
+    set usage "is not DEVICE/wW/PROCESS_TEMP or passives/PROCESS_TEMP (such as nfet_01v8_lvt/w0p42/ss_m20)"
+    if {![regexp {^([a-z0-9_]+)/(?:w([0-9]+(?:p[0-9]+)?)/)?([a-z]+)_(m?)(0|[1-9][0-9]*)$} $name -> device width process minus degrees]} {
+        error "table name '$name' $usage"
     }
     if {$device ni [list {*}[dict keys $devices] passives]} {
         error "table name '$name': device '$device' is not one of: [dict keys $devices] passives"
+    }
+    if {($device eq "passives") != ($width eq "")} {
+        error "table name '$name' $usage"
     }
     if {$process ni $processes} {
         error "table name '$name': process '$process' is not one of: $processes"
     }
     set temp [expr {$minus eq "m" ? -$degrees : $degrees}]
-    return [list $device $process $temp]
+    return [list $device $process $temp [string map {p .} $width]]
 }
 
-proc ::pauta::tables::Path {folder device process temp} {
-    return [file join $folder $device [CornerName $process $temp].csv]
+proc ::pauta::tables::Path {folder device process temp {width ""}} {
+    if {$width eq ""} {
+        return [file join $folder $device [CornerName $process $temp].csv]
+    }
+    return [file join $folder $device [WidthName $width] [CornerName $process $temp].csv]
 }
 
 proc ::pauta::tables::CheckKit {kit} {
@@ -93,22 +164,23 @@ proc ::pauta::tables::CheckKit {kit} {
 
 # --- Building ---------------------------------------------------------------
 
-# Build one table into FOLDER/DEVICE/PROCESS_TEMP.csv
+# Build one table into FOLDER/DEVICE/wW/PROCESS_TEMP.csv or FOLDER/passives/PROCESS_TEMP.csv
 proc ::pauta::tables::build {name args} {
     variable folder
     set options [Options $args [dict create -dir $folder -kit $::pauta::tables::kit -run ""]]
     CheckKit [dict get $options -kit]
-    lassign [ParseName $name] device process temp
-    set path [Path [dict get $options -dir] $device $process $temp]
+    lassign [ParseName $name] device process temp width
+    set path [Path [dict get $options -dir] $device $process $temp $width]
     set run [dict get $options -run]
     if {$run eq ""} {
-        set run [::pauta::spice::NewFolder $::pauta::spice::root tables-$device-[CornerName $process $temp]]
+        set label [expr {$width eq "" ? "" : "-[WidthName $width]"}]
+        set run [::pauta::spice::NewFolder $::pauta::spice::root tables-$device$label-[CornerName $process $temp]]
     }
 
     if {$device eq "passives"} {
         set text [PassiveText $process $temp $run]
     } else {
-        set text [DeviceText $device $process $temp $run]
+        set text [DeviceText $device $process $temp $width $run]
     }
     ::pauta::files::write $path $text
     return $path
@@ -141,13 +213,12 @@ proc ::pauta::tables::DiodeCurrents {} {
 
 # The sweep deck of one device: a device for each length and drain voltage on a
 # common gate, and a diode for each length on a current that the sweep raises tenfold a volt
-proc ::pauta::tables::SweepDeck {device} {
+proc ::pauta::tables::SweepDeck {device width} {
     variable devices
     variable drains
     variable diodeBase
     variable diodeDecades
     set polarity [dict get $devices $device polarity]
-    set width [dict get $devices $device width]
     set model sky130_fd_pr__$device
     set sign [expr {$polarity eq "n" ? 1 : -1}]
 
@@ -201,12 +272,11 @@ proc ::pauta::tables::SweepDeck {device} {
 }
 
 # Run the sweep of one device at one corner and return the table text
-proc ::pauta::tables::DeviceText {device process temp run} {
+proc ::pauta::tables::DeviceText {device process temp width run} {
     variable devices
     variable columns
-    set deck [SweepDeck $device]
+    set deck [SweepDeck $device $width]
     set sign [dict get $deck sign]
-    set width [dict get $devices $device width]
     set source [file join $run sweep-source.sp]
     file mkdir $run
     ::pauta::spice::WriteText $source [dict get $deck text]
@@ -429,10 +499,15 @@ proc ::pauta::tables::Parse {path} {
         error "table $path: first line does not name the device and corner"
     }
 
-    # Notes may follow the title; the column names come next
+    # Notes may follow the title, one of them the unit width; the column names come next
     set number 1
+    set width ""
     while {[string match "#*" [lindex $lines $number]]} {
+        regexp {^# W ([0-9.]+) um,} [lindex $lines $number] -> width
         incr number
+    }
+    if {![::pauta::spice::IsNumber $width] || $width <= 0} {
+        error "table $path does not state its unit width in a line '# W N um, ...'"
     }
     CheckColumns $path [lindex $lines $number] $columns
 
@@ -447,7 +522,7 @@ proc ::pauta::tables::Parse {path} {
     if {[dict exists $::pauta::tables::devices $device steps]} {
         set steps [dict get $::pauta::tables::devices $device steps]
     }
-    return [dict create path $path device $device process $process temp $temp steps $steps \
+    return [dict create path $path device $device process $process temp $temp width $width steps $steps \
         lengths $lengths drains $drains gates $gates curves $curves diodes $diodes currents $currents]
 }
 
@@ -594,10 +669,52 @@ proc ::pauta::tables::CheckRising {path values what} {
 # Read a passive table into a dict of its figures
 proc ::pauta::tables::passive {process temp args} {
     variable folder
-    variable passiveColumns
     set options [Options $args [dict create -dir $folder -kit $::pauta::tables::kit]]
     CheckKit [dict get $options -kit]
-    set path [Path [dict get $options -dir] passives $process $temp]
+    set result [dict create]
+    foreach {at weight} [TempWeights [dict get $options -dir] passives $process $temp] {
+        dict for {name value} [PassiveAt [Path [dict get $options -dir] passives $process $at]] {
+            dict set result $name [expr {([dict exists $result $name] ? [dict get $result $name] : 0.0) + $weight * $value}]
+        }
+    }
+    return $result
+}
+
+# The tables that bracket TEMP, as temperature weight pairs: the table at TEMP itself when
+# there is one, or the two grid temperatures around it, weighted linearly in temperature
+proc ::pauta::tables::TempWeights {folder device process temp {width ""}} {
+    variable processes
+    variable temps
+    if {![::pauta::spice::IsNumber $temp]} {
+        error "temperature '$temp' is not a number"
+    }
+    if {$process ni $processes} {
+        error "no tables at process '$process'; they are built at [join $processes {, }]"
+    }
+    if {![catch {CornerName $process $temp}] && [file exists [Path $folder $device $process $temp $width]]} {
+        return [list $temp 1.0]
+    }
+    foreach grid $temps {
+        if {$temp == $grid} {
+            return [list $grid 1.0]
+        }
+    }
+    set low [lindex $temps 0]
+    set high [lindex $temps end]
+    if {$temp < $low || $temp > $high} {
+        error "temperature $temp C is outside the tables ($low C to $high C)"
+    }
+    foreach below [lrange $temps 0 end-1] above [lrange $temps 1 end] {
+        if {$temp >= $below && $temp <= $above} {
+            set fraction [expr {double($temp - $below) / ($above - $below)}]
+            return [list $below [expr {1.0 - $fraction}] $above $fraction]
+        }
+    }
+}
+
+# The one row of a passive table as a dict
+proc ::pauta::tables::PassiveAt {path} {
+    variable passiveColumns
     set lines [ReadTableLines $path]
     set data [lsearch -all -inline -not -glob [lrange $lines 1 end] "#*"]
     CheckColumns $path [lindex $data 0] $passiveColumns
@@ -623,13 +740,57 @@ proc ::pauta::tables::passive {process temp args} {
 # Look up FIGURE (vgs, id_w, gm_id, gds_id or cgg_w) of a device at a corner
 proc ::pauta::tables::lookup {device process temp figure args} {
     variable figures
-    set options [Options $args [dict create -l "" -vds "" -vgs "" -gm_id "" -id_w "" -diode 0 \
+    set options [Options $args [dict create -w "" -l "" -vds "" -vgs "" -gm_id "" -id_w "" -diode 0 \
         -dir $::pauta::tables::folder -kit $::pauta::tables::kit]]
     CheckKit [dict get $options -kit]
     if {$figure ni $figures} {
         error "figure '$figure' is not one of: $figures"
     }
-    set table [read [Path [dict get $options -dir] $device $process $temp]]
+
+    # Between the tables' temperatures, I_D/W is interpolated in its logarithm and the rest linearly
+    set folder [dict get $options -dir]
+    set width [dict get $options -w]
+    set sum 0.0
+    foreach {at weight} [TempWeights $folder $device $process $temp [WidthOf $device $width]] {
+        set value [LookupAt [Table $folder $device $process $at $width] $figure $options]
+        set sum [expr {$sum + $weight * ($figure eq "id_w" ? log($value) : $value)}]
+    }
+    return [expr {$figure eq "id_w" ? exp($sum) : $sum}]
+}
+
+# The -w of a lookup, which must be a positive number
+proc ::pauta::tables::WidthOf {device width} {
+    if {![::pauta::spice::IsNumber $width] || $width <= 0} {
+        error "lookup of $device needs -w, the unit width in um, not '$width'"
+    }
+    return $width
+}
+
+# The table of a device at one width and temperature; a width without a table is an error
+proc ::pauta::tables::Table {folder device process temp width} {
+    set path [Path $folder $device $process $temp [WidthOf $device $width]]
+    if {![file exists $path]} {
+        set held {}
+        foreach name [glob -nocomplain -type d -tails -directory [file join $folder $device] w*] {
+            if {[regexp {^w([0-9]+(p[0-9]+)?)$} $name -> text]} {
+                lappend held [string map {p .} $text]
+            }
+        }
+        set held [lsort -real $held]
+        if {[llength $held] && [file tail [file dirname $path]] ni [lmap name $held {WidthName $name}]} {
+            error "no table of $device at W $width um in $folder; it holds W [join $held {, }] um, and pauta tables builds every width that the design files draw"
+        }
+    }
+    set table [read $path]
+    if {abs([dict get $table width] - $width) > 1e-9} {
+        error "table $path holds W [dict get $table width] um, not the W $width um asked for"
+    }
+    return $table
+}
+
+# A lookup in one table
+proc ::pauta::tables::LookupAt {table figure options} {
+    set device [dict get $table device]
     set length [dict get $options -l]
     if {![::pauta::spice::IsNumber $length]} {
         error "lookup of $device needs -l in um, not '$length'"
@@ -688,12 +849,12 @@ proc ::pauta::tables::lookup {device process temp figure args} {
 # The largest value of a figure over the gate voltages, as {value vgs}
 proc ::pauta::tables::peak {device process temp figure args} {
     variable figures
-    set options [Options $args [dict create -l "" -vds "" -dir $::pauta::tables::folder -kit $::pauta::tables::kit]]
+    set options [Options $args [dict create -w "" -l "" -vds "" -dir $::pauta::tables::folder -kit $::pauta::tables::kit]]
     CheckKit [dict get $options -kit]
     if {$figure ni $figures || $figure eq "vgs"} {
         error "figure '$figure' is not one of: [lrange $figures 1 end]"
     }
-    set table [read [Path [dict get $options -dir] $device $process $temp]]
+    set table [Table [dict get $options -dir] $device $process $temp [dict get $options -w]]
     foreach name {-l -vds} {
         if {![::pauta::spice::IsNumber [dict get $options $name]]} {
             error "peak of $device needs $name, not '[dict get $options $name]'"
@@ -919,7 +1080,7 @@ proc ::pauta::tables::Number {value digits} {
 
 # --- Command line -----------------------------------------------------------
 
-# pauta tables ?-dir DIR? ?-kit KIT? ?DEVICE/PROCESS_TEMP ...?, or pauta tables -names
+# pauta tables ?-dir DIR? ?-kit KIT? ?DEVICE/wW/PROCESS_TEMP ...?, or pauta tables -names
 proc ::pauta::cli::tables {args} {
     if {$args eq "-names"} {
         puts [join [::pauta::tables::names] \n]
@@ -931,7 +1092,7 @@ proc ::pauta::cli::tables {args} {
         set args [lassign $args word]
         if {[string match -* $word]} {
             if {![dict exists $options $word] || [llength $args] == 0} {
-                error "usage: pauta tables ?-dir DIR? ?-kit KIT? ?DEVICE/PROCESS_TEMP ...?"
+                error "usage: pauta tables ?-dir DIR? ?-kit KIT? ?DEVICE/wW/PROCESS_TEMP ...?"
             }
             set args [lassign $args value]
             dict set options $word $value
@@ -956,7 +1117,7 @@ proc ::pauta::cli::tables {args} {
 # pauta lookup DEVICE PROCESS TEMP FIGURE options
 proc ::pauta::cli::lookup {args} {
     if {[llength $args] < 4} {
-        error "usage: pauta lookup DEVICE PROCESS TEMP FIGURE -l L (-vds V (-vgs|-gm_id|-id_w) X | -diode -id_w X)"
+        error "usage: pauta lookup DEVICE PROCESS TEMP FIGURE -w W -l L (-vds V (-vgs|-gm_id|-id_w) X | -diode -id_w X)"
     }
     set options [lassign $args device process temp figure]
     set value [::pauta::tables::lookup $device $process $temp $figure {*}$options]

@@ -27,17 +27,21 @@ On a fresh machine, from the repository root:
     make test     # unit tests, then every signoff run
 
 `make` writes `build/cells/*.spice` (the oscillator's cells through the sizing
-run), `build/gds/*.gds` and four of the device tables in `build/tables/`.
+run), `build/gds/*.gds` and five of the device tables in `build/tables/`.
 After a change to a design file, `make cells` copies the fresh netlists and the
 sizing report into `cells/` and `doc/`, where they are committed and compared
 with a fresh build by signoff's `rebuilt` check. The sizing run reads the
 comparator's and the pulse generator's timing at the oscillator's own
 operating point from `tables/pauta_cmp/timing.csv` and
-`tables/pauta_pulse/timing.csv`; after a change to either cell, run
-`make timing` (18 ngspice runs) and `make cells`, and repeat both once so that
-the tables and the cells agree. In the same way,
-`make -j2 tables` builds every table and copies them into `tables/`, and
-`rebuilt` compares the four that `make` builds with their committed copies.
+`tables/pauta_pulse/timing.csv`, and centres the frequency with the same
+timing of the comparator as `signoff extract` extracts it from its layout
+(`tables/pauta_cmp/timing_extracted.csv` and
+`tables/pauta_pulse/timing_extracted.csv`). After a change to either cell,
+run `make timing` (the extraction and 72 ngspice runs) and `make cells`, and
+repeat both once so that the tables and the cells agree. In the same way,
+`make -j2 tables` builds every device table at every unit width that the
+design files draw, and the passive tables, and copies them into `tables/`;
+`rebuilt` compares the five that `make` builds with their committed copies.
 `.ci/run` installs the Debian packages it needs, runs `make test` with an empty
 HOME and prints `signoff/pending`.
 
@@ -72,7 +76,7 @@ package named by the statement of work is used as named.
 | `bin/pauta`, `lib/pauta/` | the tool: `pauta netlist DESIGN`, `pauta layout DESIGN`, `pauta tables`, `pauta lookup`, `pauta tablecheck`, `pauta size DESIGN`, `pauta cmptiming`, `pauta predict` (the post step of bench `freq`), `pauta decision` (the command of bench `decision`) |
 | `lib/pauta/layout.tcl`, `lib/pauta/layout/` | the layout generator: its dimensions, costs and wiring estimates in `layout.tcl`, and one file a step (below) |
 | `tables/` | generated device and passive tables, committed |
-| `design/` | design intent of each cell, and the studies behind it (`make study-supply` runs the oscillator with the comparator's extracted netlist, `make study-draws` the wide mismatch draws; neither runs in CI) |
+| `design/` | design intent of each cell, and the studies behind it (`make study-supply` runs the oscillator with the comparator's extracted netlist, `make study-draws` the wide mismatch draws, `make study-tc` bench `freq` with the resistors scaled by their coefficients at -20 C against the corrected frequency; none runs in CI) |
 | `cells/` | generated SPICE subcircuits, committed |
 | `benches/` | ngspice testbenches that signoff runs |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
