@@ -101,8 +101,8 @@ study-supply:
 study-draws:
 	SIGNOFF="$(SIGNOFF)" $(TCLSH) design/study/draws/run.tcl
 
-# Bench freq at two cold points on a copy of the cells whose resistors carry the kit's
-# coefficients at -20 C, against the corrected frequency of the plain run
+# Bench freq at two cold points and the hot end on a copy of the cells whose resistors carry
+# the kit's coefficients at that temperature, against the corrected frequency of the plain run
 study-tc:
 	SIGNOFF="$(SIGNOFF)" $(TCLSH) design/study/tc/run.tcl
 

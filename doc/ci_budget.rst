@@ -11,8 +11,12 @@ Measured runs
 -------------
 
 The figures below come from ``CI=true taskset -c 0,1 bash .ci/run`` in a fresh
-clone of commit 1486277 with a copy of ``shared/`` beside them and the Debian
-packages already installed, unless a line names another commit. The time of
+clone of commit dafcdce with a copy of ``shared/`` beside them and the Debian
+packages already installed, unless a line names another commit. The same
+files ran 1.3 to 1.9 times slower than in the run of commit 1486277
+(``tests/decision.test`` 54.1 s against 43.4 s, ``tests/layout_plan.test``
+46.9 s against 24.5 s), so the machine, not the design, accounts for most of
+the growth. The time of
 each bench run is the time between its deck or header and its last output in
 ``build/signoff/pauta_osc/spec``, so it holds the 8 s or so that every ngspice
 process spends loading the kit's models. The layout of ``pauta_cmp`` and the
@@ -29,73 +33,79 @@ after a change of the design file).
      - core-seconds
    * - unit tests (``tclsh tests/all.tcl``)
      - 1
-     - 110.3
-     - 110.3
+     - 175.7
+     - 175.7
    * - of which ``tests/decision.test``, with eight runs of the decision
        check at one point and one plain deck
      - 1
-     - 43.4
-     - 43.4
+     - 54.1
+     - 54.1
    * - of which ``tests/layout_plan.test``, with four device probes and
        plans (one of them the comparator's, against its committed Magic
        script) and two Magic builds
      - 1
-     - 24.5
-     - 24.5
+     - 46.9
+     - 46.9
    * - of which ``tests/osc_timing.test``, with one ngspice run of the
        comparator's bench
      - 1
-     - 16.4
-     - 16.4
+     - 22.8
+     - 22.8
    * - Magic layout of ``pauta_cmp``, with its local nets placed and routed
        (054d2d7)
      - 1
      - 18.8
      - 18.6
-   * - the four tables that ``rebuilt`` compares (fbe19ee)
+   * - the four tables that ``rebuilt`` compared at commit fbe19ee; five now
      - 4
      - 15.5
      - 15.5
-   * - ``signoff run signoff/pauta_osc.toml``, whole; spec took 829 s and
-       faults 755 s of it
+   * - ``signoff run signoff/pauta_osc.toml``, whole; spec took 1,372 s and
+       faults 1,601 s of it
      - 1
-     - about 1,600
-     - about 3,150
+     - about 2,980
+     - about 5,900
    * - of which bench ``cmp`` on the extracted netlist
      - 6
      -
-     - 78
+     - 138
    * - of which bench ``freq`` with ``pauta predict`` (27 points, 30 seeds
        at tt, 30 seeds at ff, 85 C, 0.9 V, 8 passive-corner points)
      - 95
      -
-     - 883
+     - 1,503
    * - of which bench ``supply``
      - 9
      -
-     - 94
+     - 153
    * - of which bench ``current``
      - 27
      -
-     - 161
+     - 246
    * - of which bench ``startup``
      - 6
      -
-     - 165
+     - 299
    * - of which bench ``decision``, one ngspice process a corner for its
        18 ends
      - 3
      -
-     - 262
-   * - of which the six planted faults: four of 27 runs of ``freq``, one of
+     - 792
+   * - of which the seven planted faults: five of 27 runs of ``freq``, one of
        3 runs of ``decision`` and one of 30 runs of ``freq``
-     - 141
-     - 755
-     - about 1,500
+     - 168
+     - 1,601
+     - about 3,200
    * - the whole ``.ci/run``
      - 1
-     - 1,732
+     - 3,251
      -
+
+At 3,251 s that run left only 6 minutes of the 60. Two of its fault entries,
+``mirror_w_doubled_tc`` and ``cmp_first_mc``, could catch nothing, because
+their rows fail on the schematic without the fault, and they took 57 of the
+168 fault runs, about 540 s. They were taken out of the configuration and
+stand in ``signoff/pending`` until the oscillator's extracted items exist.
 
 ``make timing``, which reruns the comparator's bench and the pulse
 generator's deck at the oscillator's operating point (18 ngspice runs), is not
@@ -117,17 +127,17 @@ locked rows span 24 points (3 corners x 2 temperatures x 2 VDD x 2 VDDH).
 ========================================  ====  =====================  ============  ===========
 item                                      runs  core-seconds a run     planned       measured
 ========================================  ====  =====================  ============  ===========
-``cmp``                                   6     about 10              not planned   78
-``decision``                              3     about 90              not planned   262
-``freq`` with ``pauta predict``           95    12                     780           883
-``supply``                                9     15                     135           94
-``current``                               27    11                     297           161
+``cmp``                                   6     about 10               not planned   138
+``decision``                              3     about 90               not planned   792
+``freq`` with ``pauta predict``           95    12                     780           1,503
+``supply``                                9     15                     135           153
+``current``                               27    11                     297           246
 ``lock``                                  27    32                     864           not built
 ``jitter``                                27    30                     810           not built
-``startup``                               6     20                     120           165
+``startup``                               6     20                     120           299
 ``lockedge``                              3     200                    600           not built
 ``noisecheck``                            3     15                     45            not built
-planted faults                            141   12                     972           about 1,500
+planted faults                            111   12                     972           not yet measured
 ``ls``                                    24    12                     288           not built
 extraction of both blocks                 2     150                    300           not built
 sum                                                                    5,211

@@ -164,11 +164,17 @@ finding with its failing case, its severity, the fix and what covers it now. A f
        right. The 30-seed row stays as confirmation, and review draws use
        seeds above any used before.
      - Bench ``decision`` (``pauta decision``, Comparator pauta_cmp,
-       Decision check) and its row, at least 3 sigma: 3.64, 3.44 and 3.65 sigma at tt, ss and ff in the clean-clone run of 1486277, each at -20 C, 0.9 V with ``vc`` at 0 V. Row
-       ``freq_mc_ff85``, 30 seeds at ff, 85 C, 0.9 V: 1.042 MHz to 1.239 MHz. Planted
-       fault ``cmp_first`` puts the first comparator back and fails both
-       (``tests/faults/cmp_first.patch``), and ``tests/decision.test``
-       fails it at ff, 85 C, 0.9 V (0.13 sigma). The wider draws of
+       Decision check) and its row, at least 3 sigma: 3.63, 3.42 and 3.65
+       sigma at tt, ss and ff in the clean-clone run of dafcdce, each at
+       -20 C, 0.9 V with ``vc`` at 0 V. Row ``freq_mc_ff85``, 30 seeds at
+       ff, 85 C, 0.9 V, runs 1.151 MHz to 1.377 MHz on the schematic since
+       the centring of entry 16, and is held there in
+       ``signoff/pending``. Planted fault ``cmp_first`` puts the first
+       comparator back and fails row ``decision``
+       (``tests/faults/cmp_first.patch``); its twin ``cmp_first_mc``, on
+       ``freq_mc_ff85``, could catch nothing while that row fails without
+       it, and is listed in ``signoff/pending``. ``tests/decision.test`` fails the
+       first comparator at ff, 85 C, 0.9 V (0.13 sigma). The wider draws of
        Oscillator pauta_osc, Mismatch draws, are outside CI.
    * - 14
      - A dead-time rule aims at the wrong quantity: the extracted comparator
@@ -237,3 +243,61 @@ at ss, -20 C and 0.9 V is covered by the input-stage study (Comparator
 input-stage study) and by bench ``cmp``, which runs at that crossing. The
 leakage of the level shifter's pull-downs at ff, 85 C and 1.98 V is covered by
 ``pauta_ls:spec:static`` (not built yet).
+
+Planted faults
+--------------
+
+Each entry of ``[[fault]]`` in ``signoff/pauta_osc.toml`` applies one patch of
+``tests/faults`` to a copy of the project and must fail the named row. The
+table gives the results of the clean-clone run of dafcdce. Two entries of that
+run could catch nothing, because their rows fail on the schematic without the
+fault since the centring of entry 16. They took 57 of its 168 fault runs, so
+they were taken out of the configuration, and ``signoff/pending`` lists them
+until the oscillator's extracted items exist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - the patch
+     - must fail
+     - result
+   * - ``cap_halved``
+     - draws the timing MIM at half its area
+     - ``freq``
+     - caught
+   * - ``mirror_units_doubled``
+     - draws the charge mirror's output as eight units of W 4 um, so the
+       mirror is 1:2
+     - ``freq``
+     - caught: 1.129 MHz to 1.520 MHz
+   * - ``mirror_w_doubled``
+     - draws each unit of the charge mirror's output at W 8 um
+     - ``freq``
+     - missed, listed: ``pauta predict`` has no table at W 8 um, which no
+       design file draws, so signoff voids the run's figures; the run's own
+       logs give 0.982 MHz to 1.357 MHz, 3 of 27 points over 1.3 MHz
+   * - ``mirror_w_doubled_tc``
+     - the same
+     - ``freq_tc``
+     - taken out and listed: ``freq_tc`` fails on the schematic without
+       the fault
+   * - ``tn_factor2``
+     - drops the factor 2 from T_n in the model's period
+     - ``predict``
+     - caught
+   * - ``cmp_first``
+     - puts the first comparator back
+     - ``decision``
+     - caught
+   * - ``cmp_first_mc``
+     - the same
+     - ``freq_mc_ff85``
+     - taken out and listed: ``freq_mc_ff85`` fails on the schematic
+       without the fault
+
+W 8 um lies in another model bin than W 4 um, so the W-doubled mirror raises
+the charge current by 17 % to 21 %, not twice (147 nA to 171 nA and 178 nA at
+tt, 27 C, 1.0 V, on the design of commit ff12c81). In this kit a mirror is
+doubled by drawing twice the units at the unit width, as
+``mirror_units_doubled`` does.

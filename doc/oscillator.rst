@@ -216,8 +216,9 @@ ss, -20 C, 0.9 V  1.11662    0.9562 MHz  0.8644 MHz       0.8557 MHz   1.02 %
 ff, 85 C, 0.9 V   0.86152    1.2571 MHz  1.4503 MHz       1.4587 MHz   -0.57 %
 ================  =========  ==========  ===============  ===========  =======
 
-Before the pulse width and the bias were scaled, the error at tt, -20 C was
-4.2 %. Both ends of the centring stand on the extracted comparator, whose
+On trial sizings of issue 16 the error was 4.2 % with neither the pulse width
+nor t_0 scaled, and 1.95 % at tt, -20 C and 2.02 % at ss, -20 C with the pulse
+width alone. Both ends of the centring stand on the extracted comparator, whose
 decisions take 70 ns to 90 ns longer than the schematic one's, so on the
 schematic the corrected frequency runs 0.864 MHz to 1.450 MHz, and 9 of its 27
 points lie over 1.3 MHz (Figures). With the extracted comparator, the
@@ -325,7 +326,7 @@ Figures
 -------
 
 On the schematic, from ``CI=true taskset -c 0,1 bash .ci/run`` in a fresh
-clone of commit 1486277 (``build/signoff/pauta_osc/spec/table.md``). Every row
+clone of commit dafcdce (``build/signoff/pauta_osc/spec/table.md``). Every row
 is held on the schematic until the layout exists.
 
 .. list-table::
@@ -336,49 +337,52 @@ is held on the schematic until the layout exists.
      - range
      - limit
    * - ``freq``
-     - 1.139 MHz (ff, 85 C, 0.9 V)
-     - 0.872 MHz to 1.139 MHz
+     - 1.257 MHz (ff, 85 C, 0.9 V)
+     - 0.956 MHz to 1.257 MHz
      - 0.7 MHz to 1.3 MHz
    * - ``freq_mc``, 30 seeds at tt
-     - 0.873 MHz
-     - 0.873 MHz to 1.124 MHz
+     - 1.251 MHz (seed 8)
+     - 0.955 MHz to 1.251 MHz
      - 0.7 MHz to 1.3 MHz
    * - ``freq_mc_ff85``, 30 seeds at ff, 85 C, 0.9 V
-     - 1.239 MHz
-     - 1.042 MHz to 1.239 MHz
+     - 1.377 MHz (seed 8), missed
+     - 1.151 MHz to 1.377 MHz, 6 seeds over
      - 0.7 MHz to 1.3 MHz
    * - ``supply``
-     - 4.73 % (ff, 85 C)
-     - 0.56 % to 4.73 %
+     - 4.88 % (ss, -20 C)
+     - 0.33 % to 4.88 %
      - at most 5 %
    * - ``current``
-     - 1.681 uA (ff, 85 C, 1.1 V)
-     - 0.559 uA to 1.681 uA
+     - 1.742 uA (ff, 85 C, 1.1 V)
+     - 0.570 uA to 1.742 uA
      - at most 2 uA (stretch 1 uA, missed)
    * - ``predict``
-     - 6.7 % (ff, 85 C, 0.9 V)
-     - 2.4 % to 6.7 %
+     - 4.39 % (ff, 85 C, 0.9 V)
+     - 0.09 % to 4.39 %
      - at most 15 %
    * - ``startup``
-     - 16 periods (ss, -20 C, 0.9 V)
-     - 16 to 22
+     - 18 periods (ss, -20 C, 0.9 V)
+     - 18 to 24
      - at least 10
    * - ``freq_tc``
-     - 1.259 MHz (ff, 85 C, 0.9 V)
-     - 0.813 MHz to 1.259 MHz
+     - 1.450 MHz (ff, 85 C, 0.9 V), missed
+     - 0.864 MHz to 1.450 MHz, 9 points over
      - 0.7 MHz to 1.3 MHz
    * - ``decision``
-     - 3.44 sigma (ss, -20 C, 0.9 V, ``vc`` at 0 V)
-     - 3.44 to 3.65 sigma at tt, ss and ff
+     - 3.42 sigma (ss, -20 C, 0.9 V, ``vc`` at 0 V)
+     - 3.42 to 3.65 sigma at tt, ss and ff
      - at least 3 sigma
    * - ``freq_rc_corners`` (stretch)
-     - not measured at ss_rc_high, -20 C, 0.9 V
-     - 
+     - 1.669 MHz (ff_rc_low, 85 C, 0.9 V), missed
+     - 0.750 MHz to 1.669 MHz, 4 of 8 outside
      - 0.7 MHz to 1.3 MHz
 
-The prediction runs 2.4 % to 6.7 % below the simulation, so the sizing run's
-0.97 MHz at tt, 27 C and 1.0 V simulates at 1.004 MHz. The stretch row
-``freq_rc_corners`` has no value at ss_rc_high, -20 C, 0.9 V: the oscillator
-starts late there (Comparator bias) and runs slowly enough that the bench's
-24th edge falls after its stop time. The supply row is closest to its limit
-at ff, 85 C, where V_s falls furthest below V_g (Supply sensitivity).
+The MIM is sized for the comparator as extracted from its layout, whose
+decisions take 70 ns to 90 ns longer than the schematic one's, so the
+schematic runs 10 % to 14 % fast. That takes ``freq_tc`` over 1.3 MHz at 85 C
+and six seeds of ``freq_mc_ff85`` over it at ff, 85 C, 0.9 V (Centre of the
+band). ``freq`` keeps 43 kHz of margin at its hot end. The supply row is
+closest to its limit at ss, -20 C, where the pulses and the comparator's
+delays take the largest share of the period. The stretch row
+``freq_rc_corners`` now has a value at ss_rc_high, -20 C, 0.9 V (0.750 MHz),
+where the oscillator started too late for the bench in commit 1486277.
