@@ -104,8 +104,11 @@ after a change of the design file).
 At 3,251 s that run left only 6 minutes of the 60. Two of its fault entries,
 ``mirror_w_doubled_tc`` and ``cmp_first_mc``, could catch nothing, because
 their rows fail on the schematic without the fault, and they took 57 of the
-168 fault runs, about 540 s. They were taken out of the configuration and
-stand in ``signoff/pending`` until the oscillator's extracted items exist.
+168 fault runs, about 540 s. They were taken out of the configuration until
+the oscillator's extracted items exist, and the rows of ``signoff/pending``
+for ``freq_tc/schematic`` and ``freq_mc_ff85/schematic`` name them. The next
+clean-clone run, of commit 230d35c, took 2,931 s (spec 1,396 s, faults
+1,244 s with five entries).
 
 ``make timing``, which reruns the comparator's bench and the pulse
 generator's deck at the oscillator's operating point (18 ngspice runs), is not
@@ -137,7 +140,7 @@ item                                      runs  core-seconds a run     planned  
 ``startup``                               6     20                     120           299
 ``lockedge``                              3     200                    600           not built
 ``noisecheck``                            3     15                     45            not built
-planted faults                            111   12                     972           not yet measured
+planted faults                            111   12                     972           about 2,480
 ``ls``                                    24    12                     288           not built
 extraction of both blocks                 2     150                    300           not built
 sum                                                                    5,211

@@ -173,7 +173,7 @@ finding with its failing case, its severity, the fix and what covers it now. A f
        comparator back and fails row ``decision``
        (``tests/faults/cmp_first.patch``); its twin ``cmp_first_mc``, on
        ``freq_mc_ff85``, could catch nothing while that row fails without
-       it, and is listed in ``signoff/pending``. ``tests/decision.test`` fails the
+       it, and is out of the configuration until the extracted items exist. ``tests/decision.test`` fails the
        first comparator at ff, 85 C, 0.9 V (0.13 sigma). The wider draws of
        Oscillator pauta_osc, Mismatch draws, are outside CI.
    * - 14
@@ -252,8 +252,9 @@ Each entry of ``[[fault]]`` in ``signoff/pauta_osc.toml`` applies one patch of
 table gives the results of the clean-clone run of dafcdce. Two entries of that
 run could catch nothing, because their rows fail on the schematic without the
 fault since the centring of entry 16. They took 57 of its 168 fault runs, so
-they were taken out of the configuration, and ``signoff/pending`` lists them
-until the oscillator's extracted items exist.
+they were taken out of the configuration until the oscillator's extracted
+items exist, and the rows ``freq_tc/schematic`` and ``freq_mc_ff85/schematic``
+of ``signoff/pending`` name them.
 
 .. list-table::
    :header-rows: 1

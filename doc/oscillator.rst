@@ -225,8 +225,8 @@ points lie over 1.3 MHz (Figures). With the extracted comparator, the
 frequencies of ``make study-supply`` times the correction of bench ``freq`` at
 the same point give 0.757 MHz at ss, -20 C, 0.9 V and 1.318 MHz at ff, 85 C,
 0.9 V. The model runs 2.9 % under that simulation at the cold end and 4.0 %
-under it at the hot end, so the hot end has 18 kHz less margin than the
-sizing run predicts. ``freq_tc`` holds on the schematic until the oscillator's
+under it at the hot end, so the hot end runs 18 kHz over 1.3 MHz where the
+sizing run predicts 35 kHz of margin. ``freq_tc`` holds on the schematic until the oscillator's
 layout exists, and its row in ``signoff/pending`` says so.
 
 Prediction

@@ -189,16 +189,16 @@ so 1/(n U_T) is 29.02 per V at 27 C. The two come from different columns (the
 model's gm and the drain current), so a factor of 2 or a swapped axis in
 either fails the check. The diode figures are read at W 1 um and L 0.5 um:
 
-=============  =======  ============  ==============
-device         corner   table         plan
-=============  =======  ============  ==============
-nfet_03v3_nvt  tt 27 C  2.45 mV       2.4 mV
-nfet_03v3_nvt  ff 85 C  1.45 mV       1.5 mV
-nfet_03v3_nvt  ss -20 C 6.43 mV       6.4 mV
-nfet_01v8_lvt  tt 27 C  478.1 mV      478 mV
-nfet_01v8_lvt  ff 85 C  403.3 mV      403 mV
-nfet_01v8_lvt  ss -20 C 546.2 mV      546 mV
-=============  =======  ============  ==============
+=============  ========  ========  ======
+device         corner    table     plan
+=============  ========  ========  ======
+nfet_03v3_nvt  tt 27 C   2.45 mV   2.4 mV
+nfet_03v3_nvt  ff 85 C   1.45 mV   1.5 mV
+nfet_03v3_nvt  ss -20 C  6.43 mV   6.4 mV
+nfet_01v8_lvt  tt 27 C   478.1 mV  478 mV
+nfet_01v8_lvt  ff 85 C   403.3 mV  403 mV
+nfet_01v8_lvt  ss -20 C  546.2 mV  546 mV
+=============  ========  ========  ======
 
 Between grid lengths the interpolation is weaker than along V_GS. The worst
 figure at L 0.6 um, between the grid's 0.5 um and 0.7 um, is 2.4 % off. Size
