@@ -108,7 +108,11 @@ their rows fail on the schematic without the fault, and they took 57 of the
 the oscillator's extracted items exist, and the rows of ``signoff/pending``
 for ``freq_tc/schematic`` and ``freq_mc_ff85/schematic`` name them. The next
 clean-clone run, of commit 230d35c, took 2,931 s (spec 1,396 s, faults
-1,244 s with five entries).
+1,244 s with five entries), and the run of commit 43b417c, the same benches
+and faults, took 3,387 s (unit tests 207 s, spec 1,675 s, faults 1,402 s) and
+ended green. The same files thus varied by 15 % between two runs on this
+machine, and the last left under 4 minutes of the 60. The lock benches of the
+next release cannot be added to CI before time is won back.
 
 ``make timing``, which reruns the comparator's bench and the pulse
 generator's deck at the oscillator's operating point (18 ngspice runs), is not
