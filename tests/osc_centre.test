@@ -6,7 +6,6 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root lib pauta main.tcl]
-set cases [file join $here cases osc_centre]
 cd $root
 
 # Compare two numbers to a relative tolerance
@@ -170,21 +169,41 @@ test centre-balance-4 {a lowest point under the band counts its margin as negati
 # Band and capacitor in the design file
 puts "osc_centre: band, target and timing capacitor in the design file"
 
-foreach {name file message} {
-    equal     band_equal.tcl         {*band_equal.tcl: band low_mhz must lie below its high_mhz}
-    reversed  band_reversed.tcl      {*band_reversed.tcl: band low_mhz must lie below its high_mhz}
-    high      band_no_high.tcl       {*band_no_high.tcl: band has no high_mhz}
-    band      no_band.tcl            {*no_band.tcl: 'band' is not set}
-    target    no_target.tcl          {*no_target.tcl: 'target' is not set}
-    capacitor capacitor_negative.tcl {*capacitor_negative.tcl: timing_capacitor wiring_ff must not be negative, not '-2'}
+# Write a copy of the design file with one line changed, or dropped when NEW is empty
+set variants [file join $root build tests osc_centre-[pid]]
+file mkdir $variants
+proc variant {file pattern new} {
+    set text "[join [::pauta::spice::ReadLines design/pauta_osc.tcl] \n]\n"
+    if {![regsub -line "^$pattern.*\n" $text [expr {$new eq "" ? "" : "$new\n"}] text]} {
+        error "design/pauta_osc.tcl holds no line '$pattern'"
+    }
+    set path [file join $::variants $file]
+    ::pauta::files::write $path $text
+    return $path
+}
+
+foreach {name file pattern new message} {
+    equal     band_equal.tcl         {set band } {set band {low_mhz 1.0 high_mhz 1.0}}
+        {*band_equal.tcl: band low_mhz must lie below its high_mhz}
+    reversed  band_reversed.tcl      {set band } {set band {low_mhz 1.3 high_mhz 0.7}}
+        {*band_reversed.tcl: band low_mhz must lie below its high_mhz}
+    high      band_no_high.tcl       {set band } {set band {low_mhz 0.7}}
+        {*band_no_high.tcl: band has no high_mhz}
+    band      no_band.tcl            {set band } {}
+        {*no_band.tcl: 'band' is not set}
+    target    no_target.tcl          {set target } {}
+        {*no_target.tcl: 'target' is not set}
+    capacitor capacitor_negative.tcl {set timing_capacitor } {set timing_capacitor {wiring_ff -2 junction_ff 3}}
+        {*capacitor_negative.tcl: timing_capacitor wiring_ff must not be negative, not '-2'}
 } {
     test centre-intent-$name "a design file like $file is refused" -body {
-        ::pauta::osc::intent [file join $cases $file]
+        ::pauta::osc::intent [variant $file $pattern $new]
     } -returnCodes error -match glob -result $message
 }
 
 test centre-intent-zero {a timing capacitor of 0 fF wiring and 0 fF junctions is taken} -body {
-    dict get [::pauta::osc::intent [file join $cases capacitor_zero.tcl]] timing_capacitor
+    dict get [::pauta::osc::intent [variant capacitor_zero.tcl {set timing_capacitor } \
+        {set timing_capacitor {wiring_ff 0 junction_ff 0}}]] timing_capacitor
 } -result {wiring_ff 0 junction_ff 0}
 
 # Coefficients of the pulse and bias resistors
@@ -195,7 +214,7 @@ foreach {name process temp vdd} {cold ss -20 0.9 hot ff 85 1.1} {
     set pulse [::pauta::osc::timing [dict get $tables pulse] $process $temp $vdd]
     set ratio [resistanceRatio $passive [dict get $geometry pulse_r l]]
     set biasRatio [resistanceRatio $passive [dict get $geometry bias_segments]]
-    puts [format "osc_centre: %s, %s C, %s V: R(tc 1) / R(tc 0) by hand %.6f for the pulse resistor, %.6f for the bias resistor" \
+    puts [format "osc_centre: %s, %s C, %s V: R(tc 1) / R(tc 0) from the passive table %.6f for the pulse resistor, %.6f for the bias resistor" \
         $process $temp $vdd $ratio $biasRatio]
 
     test centre-pulse-$name "the pulse width at $process, $temp C, $vdd V scales by the pulse resistor's ratio" -body {
@@ -264,4 +283,5 @@ foreach {name temp} {cold -20 room 27 hot 85} {
     } -result {}
 }
 
+file delete -force $variants
 cleanupTests
