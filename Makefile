@@ -13,7 +13,7 @@ DESIGNS := signoff/pauta_osc signoff/pauta_ls
 TABLES = $(shell $(TCLSH) bin/pauta tables -names)
 REBUILT_TABLES := nfet_01v8_lvt/w0p42/ss_m20 pfet_01v8_lvt/w4/ff_85 pfet_01v8_lvt/w4/tt_27 nfet_03v3_nvt/w1/tt_27 passives/tt_27
 
-.PHONY: all cells tables timing test study-supply study-draws study-tc clean
+.PHONY: all cells tables timing test study-supply study-draws study-tc study-counts clean
 
 OSC_CELLS := pauta_osc pauta_iref pauta_vref pauta_pulse
 OSC_LIB := lib/pauta/osc.tcl lib/pauta/timing.tcl lib/pauta/tables.tcl $(NETLIST_LIB)
@@ -105,6 +105,11 @@ study-draws:
 # the kit's coefficients at that temperature, against the corrected frequency of the plain run
 study-tc:
 	SIGNOFF="$(SIGNOFF)" $(TCLSH) design/study/tc/run.tcl
+
+# The edges of bench freq at three points, 70 periods long, and the counts of benches freq and
+# current that keep their figures within half of 0.05 % and 0.5 % of the long mean
+study-counts:
+	$(TCLSH) design/study/counts/run.tcl
 
 clean:
 	rm -rf build

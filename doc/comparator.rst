@@ -135,17 +135,32 @@ wrong level, which opens the hysteresis loop, and places the copy in the
 oscillator with ``vc`` held at 0 V (the output must be low) and at V_g, the
 level that V_s approaches from below (the output must be high). At each end it
 first finds the adverse sign of each source, one at a time, from the current
-into ``n2`` held at VDD/2 (``decision n2 out`` names the node), then sweeps
-all sources together from 0 to 8 sigma, once with ``n2`` held and once free.
-The margin of an end is the push, in sigma, at which the held current turns or
-the free output crosses VDD/2, whichever comes first. One ngspice process runs
-the 9 temperatures and supplies of a corner, and the bench ``decision`` holds
-the least margin of its 18 ends to at least 3 sigma at tt, ss and ff.
+into ``n2`` held at VDD/2 (``decision n2 out`` names the node). It then
+pushes all sources together, once with ``n2`` held and once free, and finds by
+bisection the push at which the held current turns or the free output crosses
+VDD/2. Each search first evaluates exactly 3 sigma. When the decision holds
+there, the search brackets the turn between 3 and 8 sigma, and otherwise
+between 0 and 3 sigma, so a value that turns back between two points cannot
+hide a failure at 3 sigma. The bracket is halved until it is at most
+0.05 sigma wide (7 operating points above 3 sigma, 6 below), and the turn is
+interpolated between its ends. An end that still holds at 8 sigma reports
+8 sigma. The margin of an end is the lesser of its two searches. One ngspice
+process runs the 9 temperatures and supplies of a corner, and the bench
+``decision`` holds the least margin of its 18 ends to at least 3 sigma at tt,
+ss and ff.
+
+The bisection is held to a sweep of the same deck in steps of 0.1 sigma at
+the ``vc`` = 0 V end at ff, 85 C, 0.9 V, where both give 3.796 sigma
+(``tests/decision.test``). On stand-in decks whose value turns at a known push
+it finds 4.3, 2.0, 3.02 and 2.98 sigma, reports 8 sigma for one that never
+turns and 0 for one that is wrong from the start, and finds 2.9 sigma for one
+that is wrong only from 2.9 to 3.1 sigma, where a bisection of the whole range
+would have reported 8 sigma.
 
 Each source sits on one gate, as named, and the place matters a little,
 because a push on one gate of the input pair also moves its common mode: at
-ff, 85 C, 0.9 V the ``vc`` = 0 V end gives 3.81 sigma with the source on
-``min2`` and 3.97 sigma with it on ``min1`` (``tests/decision.test``, a listed
+ff, 85 C, 0.9 V the ``vc`` = 0 V end gives 3.80 sigma with the source on
+``min2`` and 3.96 sigma with it on ``min1`` (``tests/decision.test``, a listed
 miss in ``tests/misses``). The design names the input pair with the lower of
 the two. A plain deck with fixed sources at the reported margin less and more
 0.3 sigma gives the right and the wrong output there, which holds the
@@ -234,7 +249,13 @@ row                  worst point           schematic      extracted     limit
 The hysteresis, current and noise rows are met at every point. The delay rows
 miss at all 12 points after extraction and the delay-change rows at 4 and 3
 of 6, and they stand in
-``signoff/pending`` with these figures. The row ``decision``, at least
+``signoff/pending`` with these figures. Each of the four rows names in its
+``out_of_reach`` the records of the three attempts on the folded design,
+``doc/attempts/cmp_folded_1.rst`` to ``cmp_folded_3.rst``. The first two were
+scratch runs on the schematic that recorded the delays but not their change
+over supply, so only the third, this design, holds a figure of the
+delay-change rows. The first topology's three attempts, below, stay as its
+history. The row ``decision``, at least
 3 sigma, gives 3.64, 3.44 and 3.65 sigma at tt, ss and ff on the schematic, each
 at -20 C, 0.9 V with ``vc`` at 0 V.
 

@@ -249,12 +249,16 @@ Planted faults
 
 Each entry of ``[[fault]]`` in ``signoff/pauta_osc.toml`` applies one patch of
 ``tests/faults`` to a copy of the project and must fail the named row. The
-table gives the results of the clean-clone run of dafcdce. Two entries of that
-run could catch nothing, because their rows fail on the schematic without the
-fault since the centring of entry 16. They took 57 of its 168 fault runs, so
-they were taken out of the configuration until the oscillator's extracted
-items exist, and the rows ``freq_tc/schematic`` and ``freq_mc_ff85/schematic``
-of ``signoff/pending`` name them.
+entries on the frequency and the prediction are judged on the rows
+``freq_three_points`` and ``predict_three_points``, which hold those rows at
+tt, 27 C, 1.0 V, ss, -20 C, 0.9 V and ff, 85 C, 0.9 V, so that each reruns
+three runs of bench ``freq`` rather than 27. The table gives the results of a
+``signoff run signoff/pauta_osc.toml`` on the files of that change (Oscillator
+pauta_osc, Figures, gives the figures of each point). Two entries could catch
+nothing, because their rows fail on the schematic without the fault since the
+centring of entry 16, so they are out of the configuration until the
+oscillator's extracted items exist, and the rows ``freq_tc/schematic`` and
+``freq_mc_ff85/schematic`` of ``signoff/pending`` name them.
 
 .. list-table::
    :header-rows: 1
@@ -265,19 +269,18 @@ of ``signoff/pending`` name them.
      - result
    * - ``cap_halved``
      - draws the timing MIM at half its area
-     - ``freq``
-     - caught
+     - ``freq_three_points``
+     - caught at all three points: 1.361 MHz to 1.897 MHz
    * - ``mirror_units_doubled``
      - draws the charge mirror's output as eight units of W 4 um, so the
        mirror is 1:2
-     - ``freq``
-     - caught: 1.129 MHz to 1.520 MHz
+     - ``freq_three_points``
+     - caught at tt and ff: 1.345 MHz and 1.507 MHz
    * - ``mirror_w_doubled``
      - draws each unit of the charge mirror's output at W 8 um
-     - ``freq``
-     - missed, listed: ``pauta predict`` has no table at W 8 um, which no
-       design file draws, so signoff voids the run's figures; the run's own
-       logs give 0.982 MHz to 1.357 MHz, 3 of 27 points over 1.3 MHz
+     - ``freq_three_points``
+     - caught at ff, 85 C, 0.9 V: 1.353 MHz; ``pauta predict`` builds the
+       table at W 8 um, which no design file draws, in the run's folder
    * - ``mirror_w_doubled_tc``
      - the same
      - ``freq_tc``
@@ -285,12 +288,12 @@ of ``signoff/pending`` name them.
        the fault
    * - ``tn_factor2``
      - drops the factor 2 from T_n in the model's period
-     - ``predict``
-     - caught
+     - ``predict_three_points``
+     - caught at all three points: 47.4 % to 52.8 %
    * - ``cmp_first``
      - puts the first comparator back
      - ``decision``
-     - caught
+     - caught: 0.13 sigma at ff
    * - ``cmp_first_mc``
      - the same
      - ``freq_mc_ff85``

@@ -322,12 +322,74 @@ at 0.689 MHz (seed 2), 0.778 MHz (seed 26) and 0.746 MHz (seed 55), so seed 2
 runs under the row's 0.7 MHz. They stand in ``signoff/pending`` under
 ``freq_mc`` as a listed miss.
 
+Two draws with seeds of their own were run on the cells of commit 79649ca, as
+``signoff sim signoff/pauta_osc.toml freq --schematic --corner C --at temp=T
+--at vdd=V --samples 60 --seed S``, first with the bench of that commit and
+again with the present bench (Bench lengths):
+
+==================  ====  ==================================  ==================================
+point               seed  bench of 79649ca                    present bench
+==================  ====  ==================================  ==================================
+ss, -20 C, 0.9 V    7301  9 samples give no frequency         4 give none (73010018, 73010025,
+                                                              73010035, 73010055), which start
+                                                              19.5 us to 22.6 us after the ramp;
+                                                              the others run at 0.736 MHz to
+                                                              1.182 MHz
+ff, 85 C, 0.9 V     7302  16 samples over 1.3 MHz, up to      11 over 1.3 MHz, up to 1.453 MHz
+                          1.454 MHz (73020043)                (73020043)
+==================  ====  ==================================  ==================================
+
+Both stand in ``signoff/pending`` as listed misses, under ``freq_mc`` and beside
+``freq_mc_ff85/schematic``.
+
+Bench lengths
+-------------
+
+Benches ``freq`` and ``current`` count their periods from the first rising
+edge of ``out`` after the 1 us supply ramp. ``make study-counts`` runs bench
+``freq``'s deck at tt, 27 C, 1.0 V, ss, -20 C, 0.9 V and ff, 85 C, 1.1 V for
+70 periods and takes the mean of every window from edge S to edge S + N
+against the mean from edge 30 to edge 70. A window is chosen when its worst
+error over the three points is under half of the figure's limit, 0.05 % for
+``f_mhz`` and 0.5 % for ``idd_ua``, so that it holds at the points that the
+study does not run:
+
+===========  =================  ==========================  =========
+bench        window             worst error, three points   stop time
+===========  =================  ==========================  =========
+``freq``     edge 3 to edge 7   0.018 % (ss, -20 C, 0.9 V)  27.4 us
+``current``  edge 2 to edge 14  0.16 % (tt, 27 C, 1.0 V)    37.4 us
+===========  =================  ==========================  =========
+
+Each stop time is the 1 us ramp, 15 us for the start and the window's edges at
+0.7 MHz. The latest first edge in the 27 points, the 60 seeds of ``freq_mc``
+and ``freq_mc_ff85`` and the 8 points of the passive corners came 10.2 us
+after the ramp (ss_rc_high, -20 C, 0.9 V; ``t_start_us`` of bench ``freq``).
+``tests/study_counts.test`` reruns the study at ss, -20 C, 0.9 V and holds
+both benches' windows to their limits: 0.0182 % and 0.0032 %.
+
+With ngspice's default tolerances the 5 ns step of both benches moved the
+frequency: at tt, 27 C, 1.0 V the period jittered by 0.35 % from one period
+to the next, the mean period was 0.29 % short and the current 4.8 % low, and
+at ss, -20 C, 0.9 V the current drifted by 17 % over 70 periods while a 1 ns
+step held it within 0.3 %. Both benches therefore run with ``reltol=1e-4``,
+which held the period to 0.014 % from period to period at tt, 27 C, 1.0 V and
+costs 1.5 times the time of a microsecond of the transient. As a second
+simulation, bench ``freq``'s deck at ff, 85 C, 0.9 V gave 1.2571 MHz as it was
+and 1.2511 MHz with ``reltol=1e-4``, against 1.25099 MHz with a 1 ns step and
+1.25095 MHz with a 0.5 ns step; the present bench gives 1.25107 MHz there. Over
+the 95 runs of bench ``freq`` the present bench moved the frequency by -1.1 %
+to +0.35 % from the figures of commit 79649ca, and bench ``current`` moved the
+current by -0.8 % to +0.2 %. Bench ``supply`` still runs with the default
+tolerances.
+
 Figures
 -------
 
-On the schematic, from ``CI=true taskset -c 0,1 bash .ci/run`` in a fresh
-clone of commit dafcdce (``build/signoff/pauta_osc/spec/table.md``). Every row
-is held on the schematic until the layout exists.
+On the schematic, from ``signoff run signoff/pauta_osc.toml`` on the files of
+the change that brought the present benches ``freq`` and ``current``
+(``build/signoff/pauta_osc/spec/table.md``). Every row is held on the
+schematic until the layout exists.
 
 .. list-table::
    :header-rows: 1
@@ -337,52 +399,78 @@ is held on the schematic until the layout exists.
      - range
      - limit
    * - ``freq``
-     - 1.257 MHz (ff, 85 C, 0.9 V)
-     - 0.956 MHz to 1.257 MHz
+     - 1.251 MHz (ff, 85 C, 0.9 V)
+     - 0.954 MHz to 1.251 MHz
      - 0.7 MHz to 1.3 MHz
    * - ``freq_mc``, 30 seeds at tt
-     - 1.251 MHz (seed 8)
-     - 0.955 MHz to 1.251 MHz
+     - 1.245 MHz (seed 8)
+     - 0.953 MHz to 1.245 MHz
      - 0.7 MHz to 1.3 MHz
    * - ``freq_mc_ff85``, 30 seeds at ff, 85 C, 0.9 V
-     - 1.377 MHz (seed 8), missed
-     - 1.151 MHz to 1.377 MHz, 6 seeds over
+     - 1.370 MHz (seed 8), missed
+     - 1.148 MHz to 1.370 MHz, 6 seeds over
      - 0.7 MHz to 1.3 MHz
    * - ``supply``
      - 4.88 % (ss, -20 C)
      - 0.33 % to 4.88 %
      - at most 5 %
    * - ``current``
-     - 1.742 uA (ff, 85 C, 1.1 V)
-     - 0.570 uA to 1.742 uA
+     - 1.734 uA (ff, 85 C, 1.1 V)
+     - 0.570 uA to 1.734 uA
      - at most 2 uA (stretch 1 uA, missed)
    * - ``predict``
-     - 4.39 % (ff, 85 C, 0.9 V)
-     - 0.09 % to 4.39 %
+     - 3.93 % (ff, 85 C, 0.9 V)
+     - 0.15 % to 3.93 %
      - at most 15 %
    * - ``startup``
      - 18 periods (ss, -20 C, 0.9 V)
      - 18 to 24
      - at least 10
    * - ``freq_tc``
-     - 1.450 MHz (ff, 85 C, 0.9 V), missed
-     - 0.864 MHz to 1.450 MHz, 9 points over
+     - 1.442 MHz (ff, 85 C, 0.9 V), missed
+     - 0.863 MHz to 1.442 MHz, 8 points over
      - 0.7 MHz to 1.3 MHz
    * - ``decision``
-     - 3.42 sigma (ss, -20 C, 0.9 V, ``vc`` at 0 V)
-     - 3.42 to 3.65 sigma at tt, ss and ff
+     - 3.41 sigma (ss, -20 C, 0.9 V, ``vc`` at 0 V)
+     - 3.41 to 3.65 sigma at tt, ss and ff
      - at least 3 sigma
    * - ``freq_rc_corners`` (stretch)
-     - 1.669 MHz (ff_rc_low, 85 C, 0.9 V), missed
-     - 0.750 MHz to 1.669 MHz, 4 of 8 outside
+     - 1.650 MHz (ff_rc_low, 85 C, 0.9 V), missed
+     - 0.748 MHz to 1.650 MHz, 4 of 8 outside
      - 0.7 MHz to 1.3 MHz
 
 The MIM is sized for the comparator as extracted from its layout, whose
 decisions take 70 ns to 90 ns longer than the schematic one's, so the
 schematic runs 10 % to 14 % fast. That takes ``freq_tc`` over 1.3 MHz at 85 C
 and six seeds of ``freq_mc_ff85`` over it at ff, 85 C, 0.9 V (Centre of the
-band). ``freq`` keeps 43 kHz of margin at its hot end. The supply row is
+band). ``freq`` keeps 49 kHz of margin at its hot end. The supply row is
 closest to its limit at ss, -20 C, where the pulses and the comparator's
 delays take the largest share of the period. The stretch row
-``freq_rc_corners`` now has a value at ss_rc_high, -20 C, 0.9 V (0.750 MHz),
+``freq_rc_corners`` has a value at ss_rc_high, -20 C, 0.9 V (0.748 MHz),
 where the oscillator started too late for the bench in commit 1486277.
+
+The rows ``freq_three_points`` and ``predict_three_points`` hold ``freq`` and
+``predict`` at tt, 27 C, 1.0 V, ss, -20 C, 0.9 V and ff, 85 C, 0.9 V, three
+corners of the project's configuration that add no point to any other row
+(bench ``freq`` runs 98 times against 95 before, every other bench as often as
+before). The planted faults are judged on them, and each fails there (same
+run, figures at tt, ss and ff in that order):
+
+=========================  ============================  ===============================
+fault                      row                           figures
+=========================  ============================  ===============================
+``cap_halved``             ``freq_three_points``         1.679, 1.361 and 1.897 MHz,
+                                                         over 1.3 MHz at all three
+``mirror_units_doubled``   ``freq_three_points``         1.345, 1.133 and 1.507 MHz,
+                                                         over at tt and ff
+``mirror_w_doubled``       ``freq_three_points``         1.175, 0.980 and 1.353 MHz,
+                                                         over at ff
+``tn_factor2``             ``predict_three_points``      52.8 %, 47.4 % and 49.5 %,
+                                                         over 15 % at all three
+=========================  ============================  ===============================
+
+``mirror_w_doubled`` draws the charge mirror's units at W 8 um, which no
+design file draws, so the committed tables hold no pfet_01v8_lvt of that width.
+Under signoff, ``pauta predict`` builds such a width's table in the run's own
+folder before it looks it up, so the faulted runs give their figures; outside
+a sign-off run the lookup still fails (``tests/osc.test``).

@@ -73,11 +73,12 @@ proc check {name comparator design} {
     return $checks($name)
 }
 
-# The margin of each end of a run, to full precision, from the sweeps it wrote
+# The margin of each end of a run, to full precision, from the points that its log echoes
 proc endMargins {run} {
+    set points [::pauta::decision::ReadPoints [file join [dict get $run folder] decision.log]]
     set margins {}
     foreach end {low high} {
-        dict set margins $end [::pauta::decision::EndMargin [dict get $run folder] t85_v0p9_$end $end]
+        dict set margins $end [::pauta::decision::EndMargin $points t85_v0p9_$end]
     }
     return $margins
 }
@@ -100,7 +101,7 @@ proc printedMargin {run} {
 }
 
 # Unit cases: crossing
-puts "decision: crossing, worst and the sweep files"
+puts "decision: crossing, worst and the echoed points"
 
 # 1 at push 2 and -3 at push 3 cross a quarter of the way, at 2 + 1 / 4
 test decision-crossing-1 {a sign change between two steps is interpolated} -body {
@@ -111,7 +112,7 @@ test decision-crossing-2 {a value of exactly zero gives its own push} -body {
     ::pauta::decision::crossing {0 1 2 3} {4 3 1 0}
 } -result 3.0
 
-test decision-crossing-3 {a sweep that never crosses gives its last push} -body {
+test decision-crossing-3 {a search that never crosses gives its last push} -body {
     ::pauta::decision::crossing {0 0.1 0.2 0.3} {4 3 2 1e-12}
 } -result 0.3
 
@@ -128,9 +129,9 @@ foreach {name pushes values} {
     shorter {0 1}    {1 0 -1}
     single  {0}      {1}
 } {
-    test decision-crossing-bad-$name "mismatched or too short sweeps fail: $name" -body {
+    test decision-crossing-bad-$name "mismatched or too short searches fail: $name" -body {
         ::pauta::decision::crossing $pushes $values
-    } -returnCodes error -result {a sweep needs at least two pushes and one value each}
+    } -returnCodes error -result {a search needs at least two pushes and one value each}
 }
 
 # Unit cases: worst
@@ -157,57 +158,106 @@ foreach {name results bad} {
     } -returnCodes error -result "decision result '$bad' is not a temperature, supply, end and margin"
 }
 
-# Unit cases: sweep files and the margin of one end
-set sweepFolder [file join $scratch sweeps]
-file mkdir $sweepFolder
-proc sweepFile {name pushes values} {
-    set lines {}
-    foreach push $pushes value $values {
-        lappend lines [format " %.8e  %s " $push $value]
-    }
-    return [writeText [file join sweeps $name] [join $lines \n]\n]
+# Unit cases: the echoed points and the margin of one end
+set pointFolder [file join $scratch points]
+file mkdir $pointFolder
+proc pointLog {name lines} {
+    return [writeText [file join points $name] "Circuit: stand-in\n[join $lines \n]\nNote: done\n"]
 }
 
-test decision-sweep-1 {a wrdata file reads as pushes and values} -body {
-    ::pauta::decision::ReadSweep [sweepFile good.txt {0 0.1} {2.5e-05 -1.0e-06}]
-} -result {{0.00000000e+00 1.00000000e-01} {2.5e-05 -1.0e-06}}
+test decision-points-1 {echoed points read by point and mode, other lines passed over} -body {
+    ::pauta::decision::ReadPoints [pointLog good.log {
+        "eval t85_v0p9_low held 3.0 1.01389E-08"
+        "sign t85_v0p9_low 1 -1"
+        "eval t85_v0p9_low held 8.0 -1.45e-07"
+        "eval t85_v0p9_low free 3.0 0.5"
+    }]
+} -result {{t85_v0p9_low held} {{3.0 1.01389E-08} {8.0 -1.45e-07}} {t85_v0p9_low free} {{3.0 0.5}}}
 
-foreach {name text message} {
-    text    " 0 1\n 0.1 abc\n"       {line ' 0.1 abc' is not a push and a value}
-    three   " 0 1\n 0.1 1 2\n"       {line ' 0.1 1 2' is not a push and a value}
-    one     " 0 1\n 0.1\n"           {line ' 0.1' is not a push and a value}
-    nan     " 0 1\n 0.1 nan\n"       {line ' 0.1 nan' is not a push and a value}
-    inf     " 0 1\n 0.1 -inf\n"      {line ' 0.1 -inf' is not a push and a value}
-    empty   ""                       {holds no sweep of two or more pushes}
-    single  " 0 1\n"                 {holds no sweep of two or more pushes}
+foreach {name line} {
+    text     "eval t85_v0p9_low held 3.0 abc"
+    mode     "eval t85_v0p9_low hold 3.0 1e-9"
+    short    "eval t85_v0p9_low held 3.0"
+    long     "eval t85_v0p9_low held 3.0 1e-9 2"
+    nan      "eval t85_v0p9_low held 3.0 nan"
+    push     "eval t85_v0p9_low held \$mid 1e-9"
 } {
-    test decision-sweep-bad-$name "a garbled sweep file fails: $name" -body {
-        ::pauta::decision::ReadSweep [writeText [file join sweeps bad-$name.txt] $text]
-    } -returnCodes error -match glob -result "[file join $scratch sweeps bad-$name.txt]*$message"
+    test decision-points-bad-$name "a garbled point fails: $name" -body {
+        ::pauta::decision::ReadPoints [pointLog bad-$name.log [list "eval t85_v0p9_low held 8.0 -1e-9" $line]]
+    } -returnCodes error -result "[file join $pointFolder bad-$name.log]: line '$line' is not a point, a mode, a push and a value"
 }
 
-test decision-sweep-missing {a missing sweep file fails} -body {
-    ::pauta::decision::ReadSweep [file join $sweepFolder nosuch.txt]
-} -returnCodes error -result "the check wrote no sweep [file join $sweepFolder nosuch.txt]"
+test decision-points-missing {a missing log fails} -body {
+    ::pauta::decision::ReadPoints [file join $pointFolder nosuch.log]
+} -returnCodes error -result "the check wrote no log [file join $pointFolder nosuch.log]"
 
-# Held drive crosses at 2.25 and the free output at 3.5 (low end: level above 0.5 is wrong),
-# then the other way round; the high end reads the level from the other side
-test decision-end-1 {an end's margin is the lesser crossing, in both orders} -body {
-    set pushes {0 1 2 3 4}
-    sweepFile a-held.txt $pushes {4 3 1 -3 -4}
-    sweepFile a-free.txt $pushes {0.1 0.2 0.3 0.4 0.6}
-    sweepFile b-held.txt $pushes {4 3 2 1 -1}
-    sweepFile b-free.txt $pushes {0.1 0.2 0.4 0.6 0.9}
-    sweepFile c-free.txt $pushes {0.9 0.8 0.6 0.4 0.1}
-    sweepFile c-held.txt $pushes {4 3 2 1 1}
-    list [::pauta::decision::EndMargin $sweepFolder a low] [::pauta::decision::EndMargin $sweepFolder b low] \
-        [::pauta::decision::EndMargin $sweepFolder c high]
-} -result {2.25 2.5 2.5}
+# The bisection's points come in the order it tried them; the margin is the crossing of the
+# closed bracket, 3.46875 + 0.078125 x 1 / (1 + 3) here, whatever the order
+test decision-search-1 {points in any order give the crossing of the closed bracket} -body {
+    set tried {{3.0 4} {8.0 -9} {5.5 -5} {4.25 -2} {3.625 -3} {3.3125 2} {3.46875 1} {3.546875 -3}}
+    set points [dict create "p held" $tried "q held" [lreverse $tried]]
+    list [::pauta::decision::SearchMargin $points "p held"] [::pauta::decision::SearchMargin $points "q held"]
+} -result {3.48828125 3.48828125}
 
-test decision-end-2 {an end whose free sweep is missing fails} -body {
-    sweepFile d-held.txt {0 1} {1 -1}
-    ::pauta::decision::EndMargin $sweepFolder d low
-} -returnCodes error -result "the check wrote no sweep [file join $sweepFolder d-free.txt]"
+foreach {name points message} {
+    missing   {{p free} {{3.0 1} {8.0 -1}}}          {the check echoed no points for p held}
+    twice     {{p held} {{3.0 1} {8.0 -1} {8.0 -2}}} {the check echoed one push twice for p held}
+    unprobed  {{p held} {{0 1} {2.5 -1}}}            {the check did not evaluate p held at the required 3.0 sigma}
+    single    {{p held} {{3.0 1}}}                   {a search needs at least two pushes and one value each}
+} {
+    test decision-search-bad-$name "a search without its points fails: $name" -body {
+        ::pauta::decision::SearchMargin $points "p held"
+    } -returnCodes error -result $message
+}
+
+# Held drive crosses at 3.25 and the free output at 3.5, then the other way round
+test decision-end-1 {an end's margin is the lesser of its two searches, in both orders} -body {
+    set early {{3.0 1} {8.0 -1} {3.5 -1}}
+    set late {{3.0 1} {8.0 -1} {4.0 -1}}
+    list [::pauta::decision::EndMargin [dict create "a held" $early "a free" $late] a] \
+        [::pauta::decision::EndMargin [dict create "a held" $late "a free" $early] a]
+} -result {3.25 3.25}
+
+test decision-end-2 {an end whose free search is missing fails} -body {
+    ::pauta::decision::EndMargin [dict create "d held" {{3.0 1} {8.0 -1}}] d
+} -returnCodes error -result {the check echoed no points for d free}
+
+# Unit cases: the bisection in ngspice, on a stand-in whose value is a line or a dip in the
+# push; the free search of each deck turns at a fixed 5 sigma
+puts "decision: the bisection on stand-ins"
+
+test decision-steps-1 {halvings leave a bracket no wider than the resolution} -body {
+    list [::pauta::decision::Steps 5.0] [::pauta::decision::Steps 3.0] [::pauta::decision::Steps 0.1] \
+        [::pauta::decision::Steps 0.05] [::pauta::decision::Steps 0.04]
+} -result {7 6 1 0 0}
+
+proc bisect {name value} {
+    set lines [list "bisection stand-in $name" "vk k 0 0" "rk k 0 1k" .control]
+    lappend lines {*}[::pauta::decision::Bisection "$name held" $value] {*}[::pauta::decision::Bisection "$name free" "5-v(k)"]
+    lappend lines .endc .end
+    set deck [writeText [file join bisect $name.sp] [join $lines \n]\n]
+    set log [file join [file dirname $deck] $name.log]
+    exec ngspice -b $deck >& $log
+    set points [::pauta::decision::ReadPoints $log]
+    return [list [::pauta::decision::SearchMargin $points "$name held"] \
+        [llength [dict get $points "$name held"]] [::pauta::decision::EndMargin $points $name]]
+}
+
+foreach {name value margin count} {
+    above    "4.3-v(k)"           4.3   9
+    below    "2-v(k)"             2.0   8
+    over     "3.02-v(k)"          3.02  9
+    under    "2.98-v(k)"          2.98  8
+    never    "9-v(k)"             8.0   2
+    zero     "-1-v(k)"            0     2
+    dip      "abs(v(k)-3)-0.1"    2.9   8
+} {
+    test decision-bisect-$name "the bisection finds the turn of a stand-in: $name" -body {
+        lassign [bisect $name $value] found points least
+        puts [format "decision: stand-in %s turns at %.4f sigma after %d points" $name $found $points]
+        list [expr {abs($found - $margin) <= 0.05}] $points [expr {$least == min($found, 5.0)}]
+    } -result [list 1 $count 1]
+}
 
 # Unit cases: the kit's mismatch slopes
 puts "decision: kit slopes, devices and pair sigma"
@@ -440,7 +490,7 @@ test decision-own-1 {the design's own comparator passes} -body {
     list [dict get $run status] [dict get $run message] [expr {$margin ne "" && $margin >= 3.0}]
 } -result {0 {} 1}
 
-test decision-own-2 {the printed margin is the least of the ends' sweeps} -body {
+test decision-own-2 {the printed margin is the least of the ends' searches} -body {
     set run [check own $ownCell $ownDesign]
     set margins [endMargins $run]
     puts "decision: own comparator ends [dict map {end margin} $margins {format %.3f $margin}]"
@@ -492,6 +542,51 @@ test decision-sign-3 {the first comparator's log gives both signs at each end} -
     puts "decision: signs first comparator $signs"
     list [dict keys $signs] {*}[lmap point [dict keys $signs] {lsort -unique [dict get $signs $point]}]
 } -result {{t85_v0p9_low t85_v0p9_high} {-1 1} {-1 1}}
+
+# The second simulation of the bisected margin: the check's own deck at ff, 85 C, 0.9 V with
+# its control lines replaced by a sweep of the low end in steps of 0.1 sigma, at the signs
+# that the check found
+proc sweepDeck {run} {
+    set deck [split [readText [file join [dict get $run folder] decision.sp]] \n]
+    set lines [lrange $deck 0 [expr {[lsearch -exact $deck .control] - 1}]]
+    lappend lines .control "option temp=85" "alter vsup dc = 0.9" "alter vmid dc = 0.45" "alter vend dc = 0" \
+        "alter vhold dc = 0.9" "alter vsel dc = 1"
+    foreach sign [dict get [signs $run] t85_v0p9_low] index [::pauta::decision::Indices [dict get [signs $run] t85_v0p9_low]] {
+        lappend lines "alter vs$index dc = $sign"
+    }
+    lappend lines "dc vk 0 8 0.1" "let drive = -1*i(vmid)" "wrdata sweep-held.txt drive" "alter vsel dc = 0" \
+        "dc vk 0 8 0.1" "let right = 0.5-v(chk_out)/0.9" "wrdata sweep-free.txt right" .endc .end
+    return [writeText [file join sweep decision_sweep.sp] [join $lines \n]\n]
+}
+
+proc sweepCrossing {path} {
+    set pushes {}
+    set values {}
+    foreach line [split [string trim [readText $path]] \n] {
+        lassign $line push value
+        lappend pushes $push
+        lappend values $value
+    }
+    return [::pauta::decision::crossing $pushes $values]
+}
+
+test decision-sweep-1 {the bisected margin of the low end lies within one 0.1 sigma step of a sweep's} -body {
+    set run [check own $ownCell $ownDesign]
+    set deck [sweepDeck $run]
+    set folder [file dirname $deck]
+    file copy -force [file join [dict get $run folder] .spiceinit] $folder
+    set here [pwd]
+    cd $folder
+    try {
+        exec ngspice -b decision_sweep.sp >& decision_sweep.log
+    } finally {
+        cd $here
+    }
+    set swept [expr {min([sweepCrossing [file join $folder sweep-held.txt]], [sweepCrossing [file join $folder sweep-free.txt]])}]
+    set bisected [dict get [endMargins $run] low]
+    puts [format "decision: low end at ff, 85 C, 0.9 V, bisected %.3f sigma, swept %.3f sigma" $bisected $swept]
+    expr {abs($bisected - $swept) <= 0.1}
+} -result 1
 
 # A second, plain simulation of the low end: fixed sources in series with the same gates
 # at the reported margin less and more 0.3 sigma, the output gates tied high, n2 free

@@ -30,11 +30,19 @@ proc nearAll {values expected {tolerance 1e-9}} {
 }
 
 # Run pauta predict from the project root at a sign-off point
-# An empty process, temp or VDD leaves that variable unset, and SIGNOFF_DIR is always unset.
+# An empty process, temp or VDD leaves that variable unset, and SIGNOFF_DIR is unset unless the
+# last argument is -keep.
 proc predict {process temp vdd args} {
     global env root scratch
     set saved [array get env SIGNOFF_*]
-    array unset env SIGNOFF_*
+    if {[lindex $args end] eq "-keep"} {
+        set args [lrange $args 0 end-1]
+        array unset env SIGNOFF_PROCESS
+        array unset env SIGNOFF_TEMP
+        array unset env SIGNOFF_VDD
+    } else {
+        array unset env SIGNOFF_*
+    }
     foreach name {SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} value [list $process $temp $vdd] {
         if {$value ne ""} {
             set env($name) $value
@@ -417,6 +425,55 @@ test osc-predict-5 {a garbled log fails} -body {
     lassign [predict tt 27 1.0 -log [file join $cases freq_nan.txt]] status output message
     list $status [string match {pauta: *not a positive number} $message]
 } -result {1 1}
+
+# A charge mirror drawn at W 8 um, which no design file draws and the committed tables lack
+proc wideCells {} {
+    global root scratch
+    set folder [file join $scratch wide_cells]
+    file delete -force $folder
+    file copy [file join $root cells] $folder
+    set path [file join $folder pauta_iref.spice]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[regsub -all -line {^(Xmcp_[0-9]+ cp g vdd vdd sky130_fd_pr__pfet_01v8_lvt) w=4 } $text {\1 w=8 } text] != 4} {
+        error "cells/pauta_iref.spice has no four units of mcp at W 4 um"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $folder
+}
+
+test osc-predict-spare-1 {outside a sign-off run a width without tables fails} -body {
+    lassign [predict tt 27 1.0 -log [file join $cases freq_good.txt] -cells [wideCells]] status output message
+    list $status [string match {pauta: no table of pfet_01v8_lvt at W 8 um in *; it holds W *} $message]
+} -result {1 1}
+
+test osc-predict-spare-2 {in a sign-off run a width without tables is built in the run's folder} -body {
+    set run [file join $scratch spare_run]
+    file delete -force $run
+    file mkdir $run
+    set env(SIGNOFF_DIR) $run
+    try {
+        lassign [predict tt 27 1.0 -log [file join $cases freq_good.txt] -cells [wideCells] -keep] status output message
+    } finally {
+        unset env(SIGNOFF_DIR)
+    }
+    puts "osc: [lindex [split $message \n] 0]"
+    list $status [::pauta::spice::IsNumber [figure $output f_predicted_mhz]] \
+        [file exists [file join $run tables pfet_01v8_lvt w8 tt_27.csv]] \
+        [string match "*building pfet_01v8_lvt/w8/tt_27 in [file join $run tables]*" $message]
+} -result {0 1 1 1}
+
+test osc-predict-spare-3 {a width the kit has no model for is refused with the build's error} -body {
+    set ::pauta::tables::spare [file join $scratch spare_refused]
+    try {
+        ::pauta::tables::lookup nfet_01v8_lvt tt 27 id_w -w 0.3 -l 1 -vds 0.4 -vgs 0.4
+    } finally {
+        set ::pauta::tables::spare ""
+    }
+} -returnCodes error -match glob -result "no table of nfet_01v8_lvt at W 0.3 um in *, and building it in [file join $scratch spare_refused] failed: *"
 
 # Injection index against a hand value: 40 nA into 200 nA is m = 0.2
 test osc-index-1 {m = I_i / I_c} -body {

@@ -4,10 +4,11 @@ namespace eval ::pauta::decision {
     variable temps {-20 27 85}
     variable supplies {0.9 1.0 1.1}
 
-    # Push that every decision must bear, and the sweep that finds where it gives way
+    # Push that every decision must bear, how far the search looks, and the width of the
+    # bracket that the bisection leaves around the push where the decision gives way
     variable required 3.0
     variable reach 8.0
-    variable step 0.1
+    variable resolution 0.05
 
     # Mismatch slopes of the kit, sigma of V_th times sqrt(W L) in V um
     variable slopes [file join sky130A libs.tech combined continuous models_global.spice]
@@ -192,11 +193,9 @@ proc ::pauta::decision::flatten {header body nets} {
 }
 
 # The ngspice control lines for one corner: at each temperature, supply and end, the sign of
-# each push against the decision, then a sweep of the pushes with the decision node held at
-# VDD/2 and one with it free, each written to its own file
+# each push against the decision, then a bisection of the pushes with the decision node held at
+# VDD/2 and one with it free, each point echoed to the log
 proc ::pauta::decision::control {pairs temps supplies} {
-    variable reach
-    variable step
     set lines {.control}
     foreach temp $temps {
         lappend lines "option temp=$temp"
@@ -218,14 +217,47 @@ proc ::pauta::decision::control {pairs temps supplies} {
                     lappend lines "alter vs$index dc = \$sign$index"
                     lappend lines "echo \"sign $name $index \$sign$index\""
                 }
-                lappend lines "dc vk 0 $reach $step" "let drive = $sign*i(vmid)" "wrdata $name-held.txt drive" \
-                    "alter vsel dc = 0" "dc vk 0 $reach $step" "let level = v(chk_out)/$vdd" \
-                    "wrdata $name-free.txt level" "destroy all"
+                set level [format "v(chk_out)/%s" $vdd]
+                set right [expr {$end eq "low" ? "0.5-$level" : "$level-0.5"}]
+                lappend lines {*}[Bisection "$name held" "$sign*i(vmid)"] "alter vsel dc = 0" \
+                    {*}[Bisection "$name free" $right] "destroy all"
             }
         }
     }
     lappend lines .endc
     return $lines
+}
+
+# Control lines that find where VALUE, an expression that is positive while the decision is
+# right, turns with the push vk. The required push is evaluated first and splits the range, so
+# that a value which turns back between two steps cannot hide a failure there. Each point is
+# echoed as "eval LABEL PUSH VALUE"
+proc ::pauta::decision::Bisection {label value} {
+    variable required
+    variable reach
+    set below [Steps $required]
+    set above [Steps [expr {$reach - $required}]]
+    set lines [Probe $label $required $value]
+    lappend lines "if value > 0" "set lo = $required" "set hi = $reach" {*}[Probe $label $reach $value] \
+        "if value > 0" "set steps = 0" else "set steps = $above" end \
+        else "set lo = 0" "set hi = $required" {*}[Probe $label 0 $value] \
+        "if value > 0" "set steps = $below" else "set steps = 0" end end
+    lappend lines {repeat $steps} {let mid = ($lo + $hi) / 2} {set mid = "$&mid"} \
+        {*}[Probe $label {$mid} $value] "if value > 0" {set lo = "$mid"} else {set hi = "$mid"} end end
+    return $lines
+}
+
+# Halvings of a bracket of WIDTH sigma until it is no wider than the resolution
+proc ::pauta::decision::Steps {width} {
+    variable resolution
+    if {$width <= $resolution} {
+        return 0
+    }
+    return [expr {int(ceil(log($width / $resolution) / log(2.0) - 1e-9))}]
+}
+
+proc ::pauta::decision::Probe {label push value} {
+    return [list "alter vk dc = $push" op "let value = $value" "echo \"eval $label $push \$&value\""]
 }
 
 proc ::pauta::decision::PointName {temp vdd end} {
@@ -288,11 +320,11 @@ proc ::pauta::decision::RemoveSubcircuit {text name} {
     return [join $kept \n]
 }
 
-# The first push, in sigma, at which a sweep's values reach zero or below, interpolated
-# between the two steps around it; the sweep's end when they never do
+# The first push, in sigma, at which the values reach zero or below, interpolated between the
+# two pushes around it; the last push when they never do. The pushes must rise
 proc ::pauta::decision::crossing {pushes values} {
     if {[llength $pushes] < 2 || [llength $pushes] != [llength $values]} {
-        error "a sweep needs at least two pushes and one value each"
+        error "a search needs at least two pushes and one value each"
     }
     set previous ""
     foreach push $pushes value $values {
@@ -308,36 +340,46 @@ proc ::pauta::decision::crossing {pushes values} {
     return [lindex $pushes end]
 }
 
-# A sweep written by wrdata as pushes and values
-proc ::pauta::decision::ReadSweep {path} {
-    set text [::pauta::files::read $path "the check wrote no sweep $path"]
-    set pushes {}
-    set values {}
-    foreach line [split [string trim $text] \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![::pauta::spice::IsNumber [lindex $fields 0]]
-                || ![::pauta::spice::IsNumber [lindex $fields 1]]} {
-            error "$path: line '$line' is not a push and a value"
+# The points that the check echoed, as "POINT MODE" -> list of {push value}
+proc ::pauta::decision::ReadPoints {log} {
+    set text [::pauta::files::read $log "the check wrote no log $log"]
+    set points [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^eval\M} $line]} {
+            continue
         }
-        lappend pushes [lindex $fields 0]
-        lappend values [lindex $fields 1]
+        if {![regexp {^eval (\S+) (held|free) (\S+) (\S+)\s*$} $line -> point mode push value]
+                || ![::pauta::spice::IsNumber $push] || ![::pauta::spice::IsNumber $value]} {
+            error "$log: line '$line' is not a point, a mode, a push and a value"
+        }
+        dict lappend points "$point $mode" [list $push $value]
     }
-    if {[llength $pushes] < 2} {
-        error "$path holds no sweep of two or more pushes"
+    return $points
+}
+
+# Where one search's decision gives way, in sigma. Its points, taken in order of push, hold the
+# bracket that the bisection closed, and the required push must be among them
+proc ::pauta::decision::SearchMargin {points key} {
+    variable required
+    if {![dict exists $points $key]} {
+        error "the check echoed no points for $key"
     }
-    return [list $pushes $values]
+    set sorted [lsort -real -index 0 [dict get $points $key]]
+    set pushes [lmap point $sorted {lindex $point 0}]
+    set values [lmap point $sorted {lindex $point 1}]
+    if {[llength [lsort -real -unique $pushes]] != [llength $pushes]} {
+        error "the check echoed one push twice for $key"
+    }
+    if {[lsearch -real $pushes $required] < 0} {
+        error "the check did not evaluate $key at the required $required sigma"
+    }
+    return [crossing $pushes $values]
 }
 
 # Margin of one end, in sigma: the smaller of where the held node's drive turns and where
 # the free output crosses half the supply on the wrong side
-proc ::pauta::decision::EndMargin {folder name end} {
-    lassign [ReadSweep [file join $folder $name-held.txt]] pushes drive
-    lassign [ReadSweep [file join $folder $name-free.txt]] freePushes levels
-    set right {}
-    foreach level $levels {
-        lappend right [expr {$end eq "low" ? 0.5 - $level : $level - 0.5}]
-    }
-    return [expr {min([crossing $pushes $drive], [crossing $freePushes $right])}]
+proc ::pauta::decision::EndMargin {points name} {
+    return [expr {min([SearchMargin $points "$name held"], [SearchMargin $points "$name free"])}]
 }
 
 # Run the check for one corner and return a list of {temp vdd end margin}
@@ -362,12 +404,13 @@ proc ::pauta::decision::run {headerLines netlist designPath folder options} {
     if {$status || $errors ne ""} {
         error "the decision check's ngspice run failed\n$errors\nlog: $log"
     }
+    set points [ReadPoints $log]
     set results {}
     foreach temp [dict get $options -temps] {
         foreach vdd [dict get $options -supplies] {
             foreach end {low high} {
                 set name [PointName $temp $vdd $end]
-                lappend results [list $temp $vdd $end [EndMargin $folder $name $end]]
+                lappend results [list $temp $vdd $end [EndMargin $points $name]]
             }
         }
     }

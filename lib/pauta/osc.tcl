@@ -1059,6 +1059,11 @@ proc ::pauta::cli::predict {args} {
         set log [file join $env(SIGNOFF_DIR) run.log]
     }
     set simulated [::pauta::osc::SimulatedFrequency $log]
+
+    # A width that no design file draws, as a patched netlist may, gets its tables in the run's folder
+    if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+        set ::pauta::tables::spare [file join $env(SIGNOFF_DIR) tables]
+    }
     set intent [::pauta::osc::intent [dict get $options -design]]
     set timing [::pauta::osc::ReadTables [dict get $options -timing] [dict get $options -pulse]]
     set geometry [::pauta::osc::geometry [dict get $options -cells]]

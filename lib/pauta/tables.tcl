@@ -34,6 +34,10 @@ namespace eval ::pauta::tables {
     variable capacitorSides {10 20}
 
     variable cache [dict create]
+
+    # Where a width that the committed tables lack is built when a lookup asks for it; empty,
+    # such a lookup fails
+    variable spare ""
 }
 namespace eval ::pauta::cli {
     variable summaries
@@ -766,8 +770,10 @@ proc ::pauta::tables::WidthOf {device width} {
     return $width
 }
 
-# The table of a device at one width and temperature; a width without a table is an error
+# The table of a device at one width and temperature. A width without tables is built in the
+# spare folder when one is set, and is an error otherwise
 proc ::pauta::tables::Table {folder device process temp width} {
+    variable spare
     set path [Path $folder $device $process $temp [WidthOf $device $width]]
     if {![file exists $path]} {
         set held {}
@@ -778,7 +784,11 @@ proc ::pauta::tables::Table {folder device process temp width} {
         }
         set held [lsort -real $held]
         if {[llength $held] && [file tail [file dirname $path]] ni [lmap name $held {WidthName $name}]} {
-            error "no table of $device at W $width um in $folder; it holds W [join $held {, }] um, and pauta tables builds every width that the design files draw"
+            set missing "no table of $device at W $width um in $folder; it holds W [join $held {, }] um, and pauta tables builds every width that the design files draw"
+            if {$spare eq ""} {
+                error $missing
+            }
+            set path [Spare $device $process $temp $width $missing]
         }
     }
     set table [read $path]
@@ -786,6 +796,21 @@ proc ::pauta::tables::Table {folder device process temp width} {
         error "table $path holds W [dict get $table width] um, not the W $width um asked for"
     }
     return $table
+}
+
+# The table of a width that the committed tables lack, from the spare folder, built there first
+proc ::pauta::tables::Spare {device process temp width missing} {
+    variable spare
+    set path [Path $spare $device $process $temp $width]
+    if {[file exists $path]} {
+        return $path
+    }
+    set name $device/[WidthName $width]/[CornerName $process $temp]
+    puts stderr "pauta: $missing; building $name in $spare"
+    if {[catch {build $name -dir $spare} message]} {
+        error "$missing, and building it in $spare failed: $message"
+    }
+    return $path
 }
 
 # A lookup in one table
