@@ -155,6 +155,14 @@ sky130 (paths are printed in full, and shortened here)::
     $ bin/pauta lookup pfet_01v8_lvt tt 27 id_w -w 3 -l 2 -vds 0.4 -vgs 0.362
     pauta: no table of pfet_01v8_lvt at W 3 um in tables; it holds W 0.42, 0.84, 0.9, 1, 2, 4 um, and pauta tables builds every width that the design files draw
 
+One exception is made for ``pauta predict``, the post step of bench ``freq``.
+Under signoff it builds the table of a width that the committed tables lack
+in the run's own folder (``$SIGNOFF_DIR/tables``), says so on its error
+output, and looks it up there, so a netlist drawn at another width, as the
+planted fault ``mirror_w_doubled`` draws it, still gets its prediction. A
+width that the kit has no model for fails with ngspice's error. Outside a
+sign-off run the lookup fails as above (``tests/osc.test``).
+
 Accuracy
 --------
 
