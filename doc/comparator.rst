@@ -144,7 +144,10 @@ between 0 and 3 sigma, so a value that turns back between two points cannot
 hide a failure at 3 sigma. The bracket is halved until it is at most
 0.05 sigma wide (7 operating points above 3 sigma, 6 below), and the turn is
 interpolated between its ends. An end that still holds at 8 sigma reports
-8 sigma. The margin of an end is the lesser of its two searches. One ngspice
+8 sigma. The margin of an end is the lesser of its two searches. ngspice's
+error output goes to ``decision.err``, apart from the log that holds the
+points, because in one CI run a note of its gmin stepping landed inside an
+echoed point's line, which the check then refused. One ngspice
 process runs the 9 temperatures and supplies of a corner, and the bench
 ``decision`` holds the least margin of its 18 ends to at least 3 sigma at tt,
 ss and ff.

@@ -181,6 +181,7 @@ foreach {name line} {
     long     "eval t85_v0p9_low held 3.0 1e-9 2"
     nan      "eval t85_v0p9_low held 3.0 nan"
     push     "eval t85_v0p9_low held \$mid 1e-9"
+    note     "eval t27_v0p9_high held 3.0 -2.1Note: Starting dynamic gmin stepping"
 } {
     test decision-points-bad-$name "a garbled point fails: $name" -body {
         ::pauta::decision::ReadPoints [pointLog bad-$name.log [list "eval t85_v0p9_low held 8.0 -1e-9" $line]]
@@ -237,7 +238,7 @@ proc bisect {name value} {
     lappend lines .endc .end
     set deck [writeText [file join bisect $name.sp] [join $lines \n]\n]
     set log [file join [file dirname $deck] $name.log]
-    exec ngspice -b $deck >& $log
+    exec ngspice -b $deck > $log 2> [::pauta::spice::ErrorFile $log]
     set points [::pauta::decision::ReadPoints $log]
     return [list [::pauta::decision::SearchMargin $points "$name held"] \
         [llength [dict get $points "$name held"]] [::pauta::decision::EndMargin $points $name]]

@@ -54,7 +54,7 @@ test spice-good-4 {-folder runs in the named folder} -body {
     set folder [file join $scratch named]
     ::pauta::spice::run [file join $cases divider.sp] -folder $folder
     lsort [glob -directory $folder -tails -types f * .*]
-} -result {.spiceinit divider.sp ngspice.log}
+} -result {.spiceinit divider.sp ngspice.err ngspice.log}
 
 test spice-good-5 {-params overrides the deck's own .param} -body {
     list [dict get [::pauta::spice::run [file join $cases params.sp]] i_ma] \
@@ -191,6 +191,19 @@ test spice-argument-5 {a run folder that is not empty fails} -body {
 test spice-argument-6 {a parameter that is not a number fails} -body {
     ::pauta::spice::run [file join $cases params.sp] -params {rload {}}
 } -returnCodes error -result {spice run: parameter rload value '' is not a number}
+
+# ngspice's error output goes to a file of its own, and its error lines still fail the run
+test spice-error-8 {an error line in the error output is found beside a clean log} -body {
+    set folder [file join $scratch streams]
+    file mkdir $folder
+    set log [file join $folder ngspice.log]
+    foreach {path text} [list $log "v_out = 0.5\n" [::pauta::spice::ErrorFile $log] "Note: Starting dynamic gmin stepping\nError: no such vector vout\n"] {
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    list [file tail [::pauta::spice::ErrorFile $log]] [::pauta::spice::ErrorLines $log]
+} -result {ngspice.err {Error: no such vector vout}}
 
 file delete -force $scratch
 cleanupTests

@@ -396,7 +396,7 @@ proc ::pauta::decision::run {headerLines netlist designPath folder options} {
     set here [pwd]
     cd $folder
     try {
-        set status [catch {exec ngspice -b decision.sp >& $log}]
+        set status [catch {exec ngspice -b decision.sp > $log 2> [::pauta::spice::ErrorFile $log]}]
     } finally {
         cd $here
     }

@@ -149,12 +149,13 @@ proc ::pauta::spice::RunNgspice {runDeck deck} {
     variable program
 
     # Run ngspice from the run folder, which is where it looks for .spiceinit
+    # Keep its error output apart, because a note there can land inside a printed figure's line
     set folder [file dirname $runDeck]
     set log [file join $folder ngspice.log]
     set here [pwd]
     cd $folder
     try {
-        set status [catch {exec {*}$program -b [file tail $runDeck] >& $log} message details]
+        set status [catch {exec {*}$program -b [file tail $runDeck] > $log 2> [ErrorFile $log]} message details]
     } finally {
         cd $here
     }
@@ -212,14 +213,23 @@ proc ::pauta::spice::Figures {log wanted deck} {
     return $figures
 }
 
-# Collect the error lines of a log, at most ten
+# The file beside a log that holds ngspice's error output
+proc ::pauta::spice::ErrorFile {log} {
+    return [file rootname $log].err
+}
+
+# Collect the error lines of a log and of its error output, at most ten
 proc ::pauta::spice::ErrorLines {log} {
     variable errorPatterns
     if {![file exists $log]} {
         return "(no log written)"
     }
+    set lines [ReadLines $log]
+    if {[file exists [ErrorFile $log]]} {
+        lappend lines {*}[ReadLines [ErrorFile $log]]
+    }
     set found {}
-    foreach line [ReadLines $log] {
+    foreach line $lines {
         foreach pattern $errorPatterns {
             if {[regexp $pattern $line]} {
                 lappend found [string trim $line]
