@@ -5,10 +5,10 @@
 
 * The mean runs from rising edge SETTLE to edge SETTLE + PERIODS, counted from the first one
 * after the ramp. make study-counts puts its error against the mean from edge 30 to edge 70 at
-* 0.26 % or less at three points, where the charge of single periods scatters by 0.8 %. With the
+* 0.23 % or less at three points, where the charge of single periods scatters by 0.8 %. With the
 * default reltol the 5 ns step lowered the current by 4.8 % at tt, 27 C, 1.0 V and scattered the
 * charge of single periods by 6 %
-.param settle=2 periods=12
+.param settle=4 periods=8
 .option reltol=1e-4
 
 * The stop time allows for a start up to START after the ramp and for the counts at 0.7 MHz

@@ -99,7 +99,9 @@ runs as often as before, and the report holds 39 items of ``spec`` against 35
 transient with ``reltol=1e-4`` against 43.3 us with the default tolerances,
 which costs 15 % more a run (8.5 s against 7.4 s), and bench ``current``
 37.4 us against 26.7 us, which costs 2.7 times as much (10.9 s against
-4.1 s a run). Oscillator pauta_osc, Bench lengths, gives the reasons.
+4.1 s a run). Oscillator pauta_osc, Bench lengths, gives the reasons. After
+that run bench ``current`` was shortened to edges 4 to 12 (34.6 us), the window
+that the study's own rule picks; the figures above are those of 8060f31.
 
 ``make timing``, which reruns the comparator's bench and the pulse
 generator's deck at the oscillator's operating point (18 ngspice runs), is not

@@ -358,7 +358,7 @@ study does not run:
 bench        window             worst error, three points   stop time
 ===========  =================  ==========================  =========
 ``freq``     edge 3 to edge 7   0.018 % (ss, -20 C, 0.9 V)  27.4 us
-``current``  edge 2 to edge 14  0.16 % (tt, 27 C, 1.0 V)    37.4 us
+``current``  edge 4 to edge 12   0.23 % (tt, 27 C, 1.0 V)    34.6 us
 ===========  =================  ==========================  =========
 
 Each stop time is the 1 us ramp, 15 us for the start and the window's edges at
@@ -366,7 +366,7 @@ Each stop time is the 1 us ramp, 15 us for the start and the window's edges at
 and ``freq_mc_ff85`` and the 8 points of the passive corners came 10.2 us
 after the ramp (ss_rc_high, -20 C, 0.9 V; ``t_start_us`` of bench ``freq``).
 ``tests/study_counts.test`` reruns the study at ss, -20 C, 0.9 V and holds
-both benches' windows to their limits: 0.0182 % and 0.0032 %.
+both benches' windows to their limits: 0.0182 % and 0.055 %.
 
 With ngspice's default tolerances the 5 ns step of both benches moved the
 frequency: at tt, 27 C, 1.0 V the period jittered by 0.35 % from one period
@@ -380,7 +380,7 @@ and 1.2511 MHz with ``reltol=1e-4``, against 1.25099 MHz with a 1 ns step and
 1.25095 MHz with a 0.5 ns step; the present bench gives 1.25107 MHz there. Over
 the 95 runs of bench ``freq`` the present bench moved the frequency by -1.1 %
 to +0.35 % from the figures of commit 79649ca, and bench ``current`` moved the
-current by -0.8 % to +0.2 %. Bench ``supply`` still runs with the default
+current by -0.9 % to +0.2 %. Bench ``supply`` still runs with the default
 tolerances.
 
 Figures
@@ -415,8 +415,8 @@ schematic until the layout exists.
      - 0.33 % to 4.88 %
      - at most 5 %
    * - ``current``
-     - 1.734 uA (ff, 85 C, 1.1 V)
-     - 0.570 uA to 1.734 uA
+     - 1.733 uA (ff, 85 C, 1.1 V)
+     - 0.570 uA to 1.733 uA
      - at most 2 uA (stretch 1 uA, missed)
    * - ``predict``
      - 3.93 % (ff, 85 C, 0.9 V)

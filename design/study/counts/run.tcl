@@ -17,7 +17,7 @@ namespace eval ::counts {
     variable limits {f_mhz 0.05 idd_ua 0.5}
     variable margin 0.5
 
-    # The long mean runs from edge 31 to edge 71, the last that the deck prints
+    # The long mean runs from edge 30 to edge 70; the deck prints edges up to 71
     variable reference {30 40}
 
     # Settling and measured periods tried
@@ -160,6 +160,7 @@ proc ::counts::main {} {
     variable build
     variable points
     variable limits
+    variable margin
     variable settles
     variable lengths
     set all {}
@@ -178,7 +179,6 @@ proc ::counts::main {} {
             }
         }
     }
-    variable margin
     foreach {figure limit} $limits {
         set bound [expr {$limit * $margin}]
         lassign [choose $all $figure $bound] settle length
