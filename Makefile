@@ -20,7 +20,8 @@ OSC_LIB := lib/pauta/osc.tcl lib/pauta/timing.tcl lib/pauta/tables.tcl $(NETLIST
 TIMING_TABLES := tables/pauta_cmp/timing.csv tables/pauta_pulse/timing.csv \
 	tables/pauta_cmp/timing_extracted.csv tables/pauta_pulse/timing_extracted.csv
 
-all: build/cells/pauta_cmp.spice $(OSC_CELLS:%=build/cells/%.spice) build/gds/pauta_cmp.gds $(REBUILT_TABLES:%=build/tables/%.csv)
+all: build/cells/pauta_cmp.spice $(OSC_CELLS:%=build/cells/%.spice) build/tables/pauta_osc/lockrange.csv \
+	build/gds/pauta_cmp.gds $(REBUILT_TABLES:%=build/tables/%.csv)
 
 # Netlists, built fresh; the committed copies in cells/ are checked against them by [[rebuilt]]
 build/cells/pauta_cmp.spice: design/pauta_cmp.tcl $(PAUTA) $(NETLIST_LIB)
@@ -32,11 +33,19 @@ $(OSC_CELLS:%=build/cells/%.spice) build/doc/sizing.rst &: design/pauta_osc.tcl 
 	@mkdir -p build/cells build/doc
 	$(TCLSH) bin/pauta size design/pauta_osc.tcl -cells build/cells -report build/doc/sizing.rst
 
-# Refresh the committed netlists and the sizing report after a design change
-cells: build/cells/pauta_cmp.spice $(OSC_CELLS:%=build/cells/%.spice) build/doc/sizing.rst
+# Lock edges of the phase map at each corner, from the sized cells
+build/tables/pauta_osc/lockrange.csv: build/cells/pauta_cmp.spice $(OSC_CELLS:%=build/cells/%.spice) design/pauta_osc.tcl \
+		$(TIMING_TABLES) $(PAUTA) $(OSC_LIB) lib/pauta/phasemap.tcl
+	@mkdir -p build/tables/pauta_osc
+	$(TCLSH) bin/pauta lockrange -cells build/cells -o $@
+
+# Refresh the committed netlists, the sizing report and the lock edges after a design change
+cells: build/cells/pauta_cmp.spice $(OSC_CELLS:%=build/cells/%.spice) build/doc/sizing.rst build/tables/pauta_osc/lockrange.csv
 	cp build/cells/pauta_cmp.spice cells/pauta_cmp.spice
 	for cell in $(OSC_CELLS); do cp build/cells/$$cell.spice cells/$$cell.spice || exit 1; done
 	cp build/doc/sizing.rst doc/sizing.rst
+	mkdir -p tables/pauta_osc
+	cp build/tables/pauta_osc/lockrange.csv tables/pauta_osc/lockrange.csv
 
 # The comparator's and the pulse generator's timing at the oscillator's operating point, on the
 # comparator's schematic and on its netlist extracted from the layout, 36 ngspice runs; after a

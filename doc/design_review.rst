@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, and
 a second review of the plan added three cases (entries 9, 10 and 12). A review
 of the plan's change after the first oscillator was measured added entries 13
-to 17; 13, 14, 16 and 17 are taken up below, and 15 comes with the lock
-benches. The table keeps each
+to 17, which are taken up below. The table keeps each
 finding with its failing case, its severity, the fix and what covers it now. A finding whose part is not built yet is covered by its row in
 ``signoff/pending``, which CI prints.
 
@@ -193,6 +192,20 @@ finding with its failing case, its severity, the fix and what covers it now. A f
        ``supply`` on the oscillator with the comparator's extracted
        netlist: at most 3.42 % (tt, -20 C) at its nine points, inside the
        4 % (Oscillator pauta_osc, Comparator inside the oscillator).
+   * - 15
+     - The CI limit was read from the workplace (120 minutes) rather than
+       from the specification (60 minutes). With the confirmation row, the
+       new fault entry and the measured fault time, the plan's simulation
+       reached about 6,000 core-seconds, 50 minutes on two cores, before
+       extraction slows any bench.
+     - high
+     - 60 minutes on two cores stands. The budget table carries every bench,
+       and each issue that adds a bench measures the whole run on two cores
+       and wins time back where it is cheapest.
+     - The CI budget note, with the clean-clone run on two cores
+       (``taskset -c 0,1``) of the change that brought benches ``lock`` and
+       ``lockedge``, each bench's core-seconds from that run, and what is
+       left for the noise benches.
    * - 16
      - The resistor-corrected frequency runs out of margin at the cold end
        after extraction: centred at tt, 27 C, the corrected range was

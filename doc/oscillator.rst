@@ -292,6 +292,145 @@ tt, -12.0 C, 0.998 V  1.0515 MHz  -0.92 %
 (each ``signoff sim signoff/pauta_osc.toml freq --schematic --corner C --at
 vdd=V --at temp=T --samples 0`` on the cells of issue 16).
 
+Injection locking
+-----------------
+
+A current injected into ``vc`` adds to the charging current and subtracts
+from the discharging one, so it moves the time at which each ramp reaches the
+comparator's trip point. ``pauta lockrange`` predicts the lock range from the
+cycle-by-cycle phase map of the thesis (Section 4.2.2), with each half period
+solved exactly from equations 4.4 and 4.5 rather than from their first-order
+forms. The map is generalised to the oscillator as built, at each point of the
+sizing model:
+
+* The charging half moves C (V_ref + h/2) with I_up, and the discharging half
+  moves C (V_s - V_ref + h/2) with I_dn.
+* Each half ends with a dead time, the comparator's delay of that edge plus
+  its pulse (t_rise + t_ps after the rising ramp, t_fall + t_pr after the
+  falling one). During it a pulse holds ``vc``, so the injected charge does
+  not move the next crossing.
+* The injection is m I_up cos(w_i t), the same index as bench ``lock`` uses
+  with its measured charging current.
+
+Without injection the two halves add up to the sizing model's period exactly
+(``tests/phasemap.test``). The map iterates the injection's phase at the start
+of each charging ramp for at most 2,000 periods. A frequency locks when the
+phase steps by less than 1e-5 rad a period for 20 periods in a row, and it is
+taken as unlocked once the phase has drifted by one and a half cycles. Each
+edge is bisected between f_n, which must lock, and a detuning of 50 %, which
+must not, to 1e-5. The edges are written to ``tables/pauta_osc/lockrange.csv``
+by ``make`` and compared with the committed copy by ``[[rebuilt]]``.
+
+With equal halves and no dead time the exact map gives the thesis's equation
+4.18. At lock the two ramps' injected charges add to
+(2 m I_c / w_i)(sin(beta) - sin(phi)), which can shorten or lengthen the period
+by at most 4 m / w_i, so |a_1| <= 4 m holds without the small-index
+approximation:
+
+=====  ===================  ================  ==========
+m      map, equal halves    equation 4.18     difference
+=====  ===================  ================  ==========
+0.01   +-0.63667 %          +-0.63662 %       +0.008 %
+0.1    +-6.36635 %          +-6.36620 %       +0.002 %
+0.2    +-12.73232 %         +-12.73240 %      -0.0006 %
+=====  ===================  ================  ==========
+
+The dead time takes 29 % to 32 % of the period at 27 C, 1.0 V, but the lock
+range shrinks by only 7 % to 10 %, because the injected charge over a ramp
+that lasts 0.35 T_i is still sin(0.35 pi) = 0.89 of that over half a cycle.
+The upper edge lies nearer f_n than the lower one, and it does so with equal
+halves as well. With a dead time the ramps no longer span half an injection
+cycle each, and the charge that a ramp collects falls as f_i rises. The map
+at tt, 27 C, 1.0 V:
+
+=====  ==========  ==========  ====================
+m      lower edge  upper edge  equation 4.18
+=====  ==========  ==========  ====================
+0.05   -2.929 %    +2.888 %    +-3.183 %
+0.1    -5.897 %    +5.734 %    +-6.366 %
+0.15   -8.904 %    +8.538 %    +-9.549 %
+0.2    -11.949 %   +11.300 %   +-12.732 %
+0.25   -15.030 %   +14.019 %   +-15.915 %
+0.3    -18.146 %   +16.693 %   +-19.099 %
+=====  ==========  ==========  ====================
+
+Bench ``lock`` first runs the oscillator free, as bench ``freq`` does, and
+measures f0 and the charging current. It takes the slope of four charging
+ramps between 0.2 V_ref and 0.8 V_ref before and after an extra 40 nA into
+``vc``. The change of slope gives C, and C times the first slope gives I_c, so
+the figure does not rest on a capacitance that extraction will change. A
+second transient injects 0.2 I_c at 0.98 f0 for 100 us and measures the mean
+frequency of ``out`` over the next 20 periods, then moves the injection to
+1.02 f0 with its phase kept and does the same. Both transients run with
+``reltol=1e-4`` and a step of at most 10 ns. With the default reltol the locked
+period scattered by 4.2 ns from one period to the next. With a 20 ns step,
+Newton settled after a long step into a comparator decision on a false root
+of the kit's res_xhigh_po model at 5 of the 27 points: node ``d`` or ``vref``
+jumped to hundreds of volts, near where the model's voltage coefficient takes
+the resistance through zero, and the oscillator stopped.
+
+On the schematic (``signoff run signoff/pauta_osc.toml`` in the working tree
+of this change), every point locks with an error far under the rows' 0.1 %.
+The worst ``err_low_pct`` is 0.0049 % (ff, 27 C, 1.0 V), and the worst
+``err_high_pct`` is 0.0102 % (ff, -20 C, 1.0 V). The measured I_c runs from
+80.7 nA (ss, -20 C, 0.9 V) to 240.8 nA (ff, 85 C, 1.1 V), and C from
+191.3 fF to 193.7 fF. At tt, 27 C, 1.0 V the bench's 151.0 nA and 191.9 fF
+compare with the sizing model's I_up of 164.7 nA and C of 193.6 fF. The model
+takes the mirror's DC current at the mean drain voltage of the ramp (see
+Prediction). ``tests/lock_bench.test`` runs the bench's own lines on a copy of
+the schematic with a 0 V source in series with the charge switch. The slopes
+give 151.01 nA and the switch carries 151.37 nA over the same ramps, 0.24 %
+apart.
+
+Bench ``lockedge`` (``pauta lockedge``, one ngspice process a corner) reuses
+bench ``lock``'s free run and then bisects the transient lock edge at
+m = 0.1 and 0.2 on both sides of f0. Each search starts from the bracket
+[d_map / 1.25, d_map / 0.75], which is exactly the range that the rows' 25 %
+passes. It is halved four times, so the last bracket's half-width costs at most
+2.1 % of the figure, under a tenth of the limit. A search that went one way
+probes its untouched end and moves the bracket by up to two factors of 1.5,
+and a figure from such a search is printed as a bound. A probe counts as
+locked when, after 30 periods from the first edge after the supply ramp, the
+next 30 periods run within 0.1 % of f_i on average and the phase of their
+edges against the injection spans less than half a cycle. Both edges are
+taken against their own free-running frequency (the map's f_n and the
+transient's f0), so the prediction error of f_n does not enter.
+
+==========  ==============  ==============  ==============  ==============
+corner      m = 0.1, low    m = 0.1, high   m = 0.2, low    m = 0.2, high
+==========  ==============  ==============  ==============  ==============
+tt, map     -5.897 %        +5.734 %        -11.949 %       +11.300 %
+transient   -5.799 %        +5.638 %        -11.351 %       +11.111 %
+figure      1.70 %          1.69 %          5.26 %          1.69 %
+ss, map     -5.893 %        +5.710 %        -11.959 %       +11.232 %
+transient   -5.598 %        +5.615 %        -11.361 %       +11.045 %
+figure      5.26 %          1.69 %          5.26 %          1.70 %
+ff, map     -5.882 %        +5.734 %        -11.905 %       +11.313 %
+transient   -5.784 %        +5.829 %        -11.707 %       +11.502 %
+figure      1.69 %          1.64 %          1.70 %          1.64 %
+==========  ==============  ==============  ==============  ==============
+
+(the same run; f0 is 1.1099, 1.0637 and 1.1460 MHz, and the map's f_n is
+1.1029, 1.0701 and 1.1285 MHz). The transient edges lie within 5.3 % of the
+map's everywhere. Because every search bisects the same fractions of its map
+edge, the figures take only a few values (1.64 %, 1.69 %, 5.26 %).
+
+A window of 30 periods cannot see a slip that comes after it. A probe just
+outside the lock range can creep near the map's ghost of the edge for tens of
+periods and read as locked. In a trial run with a 20 ns step, ff, m = 0.1 at
++5.925 % read as locked (mean error 0.091 %) and slipped in windows that began
+60 and 90 periods in. The present bench reads it as unlocked. The case stands
+in ``tests/misses`` (``lockedge-criterion-late-slip``, a stand-in whose phase
+creeps through the window and slips after it). Such a misreading moves a
+transient edge outward by at most one bisection step.
+
+.. image:: lockrange.svg
+   :alt: lock edges of the phase map against m at tt, ss and ff, with the transient edges at m = 0.1 and 0.2
+
+The plot is written by ``pauta lockrange -plot doc/lockrange.svg -transient
+build/signoff/pauta_osc/spec/lockedge`` from the map and the transient edges of
+the run above.
+
 Mismatch draws
 --------------
 
@@ -388,8 +527,9 @@ Figures
 
 On the schematic, from ``signoff run signoff/pauta_osc.toml`` on the files of
 the change that brought the present benches ``freq`` and ``current``
-(``build/signoff/pauta_osc/spec/table.md``). Every row is held on the
-schematic until the layout exists.
+(``build/signoff/pauta_osc/spec/table.md``), and for the lock rows on the
+files of the change that brought benches ``lock`` and ``lockedge``. Every row
+is held on the schematic until the layout exists.
 
 .. list-table::
    :header-rows: 1
@@ -434,6 +574,18 @@ schematic until the layout exists.
      - 3.41 sigma (ss, -20 C, 0.9 V, ``vc`` at 0 V)
      - 3.41 to 3.65 sigma at tt, ss and ff
      - at least 3 sigma
+   * - ``lock_low``, 0.2 I_c at 0.98 f0
+     - 0.0049 % (ff, 27 C, 1.0 V)
+     - 0.00005 % to 0.0049 %
+     - at most 0.1 %
+   * - ``lock_high``, 0.2 I_c at 1.02 f0
+     - 0.0102 % (ff, -20 C, 1.0 V)
+     - 0.00003 % to 0.0102 %
+     - at most 0.1 %
+   * - ``lockedge_*``, map against transient
+     - 5.26 % (tt and ss)
+     - 1.64 % to 5.26 % over the four rows at tt, ss and ff
+     - at most 25 %
    * - ``freq_rc_corners`` (stretch)
      - 1.650 MHz (ff_rc_low, 85 C, 0.9 V), missed
      - 0.748 MHz to 1.650 MHz, 4 of 8 outside

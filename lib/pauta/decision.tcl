@@ -388,22 +388,8 @@ proc ::pauta::decision::run {headerLines netlist designPath folder options} {
     if {[llength [dict get $design pairs]] == 0 || [llength [dict get $design decision]] != 2} {
         error "$designPath names no pairs or no decision node and output"
     }
-    file mkdir $folder
-    set deckPath [file join $folder decision.sp]
-    ::pauta::files::write $deckPath [deck $headerLines $netlist $design $options]
-    ::pauta::files::write [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-    set log [file join $folder decision.log]
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec ngspice -b decision.sp > $log 2> [::pauta::spice::ErrorFile $log]}]
-    } finally {
-        cd $here
-    }
-    set errors [::pauta::spice::ErrorLines $log]
-    if {$status || $errors ne ""} {
-        error "the decision check's ngspice run failed\n$errors\nlog: $log"
-    }
+    set log [::pauta::spice::RunInFolder $folder decision [deck $headerLines $netlist $design $options] \
+        "the decision check's ngspice run"]
     set points [ReadPoints $log]
     set results {}
     foreach temp [dict get $options -temps] {
@@ -436,7 +422,6 @@ proc ::pauta::decision::worst {results} {
 
 # pauta decision ?-design PATH? ?-netlist PATH? ?-process P? ?-folder DIR?
 proc ::pauta::cli::decision {args} {
-    global env
     variable ::pauta::decision::required
     set usage "pauta decision ?-design PATH? ?-netlist PATH? ?-process P? ?-folder DIR? ?-cmp CELL? ?-top CELL? ?-input NET? ?-level NET? ?-temps LIST? ?-supplies LIST?"
     set options [dict create -design design/pauta_cmp.tcl -netlist "" -process "" -folder "" -cmp pauta_cmp \
@@ -464,38 +449,13 @@ proc ::pauta::cli::decision {args} {
 
     # Under signoff the corner, netlist and folder come from its command bench
     set process [dict get $options -process]
-    set netlistPath [dict get $options -netlist]
-    set folder [dict get $options -folder]
-    if {$process eq ""} {
-        foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-            if {![info exists env($name)] || $env($name) eq ""} {
-                error "$name is not set; give -process and -netlist outside signoff"
-            }
-        }
-        set headerLines [list ".include $env(SIGNOFF_HEADER)"]
-        if {$netlistPath eq ""} {
-            set netlistPath $env(SIGNOFF_NETLIST)
-        }
-        if {$folder eq ""} {
-            set folder [file join $env(SIGNOFF_DIR) decision]
-        }
-        set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "signoff"}]
-    } else {
-        if {$process ni $::pauta::spice::processes} {
-            error "process '$process' is not one of: $::pauta::spice::processes"
-        }
-        if {$netlistPath eq ""} {
-            error "give -netlist with -process"
-        }
-        set headerLines [list ".lib [::pauta::spice::KitLibrary sky130] $process"]
-        if {$folder eq ""} {
-            set folder [::pauta::spice::NewFolder $::pauta::spice::root decision]
-        }
-        set corner $process
-    }
+    set bench [::pauta::spice::CommandBench $process [dict get $options -netlist] [dict get $options -folder] decision]
+    set corner [dict get $bench corner]
+    set netlistPath [dict get $bench netlist]
     set netlist [::pauta::files::read $netlistPath "netlist $netlistPath is missing or unreadable"]
 
-    set results [::pauta::decision::run $headerLines $netlist [dict get $options -design] $folder $options]
+    set results [::pauta::decision::run [dict get $bench header] $netlist [dict get $options -design] \
+        [dict get $bench folder] $options]
     foreach result $results {
         lassign $result temp vdd end margin
         puts [format "decision %s %s C %s V, vc at the %s end: %.2f sigma" $corner $temp $vdd $end $margin]

@@ -441,6 +441,13 @@ proc ::pauta::osc::ModelAt {geometry tables intent process temp vdd tc} {
     set h [expr {[dict get $timing hyst_mv] * 1e-3}]
 
     set tp [PulseWidth $geometry $passive $intent $pulse $process $temp $vdd $tc]
+    set tps $tp
+    set tpr $tp
+    if {$pulse ne ""} {
+        set pair [expr {[dict get $pulse tps_ns] + [dict get $pulse tpr_ns]}]
+        set tps [expr {2.0 * $tp * [dict get $pulse tps_ns] / $pair}]
+        set tpr [expr {2.0 * $tp * [dict get $pulse tpr_ns] / $pair}]
+    }
     set capacitance [TimingCapacitance $geometry $passive $intent $process $temp]
 
     # Charge source, at the mean of its drain voltage over the rising ramp
@@ -477,7 +484,8 @@ proc ::pauta::osc::ModelAt {geometry tables intent process temp vdd tc} {
     return [dict create f_mhz [expr {1e-6 / $period}] period_s $period i_ref $iref v_g $vg v_ref $vref \
         v_s $vs h $h t_d $td t_p $tp c $capacitance i_up $iup i_dn $idn i_c $ic i_copy $icopy \
         i_bias $ibias r_ohm $resistance cmp_idd [expr {[dict get $timing idd_ua] * 1e-6}] \
-        t_rise [dict get $decision delay_rise] x_cmp $overdrive \
+        t_rise [dict get $decision delay_rise] t_fall [dict get $decision delay_fall] t_ps $tps t_pr $tpr \
+        x_cmp $overdrive \
         t_0 [expr {([dict get $decision t0_rise] + [dict get $decision t0_fall]) / 2.0}] \
         x [expr {$h + $overdrive - ($vg - $vs)}]]
 }

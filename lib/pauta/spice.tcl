@@ -169,6 +169,62 @@ proc ::pauta::spice::RunNgspice {runDeck deck} {
     return $log
 }
 
+# Header lines, netlist, folder and corner of a command bench, as a dict: under signoff from
+# its variables, of which NAMES must be set as well, otherwise from PROCESS and NETLIST in a new
+# folder under the runs' root
+proc ::pauta::spice::CommandBench {process netlist folder name {names {}}} {
+    global env
+    variable processes
+    variable root
+    if {$process eq ""} {
+        foreach variable [list SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR {*}$names] {
+            if {![info exists env($variable)] || $env($variable) eq ""} {
+                error "$variable is not set; give -process and -netlist outside signoff"
+            }
+        }
+        if {$netlist eq ""} {
+            set netlist $env(SIGNOFF_NETLIST)
+        }
+        if {$folder eq ""} {
+            set folder [file join $env(SIGNOFF_DIR) $name]
+        }
+        set corner [expr {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) ne "" ? $env(SIGNOFF_CORNER) : "signoff"}]
+        return [dict create header [list ".include [file normalize $env(SIGNOFF_HEADER)]"] netlist $netlist \
+            folder $folder corner $corner]
+    }
+    if {$process ni $processes} {
+        error "process '$process' is not one of: $processes"
+    }
+    if {$netlist eq ""} {
+        error "give -netlist with -process"
+    }
+    if {$folder eq ""} {
+        set folder [NewFolder $root $name]
+    }
+    return [dict create header [list ".lib [KitLibrary sky130] $process"] netlist $netlist folder $folder corner $process]
+}
+
+# Write TEXT as deck NAME.sp in FOLDER with its settings, run ngspice there and return the
+# path of its log; WHAT names the run in the error of a failed one
+proc ::pauta::spice::RunInFolder {folder name text what} {
+    file mkdir $folder
+    WriteText [file join $folder $name.sp] $text
+    WriteText [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b $name.sp > $log 2> [ErrorFile $log]}]
+    } finally {
+        cd $here
+    }
+    set errors [ErrorLines $log]
+    if {$status || $errors ne ""} {
+        error "$what failed\n$errors\nlog: $log"
+    }
+    return $log
+}
+
 # Parse a log into figures, failing on any error line or bad requested figure.
 # Without a list of wanted figures every printed figure must be a number.
 proc ::pauta::spice::Figures {log wanted deck} {

@@ -27,10 +27,13 @@ On a fresh machine, from the repository root:
     make test     # unit tests, then every signoff run
 
 `make` writes `build/cells/*.spice` (the oscillator's cells through the sizing
-run), `build/gds/*.gds` and five of the device tables in `build/tables/`.
-After a change to a design file, `make cells` copies the fresh netlists and the
-sizing report into `cells/` and `doc/`, where they are committed and compared
-with a fresh build by signoff's `rebuilt` check. The sizing run reads the
+run), the phase map's lock edges at each corner
+(`build/tables/pauta_osc/lockrange.csv`, through `pauta lockrange`),
+`build/gds/*.gds` and five of the device tables in `build/tables/`.
+After a change to a design file, `make cells` copies the fresh netlists, the
+sizing report and the lock edges into `cells/`, `doc/` and `tables/`, where
+they are committed and compared with a fresh build by signoff's `rebuilt`
+check. The sizing run reads the
 comparator's and the pulse generator's timing at the oscillator's own
 operating point from `tables/pauta_cmp/timing.csv` and
 `tables/pauta_pulse/timing.csv`, and centres the frequency with the same
@@ -73,7 +76,7 @@ package named by the statement of work is used as named.
 
 | path | content |
 |---|---|
-| `bin/pauta`, `lib/pauta/` | the tool: `pauta netlist DESIGN`, `pauta layout DESIGN`, `pauta tables`, `pauta lookup`, `pauta tablecheck`, `pauta size DESIGN`, `pauta cmptiming`, `pauta predict` (the post step of bench `freq`), `pauta decision` (the command of bench `decision`) |
+| `bin/pauta`, `lib/pauta/` | the tool: `pauta netlist DESIGN`, `pauta layout DESIGN`, `pauta tables`, `pauta lookup`, `pauta tablecheck`, `pauta size DESIGN`, `pauta cmptiming`, `pauta predict` (the post step of bench `freq`), `pauta decision` (the command of bench `decision`), `pauta lockrange` (the phase map's lock edges), `pauta lockedge` (the command of bench `lockedge`) |
 | `lib/pauta/layout.tcl`, `lib/pauta/layout/` | the layout generator: its dimensions, costs and wiring estimates in `layout.tcl`, and one file a step (below) |
 | `tables/` | generated device and passive tables, committed |
 | `design/` | design intent of each cell, and the studies behind it (`make study-supply` runs the oscillator with the comparator's extracted netlist, `make study-draws` the wide mismatch draws, `make study-tc` bench `freq` with the resistors scaled by their coefficients at -20 C and 85 C against the corrected frequency, `make study-counts` the edges of bench `freq` over 70 periods, from which the counts of benches `freq` and `current` are chosen; none runs in CI, and `tests/study_counts.test` reruns the last at one point) |
