@@ -112,22 +112,65 @@ study-counts`` are not part of CI either; the first two took 78 s and
 in the working tree of commit 8060f31. ``make -j2 tables``, which rebuilds
 all tables, is not part of CI either.
 
-What is left for the lock and noise benches
--------------------------------------------
+Benches lock and lockedge
+-------------------------
 
-The run of commit 8060f31 took 1,037 s of the 3,600 s. The benches that the
-issues on injection locking and on jitter bring are planned as below, at the
-plan's core-seconds a run, which puts them at about 790 s of wall time on two
-cores and the whole run at about 1,830 s.
+Bench ``lock`` (27 runs) and bench ``lockedge`` (one process a corner) came
+with the phase map. The clean-clone run of commit 1cad140, on two cores with
+nothing else on the machine, took 2,150 s of the 3,600 s: 163 s of unit tests,
+1,864 s for ``spec`` and 67 s for the planted faults. Each bench's
+core-seconds, from the same run:
+
+===================================  ====  ============  =======
+bench                                runs  core-seconds  planned
+===================================  ====  ============  =======
+``freq`` with ``pauta predict``      98    725           760
+``current``                          27    217           162
+``supply``                           9     61            99
+``startup``                          6     132           168
+``decision``, one process a corner   3     30            60
+``cmp`` on the extracted comparator  6     68            78
+``lock``                             27    1,678         675
+``lockedge``, one process a corner   3     806           450
+sum                                        3,717         2,452
+===================================  ====  ============  =======
+
+Bench ``lock`` costs 62 core-seconds a run against the 25 planned. Each run
+simulates about 280 us: a free run of about 37 us and two injections of
+100 us and 20 periods each, which the rows fix. The step is held to 10 ns,
+because with 20 ns Newton settled on a false root of the kit's resistor model
+at 5 of the 27 points, and ``reltol=1e-4`` keeps the locked period's scatter
+at 0.3 ns where the default tolerance gave 4.2 ns, against a 0.1 % row that
+the error over 20 periods must meet (Oscillator pauta_osc, Injection
+locking). Bench ``lockedge`` costs 269 core-seconds a corner against 150: 16
+probes of about 65 us each at the same step.
+
+Both benches stay at these lengths, although their sum goes over the plan.
+The rows fix bench ``lock``'s 100 us and 20 periods, and a longer step or a
+looser tolerance gave wrong figures. A trial shortened both benches. It ran
+bench ``lock``'s free run with the 10 ns step, and it let the probes of bench
+``lockedge`` at m = 0.2 settle for 15 periods instead of 30, since the phase
+converges at a rate in proportion to m. In a run of ``signoff run`` on six
+cores it saved 64 core-seconds of bench ``lockedge`` and none that could be
+measured of bench ``lock``. It also moved four of the twelve transient edges
+inward by one bisection step (figures of 5.26 % where 1.64 % to 1.70 % had
+stood), so it was not kept. The whole run stays well within the 60 minutes.
+
+What is left for the noise benches
+----------------------------------
+
+The benches of the issue on jitter are planned as below. At the measured cost
+of a microsecond of the oscillator's transient with ``reltol=1e-4`` and a
+10 ns step (about 0.2 core-seconds), 200 periods at 27 points come to about
+1,100 core-seconds rather than the 405 planned, which would put the whole run
+at about 2,750 s on two cores.
 
 =====================================  ====  ==================  ===========
 bench                                  runs  core-seconds a run  core-seconds
 =====================================  ====  ==================  ===========
-``lock``, both injections in one run   27    25                  675
 ``jitter``                             27    15                  405
-``lockedge``, one process a corner     3     150                 450
 ``noisecheck``                         3     15                  45
-sum                                                              1,575
+sum                                                              450
 =====================================  ====  ==================  ===========
 
 The row ``jitter`` binds at 1 % of the period and its stretch row at 0.3 %.

@@ -324,7 +324,7 @@ by ``make`` and compared with the committed copy by ``[[rebuilt]]``.
 With equal halves and no dead time the exact map gives the thesis's equation
 4.18. At lock the two ramps' injected charges add to
 (2 m I_c / w_i)(sin(beta) - sin(phi)), which can shorten or lengthen the period
-by at most 4 m / w_i, so |a_1| <= 4 m holds without the small-index
+by at most 4 m / w_i, so ``|a_1| <= 4 m`` holds without the small-index
 approximation:
 
 =====  ===================  ================  ==========
@@ -369,8 +369,8 @@ of the kit's res_xhigh_po model at 5 of the 27 points: node ``d`` or ``vref``
 jumped to hundreds of volts, near where the model's voltage coefficient takes
 the resistance through zero, and the oscillator stopped.
 
-On the schematic (``signoff run signoff/pauta_osc.toml`` in the working tree
-of this change), every point locks with an error far under the rows' 0.1 %.
+On the schematic (the clean-clone CI run of commit 1cad140), every point locks
+with an error far under the rows' 0.1 %.
 The worst ``err_low_pct`` is 0.0049 % (ff, 27 C, 1.0 V), and the worst
 ``err_high_pct`` is 0.0102 % (ff, -20 C, 1.0 V). The measured I_c runs from
 80.7 nA (ss, -20 C, 0.9 V) to 240.8 nA (ff, 85 C, 1.1 V), and C from
@@ -429,7 +429,8 @@ transient edge outward by at most one bisection step.
 
 The plot is written by ``pauta lockrange -plot doc/lockrange.svg -transient
 build/signoff/pauta_osc/spec/lockedge`` from the map and the transient edges of
-the run above.
+a ``signoff run`` of the same files, whose figures are those of the CI run
+above.
 
 Mismatch draws
 --------------
@@ -527,9 +528,9 @@ Figures
 
 On the schematic, from ``signoff run signoff/pauta_osc.toml`` on the files of
 the change that brought the present benches ``freq`` and ``current``
-(``build/signoff/pauta_osc/spec/table.md``), and for the lock rows on the
-files of the change that brought benches ``lock`` and ``lockedge``. Every row
-is held on the schematic until the layout exists.
+(``build/signoff/pauta_osc/spec/table.md``), and for the lock rows from the
+clean-clone CI run of commit 1cad140. Every row is held on the schematic until
+the layout exists.
 
 .. list-table::
    :header-rows: 1
