@@ -140,18 +140,23 @@ proc ::pauta::spice::WriteRunDeck {deck lines folder options} {
     # Write deck and settings
     set runDeck [file join $folder [file tail $deck]]
     WriteText $runDeck [join [list [lindex $lines 0] {*}$header {*}$body] \n]\n
-    WriteText [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+    WriteSettings $folder
     return $runDeck
 }
 
-# Run ngspice on the run deck and return the path of its log
-proc ::pauta::spice::RunNgspice {runDeck deck} {
+# ngspice's settings for a run folder: one thread, and HSPICE compatibility for the kit
+proc ::pauta::spice::WriteSettings {folder} {
+    WriteText [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+}
+
+# Run ngspice on the run deck and return the path of its log, LOG in the run folder
+proc ::pauta::spice::RunNgspice {runDeck deck {log ngspice.log}} {
     variable program
 
     # Run ngspice from the run folder, which is where it looks for .spiceinit
     # Keep its error output apart, because a note there can land inside a printed figure's line
     set folder [file dirname $runDeck]
-    set log [file join $folder ngspice.log]
+    set log [file join $folder $log]
     set here [pwd]
     cd $folder
     try {
@@ -208,18 +213,16 @@ proc ::pauta::spice::CommandBench {process netlist folder name {names {}}} {
 # path of its log; WHAT names the run in the error of a failed one
 proc ::pauta::spice::RunInFolder {folder name text what} {
     file mkdir $folder
-    WriteText [file join $folder $name.sp] $text
-    WriteText [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-    set log [file join $folder $name.log]
-    set here [pwd]
-    cd $folder
+    set deck [file join $folder $name.sp]
+    WriteText $deck $text
+    WriteSettings $folder
     try {
-        set status [catch {exec ngspice -b $name.sp > $log 2> [ErrorFile $log]}]
-    } finally {
-        cd $here
+        set log [RunNgspice $deck $deck $name.log]
+    } on error {message} {
+        error "$what failed\n$message"
     }
     set errors [ErrorLines $log]
-    if {$status || $errors ne ""} {
+    if {$errors ne ""} {
         error "$what failed\n$errors\nlog: $log"
     }
     return $log
