@@ -13,7 +13,7 @@ DESIGNS := signoff/pauta_osc signoff/pauta_ls
 TABLES = $(shell $(TCLSH) bin/pauta tables -names)
 REBUILT_TABLES := nfet_01v8_lvt/w0p42/ss_m20 pfet_01v8_lvt/w4/ff_85 pfet_01v8_lvt/w4/tt_27 nfet_03v3_nvt/w1/tt_27 passives/tt_27
 
-.PHONY: all cells tables timing test study-supply study-draws study-tc study-counts clean
+.PHONY: all cells tables timing test study-supply study-draws study-tc study-counts study-noise clean
 
 OSC_CELLS := pauta_osc pauta_iref pauta_vref pauta_pulse
 OSC_LIB := lib/pauta/osc.tcl lib/pauta/timing.tcl lib/pauta/tables.tcl $(NETLIST_LIB)
@@ -21,7 +21,7 @@ TIMING_TABLES := tables/pauta_cmp/timing.csv tables/pauta_pulse/timing.csv \
 	tables/pauta_cmp/timing_extracted.csv tables/pauta_pulse/timing_extracted.csv
 
 all: build/cells/pauta_cmp.spice $(OSC_CELLS:%=build/cells/%.spice) build/tables/pauta_osc/lockrange.csv \
-	build/gds/pauta_cmp.gds $(REBUILT_TABLES:%=build/tables/%.csv)
+	build/tables/pauta_osc/noise.csv build/gds/pauta_cmp.gds $(REBUILT_TABLES:%=build/tables/%.csv)
 
 # Netlists, built fresh; the committed copies in cells/ are checked against them by [[rebuilt]]
 build/cells/pauta_cmp.spice: design/pauta_cmp.tcl $(PAUTA) $(NETLIST_LIB)
@@ -39,13 +39,21 @@ build/tables/pauta_osc/lockrange.csv: build/cells/pauta_cmp.spice $(OSC_CELLS:%=
 	@mkdir -p build/tables/pauta_osc
 	$(TCLSH) bin/pauta lockrange -cells build/cells -o $@
 
-# Refresh the committed netlists, the sizing report and the lock edges after a design change
-cells: build/cells/pauta_cmp.spice $(OSC_CELLS:%=build/cells/%.spice) build/doc/sizing.rst build/tables/pauta_osc/lockrange.csv
+# trnoise sources of the oscillator from .noise of the sized cells at every point, 9 ngspice runs
+build/tables/pauta_osc/noise.csv: build/cells/pauta_cmp.spice $(OSC_CELLS:%=build/cells/%.spice) design/pauta_osc.tcl \
+		$(TIMING_TABLES) $(PAUTA) $(OSC_LIB) lib/pauta/noise.tcl
+	@mkdir -p build/tables/pauta_osc
+	$(TCLSH) bin/pauta noise -cells build/cells -o $@
+
+# Refresh the committed netlists, the sizing report, the lock edges and the noise sources after a design change
+cells: build/cells/pauta_cmp.spice $(OSC_CELLS:%=build/cells/%.spice) build/doc/sizing.rst build/tables/pauta_osc/lockrange.csv \
+		build/tables/pauta_osc/noise.csv
 	cp build/cells/pauta_cmp.spice cells/pauta_cmp.spice
 	for cell in $(OSC_CELLS); do cp build/cells/$$cell.spice cells/$$cell.spice || exit 1; done
 	cp build/doc/sizing.rst doc/sizing.rst
 	mkdir -p tables/pauta_osc
 	cp build/tables/pauta_osc/lockrange.csv tables/pauta_osc/lockrange.csv
+	cp build/tables/pauta_osc/noise.csv tables/pauta_osc/noise.csv
 
 # The comparator's and the pulse generator's timing at the oscillator's operating point, on the
 # comparator's schematic and on its netlist extracted from the layout, 36 ngspice runs; after a
@@ -105,6 +113,11 @@ test: all
 # Bench supply on the oscillator with the comparator extracted from its layout, beside the schematic one
 study-supply:
 	SIGNOFF="$(SIGNOFF)" $(TCLSH) design/study/supply/run.tcl
+
+# Bench jitter against a copy with the comparator's source at its reference input, the hand
+# figure, and five runs of the noise check, at tt, 27 C, 1.0 V; CORES=N sets the cores
+study-noise:
+	$(TCLSH) design/study/noise/run.tcl
 
 # Wide mismatch draws of bench freq on the schematic at five points, about 480 runs; CORES=N sets the cores
 study-draws:

@@ -376,7 +376,6 @@ proc ::pauta::lockedge::Report {corner results naturalHz} {
 
 # pauta lockedge ?-process P -netlist PATH? ?-temp T? ?-vdd V? ?-folder DIR?
 proc ::pauta::cli::lockedge {args} {
-    global env
     variable ::pauta::lockedge::indices
     variable ::pauta::lockedge::limit
     set usage "pauta lockedge ?-process P -netlist PATH? ?-temp T? ?-vdd V? ?-folder DIR? ?-cells DIR? ?-design PATH? ?-timing PATH? ?-pulse PATH? ?-bench PATH?"
@@ -386,30 +385,14 @@ proc ::pauta::cli::lockedge {args} {
 
     # Under signoff the corner, netlist and folder come from its command bench
     set process [dict get $options -process]
-    set bench [::pauta::spice::CommandBench $process [dict get $options -netlist] [dict get $options -folder] lockedge \
-        {SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD}]
+    set bench [::pauta::spice::BenchPoint $options lockedge]
     set headerLines [dict get $bench header]
     set netlistPath [dict get $bench netlist]
     set folder [dict get $bench folder]
     set corner [dict get $bench corner]
-    if {$process eq ""} {
-        set mapProcess $env(SIGNOFF_PROCESS)
-        set temp $env(SIGNOFF_TEMP)
-        set vdd $env(SIGNOFF_VDD)
-    } else {
-        set mapProcess $process
-        set temp [dict get $options -temp]
-        set vdd [dict get $options -vdd]
-        lappend headerLines ".temp $temp" ".param vdd=$vdd"
-    }
-    foreach name {temp vdd} {
-        if {![::pauta::spice::IsNumber [set $name]]} {
-            error "the $name '[set $name]' is not a number"
-        }
-    }
-    if {![file readable $netlistPath]} {
-        error "netlist $netlistPath is missing or unreadable"
-    }
+    set mapProcess [dict get $bench process]
+    set temp [dict get $bench temp]
+    set vdd [dict get $bench vdd]
 
     # Map the corner
     set intent [::pauta::osc::intent [dict get $options -design]]

@@ -209,6 +209,35 @@ proc ::pauta::spice::CommandBench {process netlist folder name {names {}}} {
     return [dict create header [list ".lib [KitLibrary sky130] $process"] netlist $netlist folder $folder corner $process]
 }
 
+# A command bench's point as the dict of CommandBench with process, temp and vdd added: under
+# signoff from its variables, otherwise from the -process, -temp and -vdd of OPTIONS, which
+# then also go into the header; the netlist must be readable
+proc ::pauta::spice::BenchPoint {options name} {
+    global env
+    set process [dict get $options -process]
+    set bench [CommandBench $process [dict get $options -netlist] [dict get $options -folder] $name \
+        {SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD}]
+    if {$process eq ""} {
+        dict set bench process $env(SIGNOFF_PROCESS)
+        dict set bench temp $env(SIGNOFF_TEMP)
+        dict set bench vdd $env(SIGNOFF_VDD)
+    } else {
+        dict set bench process $process
+        dict set bench temp [dict get $options -temp]
+        dict set bench vdd [dict get $options -vdd]
+        dict lappend bench header ".temp [dict get $options -temp]" ".param vdd=[dict get $options -vdd]"
+    }
+    foreach key {temp vdd} {
+        if {![IsNumber [dict get $bench $key]]} {
+            error "the $key '[dict get $bench $key]' is not a number"
+        }
+    }
+    if {![file readable [dict get $bench netlist]]} {
+        error "netlist [dict get $bench netlist] is missing or unreadable"
+    }
+    return $bench
+}
+
 # Write TEXT as deck NAME.sp in FOLDER with its settings, run ngspice there and return the
 # path of its log; WHAT names the run in the error of a failed one
 proc ::pauta::spice::RunInFolder {folder name text what} {

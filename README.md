@@ -28,10 +28,12 @@ On a fresh machine, from the repository root:
 
 `make` writes `build/cells/*.spice` (the oscillator's cells through the sizing
 run), the phase map's lock edges at each corner
-(`build/tables/pauta_osc/lockrange.csv`, through `pauta lockrange`),
+(`build/tables/pauta_osc/lockrange.csv`, through `pauta lockrange`), the
+trnoise sources that `pauta noise` sizes from .noise at every point
+(`build/tables/pauta_osc/noise.csv`),
 `build/gds/*.gds` and five of the device tables in `build/tables/`.
 After a change to a design file, `make cells` copies the fresh netlists, the
-sizing report and the lock edges into `cells/`, `doc/` and `tables/`, where
+sizing report, the lock edges and the noise sources into `cells/`, `doc/` and `tables/`, where
 they are committed and compared with a fresh build by signoff's `rebuilt`
 check. The sizing run reads the
 comparator's and the pulse generator's timing at the oscillator's own
