@@ -156,28 +156,63 @@ measured of bench ``lock``. It also moved four of the twelve transient edges
 inward by one bisection step (figures of 5.26 % where 1.64 % to 1.70 % had
 stood), so it was not kept. The whole run stays well within the 60 minutes.
 
-What is left for the noise benches
-----------------------------------
+Benches jitter and noisecheck
+-----------------------------
 
-The benches of the issue on jitter are planned as below. At the measured cost
-of a microsecond of the oscillator's transient with ``reltol=1e-4`` and a
-10 ns step (about 0.2 core-seconds), 200 periods at 27 points come to about
-1,100 core-seconds rather than the 405 planned, which would put the whole run
-at about 2,750 s on two cores.
+Bench ``jitter`` (27 runs), bench ``noisecheck`` (3 runs), the noise table
+that ``make`` builds (``pauta noise``, nine ngspice runs of .noise, about 70 s
+on one core) and four test files came with the noise sizing. The clean-clone
+run of commit 31de34f, on two cores, took 4,420 s: 203 s of unit tests,
+4,006 s for ``spec`` and 96 s for the planted faults. Other runs took cores 2
+to 7 for about 25 of its 74 minutes, a study of six processes among them for
+the last 13. The machine ran slower on that day than on the day of commit 1cad140:
+the run of commit 2f7a219, which has the benches of 1cad140 and nothing more,
+took 3,030 s on it that morning (beside other work), and bench ``lock`` took
+2,500 core-seconds in the run of 31de34f against 1,678 in that of 1cad140.
+Each bench's core-seconds, from the run of 31de34f:
 
-=====================================  ====  ==================  ===========
-bench                                  runs  core-seconds a run  core-seconds
-=====================================  ====  ==================  ===========
-``jitter``                             27    15                  405
-``noisecheck``                         3     15                  45
-sum                                                              450
-=====================================  ====  ==================  ===========
+===================================  ====  ============  ==============
+bench                                runs  core-seconds  1cad140
+===================================  ====  ============  ==============
+``freq`` with ``pauta predict``      98    997           725
+``current``                          27    352           217
+``supply``                           9     97            61
+``startup``                          6     207           132
+``decision``, one process a corner   3     49            30
+``cmp`` on the extracted comparator  6     104           68
+``lock``                             27    2,500         1,678
+``lockedge``, one process a corner   3     1,211         806
+``jitter``                           27    2,432
+``noisecheck`` on the extracted      3     about 40
+comparator
+sum                                        7,990         3,717
+===================================  ====  ============  ==============
 
-The row ``jitter`` binds at 1 % of the period and its stretch row at 0.3 %.
-The rms of N periods has a relative spread of about 1 / sqrt(2 (N - 1)) for a
-Gaussian jitter, 10 % at 50 periods and 5 % at 200, so bench ``jitter`` is
-budgeted at the periods that the 1 % row needs, at least 50, rather than 200,
-and must state the spread of its estimate beside its figure.
+Bench ``jitter`` costs 90 core-seconds a run against the 15 planned. Each run
+simulates about 250 us: the free run and the charge-current measurement of
+bench ``lock`` (about 37 us) and 200 periods after a fresh supply ramp, which
+the row fixes. The step is held to 10 ns and ``reltol=1e-4`` as in bench
+``lock``. A trnoise source puts a breakpoint at every sample, and at a tenth
+of a ramp (about 31 ns) that costs 40 % more simulation than the same
+transient without it: a 60 us run of the oscillator took 19.1 s of analysis
+without trnoise, 26.9 s with a 30 ns step, 20.8 s with 60 ns and 21.6 s with
+120 ns (one core, tt, 27 C, 1.0 V). ``trtol=20`` saved 22 % but raised the
+jitter of the same point from 0.204 % to 0.263 % (three runs each), so the
+tolerance stays.
+
+The whole run therefore goes over the 60 minutes on the machine as it ran
+that day, by 14 minutes. Scaled by bench ``lock``'s ratio of the two days
+(1.49), it comes to about 2,970 s, within the 60 minutes with about 18 % to
+spare; that scaling is an estimate, since the benches did not all slow alike.
+These would shorten it and were not taken: samples of the sources at vc at a
+fifth of the shorter ramp (about 18 % of bench ``jitter``, at a cost of 4 %
+of the jitter's variance, since a linearly interpolated sequence integrated
+over T holds 1 - 0.37 NT / T of its white density's charge); running the
+unit tests two files at a time (about 100 s); and ``pauta noise`` running two
+ngspice processes at a time (about 35 s). A hold of 30 us instead of 100 us in
+bench ``lock`` would halve that bench and met the row at 26 of 27 points, but
+at ss, -20 C, 1.0 V the oscillator stopped in the injected transient, as with
+the 20 ns step, so the bench stays as the lock rows fix it.
 
 The level shifter's bench ``ls`` (24 runs, about 240 core-seconds) and the
 extraction of both blocks (about 300 core-seconds) follow in later releases,

@@ -47,7 +47,12 @@ finding with its failing case, its severity, the fix and what covers it now. A f
      - medium
      - ``pauta noise`` also sizes a trnoise current at ``vc`` from the charge
        mirrors' .noise.
-     - ``pauta_osc:spec:jitter`` (not built yet).
+     - Bench ``jitter`` carries both sources at ``vc`` at all 27 points
+       (rows ``jitter`` and ``jitter_stretch``, held on the schematic until
+       the layout exists). In ``tables/pauta_osc/noise.csv`` the charge
+       currents give 40 % to 62 % of the predicted jitter's variance, so a
+       bench with the comparator's source alone would read 0.6 to 0.8 times
+       the jitter (Oscillator pauta_osc, Period jitter).
    * - 4
      - A resistor sized from 2 kohm per square runs 29 % slow, the tables were
        tied to 27 C, and ngspice drops the resistor's temperature
@@ -143,7 +148,15 @@ finding with its failing case, its severity, the fix and what covers it now. A f
      - medium
      - The source is sized as NA^2 = S_n / (2 NT), and the check compares the
        density below 1/(4 NT) at the linear first-stage output.
-     - ``pauta_osc:spec:noisecheck`` (not built yet).
+     - Bench ``noisecheck`` holds the first stage's output ``n2`` at VDD/2,
+       so the stage stays linear and its output is a current, and compares
+       that current's density over the band from .noise and from a transient
+       with the sized source, at tt, ss and ff on the extracted comparator
+       (row ``noisecheck``). A source off by a factor of 2 in NA^2 reads
+       50 % or 100 % (``tests/jitter.test`` holds the comparison just inside
+       and just past 20 % on each side). With ``n2`` left free, as first
+       built, the stage compressed the sized source by about 10 % between
+       1 MHz and 4 MHz (Oscillator pauta_osc, Period jitter).
    * - 12
      - A level-shifter jitter bench that simulates the oscillator at every
        point adds 9,720 core-seconds.

@@ -432,6 +432,227 @@ build/signoff/pauta_osc/spec/lockedge`` from the map and the transient edges of
 a ``signoff run`` of the same files, whose figures are those of the CI run
 above.
 
+Period jitter
+-------------
+
+Transistors make no noise in an ngspice transient, so the oscillator's jitter
+exists only where the tool puts trnoise sources. ``pauta noise`` sizes two
+current sources at ``vc`` from .noise of the sized cells at every corner,
+temperature and supply. ``make`` writes them to
+``tables/pauta_osc/noise.csv``, which ``[[rebuilt]]`` compares with the
+committed copy, and bench ``jitter`` carries both. Each half period starts
+from a level that a pulse sets (0 V or V_s), so the noise of one half does
+not carry into the next, and the period's jitter is the sum of the two
+crossings' parts and the two ramps' parts.
+
+The charging and discharging currents come from .noise of ``pauta_iref`` and
+``pauta_vref``, with ``cp`` and ``cn`` held at the mean levels of their ramps.
+A ramp of time T gathers the charge of its current over T, so each current's
+density S(f) counts as the white density that gives the same charge,
+2 T times the integral of S(f) sinc^2(pi f T). Both ramps then share one
+source at ``vc``. Each ramp's density is weighted by T / I^2, since that
+ramp's part of the period's variance is S T / (2 I^2).
+
+The comparator's noise is taken at both trip points. Its output is held,
+which opens the hysteresis loop, and its first stage's output ``n2`` is held
+at VDD/2, so that the stage stays linear and its output is a current. A
+servo moves ``inp`` until that current is zero. The input-referred density
+counts over the band from f_n/2 to 1/(2 t_d), where t_d is that edge's delay
+in the sizing model. Below f_n/2 a noise moves both thresholds of a period
+alike and cancels from the period to first order. Above 1/(2 t_d) the
+comparator averages its input over its own decision. The density S_v is the
+band's output noise over the band's squared gain, and the rms voltage at the
+crossing is sigma, with sigma^2 = S_v (1/(2 t_d) - f_n/2).
+
+The comparator's input is inside ``pauta_osc``, so its noise enters the bench
+as the current at ``vc`` that gives the same jitter through the two ramps::
+
+    S_c = 2 C^2 (sigma_r^2 / I_up^2 + sigma_f^2 / I_dn^2) / (T_up / I_up^2 + T_dn / I_dn^2)
+
+For equal halves this is 2 C^2 sigma^2 / T, the current whose charge over a
+ramp of time T gives sigma on C. It scales with C squared, so bench
+``jitter`` first measures C and I_c as bench ``lock`` does, with that bench's
+own lines up to its injections. It takes I_dn as I_c times the sizing model's
+ratio and each ramp's time as C times its swing over its current, and only
+then sets the source. Every source is a trnoise of NA^2 = S_n / (2 NT). The
+two sources at ``vc`` step at a tenth of the shorter ramp (NT of 29 ns to
+32 ns), so a ramp integrates ten or more samples. The comparator's own input
+source, which the noise check and the second simulation use, steps at
+t_rise / 2, so that 1/(4 NT) is the top of its band.
+
+The bench then runs a second transient with both sources from the supply
+ramp. It passes over three periods after the first edge and takes the rms of
+the next 200 periods of ``out`` against their mean (``period_pct``). The rms
+of 200 periods spreads by 1 / sqrt(2 x 199), 5.0 % of the figure, and trnoise
+does not repeat from run to run, so a figure moves by that much between runs.
+Without noise the same transient gives 0.02 % to 0.03 % (tt, 27 C, 1.0 V, 40
+periods), which adds under 1 % to a jitter of 0.2 % in quadrature.
+
+The table's densities at 1.0 V (v_n is the comparator's rising input density
+over its band, i_n each current's density over its ramp):
+
+==========  =======  ===========  ===========  ===========  ==============
+point       v_n      sigma, rise  sigma, fall  i_n, charge  i_n, discharge
+==========  =======  ===========  ===========  ===========  ==============
+tt, -20 C   244 nV   512 uV       693 uV       177 fA       411 fA
+tt, 27 C    276 nV   689 uV       840 uV       211 fA       491 fA
+tt, 85 C    317 nV   899 uV       1023 uV      250 fA       576 fA
+ss, -20 C   239 nV   484 uV       629 uV       159 fA       365 fA
+ss, 27 C    271 nV   660 uV       774 uV       194 fA       443 fA
+ss, 85 C    312 nV   869 uV       957 uV       233 fA       525 fA
+ff, -20 C   249 nV   550 uV       754 uV       195 fA       458 fA
+ff, 27 C    282 nV   730 uV       897 uV       227 fA       539 fA
+ff, 85 C    325 nV   944 uV       1086 uV      267 fA       629 fA
+==========  =======  ===========  ===========  ===========  ==============
+
+The densities are per root hertz. From 0.9 V to 1.1 V the comparator's rms
+voltages move by at most 4 %, and the currents' densities rise by up to 34 %
+with the currents themselves.
+
+The comparator's part grows with temperature, and the currents' with the
+supply. At every point each takes 38 % to 62 % of the predicted variance, so
+the jitter is about the root of two of either alone (design review entry 3).
+
+Bench ``jitter`` at each point, from the clean-clone CI run of commit 31de34f,
+beside the jitter that the table predicts from the sizing model's ramps and
+the comparator's share of that prediction:
+
+=================  ========  =========  ================
+point              bench     predicted  comparator share
+=================  ========  =========  ================
+tt, -20 C, 0.9 V   0.235 %   0.216 %    50 %
+tt, -20 C, 1.0 V   0.213 %   0.194 %    44 %
+tt, -20 C, 1.1 V   0.198 %   0.178 %    39 %
+tt, 27 C, 0.9 V    0.236 %   0.233 %    55 %
+tt, 27 C, 1.0 V    0.209 %   0.209 %    48 %
+tt, 27 C, 1.1 V    0.190 %   0.191 %    43 %
+tt, 85 C, 0.9 V    0.268 %   0.244 %    59 %
+tt, 85 C, 1.0 V    0.228 %   0.220 %    53 %
+tt, 85 C, 1.1 V    0.207 %   0.202 %    48 %
+ss, -20 C, 0.9 V   0.232 %   0.226 %    52 %
+ss, -20 C, 1.0 V   0.225 %   0.202 %    45 %
+ss, -20 C, 1.1 V   0.201 %   0.184 %    40 %
+ss, 27 C, 0.9 V    0.247 %   0.242 %    56 %
+ss, 27 C, 1.0 V    0.215 %   0.218 %    49 %
+ss, 27 C, 1.1 V    0.212 %   0.200 %    44 %
+ss, 85 C, 0.9 V    0.238 %   0.255 %    60 %
+ss, 85 C, 1.0 V    0.236 %   0.230 %    55 %
+ss, 85 C, 1.1 V    0.217 %   0.211 %    50 %
+ff, -20 C, 0.9 V   0.216 %   0.209 %    50 %
+ff, -20 C, 1.0 V   0.200 %   0.188 %    43 %
+ff, -20 C, 1.1 V   0.188 %   0.172 %    38 %
+ff, 27 C, 0.9 V    0.248 %   0.223 %    54 %
+ff, 27 C, 1.0 V    0.209 %   0.201 %    48 %
+ff, 27 C, 1.1 V    0.187 %   0.184 %    43 %
+ff, 85 C, 0.9 V    0.228 %   0.234 %    59 %
+ff, 85 C, 1.0 V    0.213 %   0.210 %    53 %
+ff, 85 C, 1.1 V    0.204 %   0.193 %    48 %
+=================  ========  =========  ================
+
+The worst point is tt, 85 C, 0.9 V at 0.268 %, under the 1 % row and under the
+0.3 % stretch row by 12 %, which is about two spreads of a 200-period figure.
+The bench runs 4 % above the prediction on average (0.93 to 1.11 times),
+mostly because the transient's charging current is about 8 % below the sizing
+model's (151.0 nA measured by the bench against 164.7 nA in the model at tt,
+27 C, 1.0 V), which lengthens the ramps and raises the currents' part. The stretch row therefore holds at every point in this run,
+but a rerun can move the worst figures by 5 %, and the next worst points
+(ss, 27 C, 0.9 V and ff, 27 C, 0.9 V at 0.247 % and 0.248 %) keep about the
+same margin.
+
+Noise check
+~~~~~~~~~~~
+
+Bench ``noisecheck`` holds the sized input source of the comparator to
+.noise, at tt, ss and ff, 27 C, 1.0 V, on the comparator extracted from its
+layout. The comparator stands as in ``pauta noise``, at its rising trip point
+with ``n2`` held, and the sized source sits between the servo and ``inp``.
+.noise gives the density of the current into ``n2``. A transient of 400 us
+after 5 us of settling, in which only the sized source makes noise, gives the
+same current, which a Welch estimate (1,024-sample Hann segments at NT / 2,
+41 segments) turns into a density. The figure is the difference of the two
+mean densities over the bins from f_n/2 to 1/(4 NT), 118 bins at tt.
+
+======  ==========  =============================
+corner  error_pct   bins and Welch segments
+======  ==========  =============================
+tt      11.0 %      118 bins, 41 segments
+ss      13.8 %      118 bins, 39 segments
+ff      14.0 %      119 bins, 44 segments
+======  ==========  =============================
+
+(the same CI run, against the row's 20 %). In every case the transient reads
+below .noise. Five runs at tt on the schematic comparator (``make
+study-noise``) gave 11.74 %, 13.16 %, 13.01 %, 12.26 % and 10.90 %: a mean of
+12.22 % and a standard deviation of 0.93 %, so the record's spread stays well
+under the limit.
+
+Nearly all of the figure comes from trnoise itself. It draws a sample every
+NT and interpolates linearly between them, so its density falls as
+sinc^4(pi f NT), to 0.66 of NA^2 2 NT at 1/(4 NT) and 0.87 on average over
+the band. A trnoise source alone, read the same way over 400 us, gave 0.884
+of its nominal density over 0.55 MHz to 6.8 MHz. The sizing formula does not
+hold this loss, so the comparator's own source carries about 13 % less
+than its band's density. The two sources at ``vc`` lose much less, because a ramp
+integrates them over ten samples or more: the integral of a linearly
+interpolated sequence over T holds 1 - 0.37 NT / T of S T / 2, 0.96 at ten
+samples.
+
+The check was first built with ``n2`` left free, as in bench ``cmp``. There
+the first stage's voltage gain of about 60 carried the sized source to
+``n2``, and the transient's transfer from the source to ``n2`` fell 7 % to
+15 % below .noise's over the band (a ratio of the two Welch densities of one
+run, bin by bin), against 0.1 % at a hundredth of the amplitude, so the stage
+compressed it. With ``n2`` held the output is a current and the stage stays
+linear.
+
+Second simulations
+~~~~~~~~~~~~~~~~~~
+
+``make study-noise`` (``design/study/noise``) runs both second simulations
+at tt, 27 C, 1.0 V and five runs of the noise check, on six cores:
+
+=====================================  ==========================================
+run                                    result
+=====================================  ==========================================
+bench ``jitter``, six runs             0.2045 % to 0.2198 %, mean 0.2136 %,
+                                       deviation 0.0051 %
+copy with the comparator's source in   0.1857 % to 0.2132 %, mean 0.1947 %,
+series with its reference input, six   deviation 0.0103 %
+runs
+bench against copy                     +9.73 % (standard error of the
+                                       difference 2.89 %)
+hand figure against bench              0.2332 %, +9.19 %
+noise check, five runs                 mean 12.22 %, deviation 0.93 %
+=====================================  ==========================================
+
+(the study on the files of commit 31de34f, with nothing else on cores 2 to 7
+but the tail of that commit's CI run on cores 0 and 1). An earlier round of
+three and then six more runs of each, on the same files, gave the bench
+8.6 % above the copy.
+
+The copy takes the comparator's reference input through the sized voltage
+source in a copy of the schematic, with the currents' source at ``vc`` as in
+the bench and the comparator's current left out. The bench runs 9.7 %
+above the copy, more than the 5.0 % that one 200-period figure spreads by
+and more than the standard error of the difference of the means, so the
+equivalence is not met within the spread. The bench's comparator part is
+the larger one: the flat band from f_n/2 to 1/(2 t_d) counts more of the
+comparator's noise than its decision takes, and the copy's own source
+carries 13 % less than its density, as the noise check shows. The bench
+errs high, so its figure is an upper bound of the copy's by that much.
+
+The hand figure takes each crossing's rms voltage over its slope I / C and
+each ramp's current density over its time, with the C, I_c and period of
+each bench run. It lands 9 % above the bench, within 30 %.
+
+The currents' source carries each ramp's density as if the two ramps were
+independent. The reference's own noise moves I_up and I_dn together, so
+below about f_n/2 it adds in the period, while one source at ``vc`` adds
+to one ramp and takes from the other and cancels there. The table's
+densities are flat from about 30 kHz up, so this part is a fraction of the
+reference's share of the discharge current's density, which the .noise run
+does not separate. It is not measured.
+
 Mismatch draws
 --------------
 
@@ -529,8 +750,9 @@ Figures
 On the schematic, from ``signoff run signoff/pauta_osc.toml`` on the files of
 the change that brought the present benches ``freq`` and ``current``
 (``build/signoff/pauta_osc/spec/table.md``), and for the lock rows from the
-clean-clone CI run of commit 1cad140. Every row is held on the schematic until
-the layout exists.
+clean-clone CI run of commit 1cad140, and for the noise rows from the clean-clone
+CI run of commit 31de34f. Every oscillator row is held on the schematic until the
+layout exists; ``noisecheck`` runs on the comparator extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -587,6 +809,14 @@ the layout exists.
      - 5.26 % (tt and ss)
      - 1.64 % to 5.26 % over the four rows at tt, ss and ff
      - at most 25 %
+   * - ``jitter``, 200 periods
+     - 0.268 % (tt, 85 C, 0.9 V)
+     - 0.187 % to 0.268 %
+     - at most 1 % (stretch 0.3 %, met)
+   * - ``noisecheck``, extracted comparator
+     - 14.0 % (ff)
+     - 11.0 % to 14.0 % at tt, ss and ff
+     - at most 20 %
    * - ``freq_rc_corners`` (stretch)
      - 1.650 MHz (ff_rc_low, 85 C, 0.9 V), missed
      - 0.748 MHz to 1.650 MHz, 4 of 8 outside

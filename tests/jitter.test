@@ -30,7 +30,7 @@ proc edges {first periods} {
 puts "jitter.test: the period jitter of a list of edges"
 
 # Periods 0.99, 1.01, 0.99, 1.01 us: mean 1 us, rms 0.01 us, 1 %
-test jitter-figure {mean period and rms jitter by hand} -body {
+test jitter-figure {mean period and rms jitter of four known periods} -body {
     set figure [::pauta::jitter::figure [edges 4 {0.99e-6 1.01e-6 0.99e-6 1.01e-6}] 4]
     list [near [dict get $figure mean] 1e-6 1e-9] [near [dict get $figure pct] 1.0 1e-6]
 } -result {1 1}

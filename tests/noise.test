@@ -113,7 +113,7 @@ test noise-charge-current {one density at vc for two ramps, in both orders} -bod
         [near [::pauta::noise::chargeCurrent 9.0 1.0 1.6 1.2 300 400] [expr {(9 * $weightUp + $weightDown) / ($weightUp + $weightDown)}] 1e-9]
 } -result {1 1}
 
-# By hand: each crossing 1 mV over a slope of 0.8 mV/ns is 1.25 ns; each ramp's current
+# Each crossing of 1 mV over a slope of 0.8 mV/ns is 1.25 ns; each ramp's current
 # 4e-26 A^2/Hz over 300 ns at 160 nA gives (4e-26 x 300e-9 / 2) / (160 nA)^2 = 0.2344 ns^2;
 # together sqrt(2 x 1.5625 + 2 x 0.2344) ns = 1.8957 ns of a 1 us period, 86.96 % of it the comparator's
 test noise-jitter-hand {jitter from the sized densities against a hand figure} -body {

@@ -18,7 +18,7 @@ puts "study_noise.test: the hand figure and the run logs"
 # C 200 fF, I_c 160 nA both ways, swings 0.3 V: ramps of 375 ns. Crossings of 1 mV over
 # 0.8 mV/ns are 1.25 ns each; currents of 200 fA/rtHz give 4e-26 x 375e-9 / 2 / (160 nA)^2 =
 # 0.29297 ns^2 a ramp; together 1.9264 ns of a 1 us period
-test study-noise-hand {the hand figure of one run by hand} -body {
+test study-noise-hand {the hand figure of one run against the arithmetic above} -body {
     set row [dict create i_up_na 160 i_dn_na 160 swing_up_v 0.3 swing_dn_v 0.3 sigma_rise_uv 1000 \
         sigma_fall_uv 1000 in_up_fa 200 in_dn_fa 200]
     near [::study::hand $row [dict create c_ff 200 ic_na 160 mean_period_ns 1000]] 0.19264 1e-4

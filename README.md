@@ -17,7 +17,8 @@ sizing run reads every device figure, are built and committed
 (`doc/tables.rst`). `pauta size design/pauta_osc.tcl` sizes the oscillator from
 them and writes its four cells and its sizing report (`doc/oscillator.rst`,
 `doc/sizing.rst`). The oscillator is held to its rows on the schematic until
-its layout exists. The level shifter follows (see `signoff/pending`).
+its layout exists; its jitter comes from trnoise sources that `pauta noise`
+sizes from .noise (`doc/oscillator.rst`, Period jitter). The level shifter follows (see `signoff/pending`).
 
 ## Setting up and running
 
@@ -81,7 +82,7 @@ package named by the statement of work is used as named.
 | `bin/pauta`, `lib/pauta/` | the tool: `pauta netlist DESIGN`, `pauta layout DESIGN`, `pauta tables`, `pauta lookup`, `pauta tablecheck`, `pauta size DESIGN`, `pauta cmptiming`, `pauta predict` (the post step of bench `freq`), `pauta decision` (the command of bench `decision`), `pauta lockrange` (the phase map's lock edges), `pauta lockedge` (the command of bench `lockedge`) |
 | `lib/pauta/layout.tcl`, `lib/pauta/layout/` | the layout generator: its dimensions, costs and wiring estimates in `layout.tcl`, and one file a step (below) |
 | `tables/` | generated device and passive tables, committed |
-| `design/` | design intent of each cell, and the studies behind it (`make study-supply` runs the oscillator with the comparator's extracted netlist, `make study-draws` the wide mismatch draws, `make study-tc` bench `freq` with the resistors scaled by their coefficients at -20 C and 85 C against the corrected frequency, `make study-counts` the edges of bench `freq` over 70 periods, from which the counts of benches `freq` and `current` are chosen; none runs in CI, and `tests/study_counts.test` reruns the last at one point) |
+| `design/` | design intent of each cell, and the studies behind it (`make study-supply` runs the oscillator with the comparator's extracted netlist, `make study-draws` the wide mismatch draws, `make study-tc` bench `freq` with the resistors scaled by their coefficients at -20 C and 85 C against the corrected frequency, `make study-counts` the edges of bench `freq` over 70 periods, from which the counts of benches `freq` and `current` are chosen, `make study-noise` bench `jitter` against a copy with the comparator's noise source at its reference input and against the hand figure, and five runs of the noise check; none runs in CI, and `tests/study_counts.test` reruns the last at one point) |
 | `cells/` | generated SPICE subcircuits, committed |
 | `benches/` | ngspice testbenches that signoff runs |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
