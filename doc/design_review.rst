@@ -179,8 +179,9 @@ finding with its failing case, its severity, the fix and what covers it now. A f
        Decision check) and its row, at least 3 sigma: 3.63, 3.42 and 3.65
        sigma at tt, ss and ff in the clean-clone run of dafcdce, each at
        -20 C, 0.9 V with ``vc`` at 0 V. Row ``freq_mc_ff85``, 30 seeds at
-       ff, 85 C, 0.9 V, runs 1.151 MHz to 1.377 MHz on the schematic since
-       the centring of entry 16, and is held there in
+       ff, 85 C, 0.9 V, runs 1.148 MHz to 1.370 MHz on the schematic
+       (Oscillator pauta_osc, Figures) since the centring of entry 16, and
+       is held there in
        ``signoff/pending``. Planted fault ``cmp_first`` puts the first
        comparator back and fails row ``decision``
        (``tests/faults/cmp_first.patch``); its twin ``cmp_first_mc``, on
@@ -203,8 +204,10 @@ finding with its failing case, its severity, the fix and what covers it now. A f
        (Sizing of pauta_osc, Fixed voltage and delay; ``tests/osc.test``
        holds the split to a hand case). ``make study-supply`` runs bench
        ``supply`` on the oscillator with the comparator's extracted
-       netlist: at most 3.42 % (tt, -20 C) at its nine points, inside the
-       4 % (Oscillator pauta_osc, Comparator inside the oscillator).
+       netlist: 7.16 % at ss, -20 C and 5.01 % at tt, -20 C, over the 4 %
+       and the row's 5 % (Oscillator pauta_osc, Comparator inside the
+       oscillator). The finding is not closed; the row stays in
+       ``signoff/pending`` with these figures.
    * - 15
      - The CI limit was read from the workplace (120 minutes) rather than
        from the specification (60 minutes). With the confirmation row, the
@@ -237,12 +240,12 @@ finding with its failing case, its severity, the fix and what covers it now. A f
        hand values. ``make study-tc`` holds the correction to bench ``freq``
        with the resistors scaled by the kit's coefficient, within 1.02 % at
        tt and ss, -20 C and at ff, 85 C, 0.9 V. The finding is not closed.
-       With the extracted comparator the corrected frequency runs 0.757 MHz
-       to 1.318 MHz (``make study-supply`` times the correction), over
-       1.3 MHz at ff, 85 C, 0.9 V and 1.0 V, because the model runs 4.0 %
-       under the simulation there and 2.9 % at the cold end. On the
-       schematic, whose comparator is faster, ``freq_tc`` runs to 1.450 MHz
-       and ``freq_mc_ff85`` to 1.377 MHz. Both rows are held on the
+       With the extracted comparator the corrected frequency runs 0.728 MHz
+       to 1.316 MHz (``make study-supply`` times the correction), over
+       1.3 MHz at ff, 85 C, 0.9 V, because the model runs 3.9 % under the
+       simulation there; at the cold end it runs 1.0 % over it. On the
+       schematic, whose comparator is faster, ``freq_tc`` runs to 1.442 MHz
+       and ``freq_mc_ff85`` to 1.370 MHz. Both rows are held on the
        schematic in ``signoff/pending`` with these figures.
    * - 17
      - The comparator's bias falls at the slowest corner (0.84 times its
@@ -269,6 +272,20 @@ at ss, -20 C and 0.9 V is covered by the input-stage study (Comparator
 input-stage study) and by bench ``cmp``, which runs at that crossing. The
 leakage of the level shifter's pull-downs at ff, 85 C and 1.98 V is covered by
 ``pauta_ls:spec:static`` (not built yet).
+
+Found in the work
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - failing case
+     - fix, and what covers it
+   * - After a late start, bench ``supply`` read 1.0 V periods into its
+       0.9 V figure: 3.35 % for 7.16 % (ss, -20 C, extracted comparator).
+     - The first level allows a 15 us start; a window past its level fails
+       (``tests/bench_supply.test``).
 
 Planted faults
 --------------

@@ -135,28 +135,30 @@ comparator decision of its timing table into an overdrive X_cmp, which the
 ramp must cover, and a delay t_0 (Sizing of pauta_osc, Fixed voltage and
 delay). The table gives the change of frequency from 0.9 V to 1.1 V with both
 comparators, and the frequencies with the extracted comparator (``make
-study-supply`` on the cells of issue 16, MIM side 9.49 um; the design of
-commit 1486277, 10.13 um, is in brackets):
+study-supply`` on the cells of issue 16, MIM side 9.49 um, with bench
+``supply`` as it is now, whose first level allows bench ``freq``'s 15 us for
+the start and whose every window must close inside its own level):
 
-============  ===============  ===============  =========  =========  =========
-point         extracted        schematic        0.9 V      1.0 V      1.1 V
-============  ===============  ===============  =========  =========  =========
-tt, -20 C     4.06 % (3.42 %)  2.73 % (2.21 %)  0.887 MHz  0.905 MHz  0.924 MHz
-tt, 27 C      0.95 % (0.99 %)  0.33 % (0.99 %)  0.982 MHz  0.989 MHz  0.991 MHz
-tt, 85 C      0.62 % (1.60 %)  2.31 % (3.45 %)  1.066 MHz  1.060 MHz  1.061 MHz
-ss, -20 C     3.35 % (2.60 %)  4.88 % (1.50 %)  0.837 MHz  0.839 MHz  0.865 MHz
-ss, 27 C      3.96 % (1.46 %)  1.90 % (0.94 %)  0.911 MHz  0.930 MHz  0.948 MHz
-ss, 85 C      0.63 % (0.31 %)  0.41 % (1.02 %)  1.011 MHz  1.015 MHz  1.017 MHz
-ff, -20 C     2.27 % (1.65 %)  0.73 % (0.56 %)  0.948 MHz  0.964 MHz  0.970 MHz
-ff, 27 C      0.11 % (1.58 %)  1.62 % (2.36 %)  1.038 MHz  1.037 MHz  1.037 MHz
-ff, 85 C      1.78 % (2.23 %)  3.56 % (4.73 %)  1.142 MHz  1.127 MHz  1.122 MHz
-============  ===============  ===============  =========  =========  =========
+============  =========  =========  =========  =========  =========
+point         extracted  schematic  0.9 V      1.0 V      1.1 V
+============  =========  =========  =========  =========  =========
+tt, -20 C     5.01 %     3.05 %     0.881 MHz  0.905 MHz  0.926 MHz
+tt, 27 C      1.07 %     0.08 %     0.982 MHz  0.988 MHz  0.992 MHz
+tt, 85 C      0.48 %     1.93 %     1.066 MHz  1.065 MHz  1.061 MHz
+ss, -20 C     7.16 %     4.49 %     0.805 MHz  0.838 MHz  0.865 MHz
+ss, 27 C      3.96 %     1.90 %     0.911 MHz  0.930 MHz  0.948 MHz
+ss, 85 C      0.77 %     1.08 %     1.011 MHz  1.014 MHz  1.018 MHz
+ff, -20 C     2.45 %     0.75 %     0.948 MHz  0.964 MHz  0.972 MHz
+ff, 27 C      0.25 %     1.62 %     1.038 MHz  1.038 MHz  1.035 MHz
+ff, 85 C      1.77 %     3.53 %     1.142 MHz  1.126 MHz  1.122 MHz
+============  =========  =========  =========  =========  =========
 
-With the extracted comparator the change reaches 4.06 % at tt, -20 C, over
-the 4 % that the plan wants after extraction and inside the row's 5 %. The
-smaller MIM that the centring of issue 16 chose makes the pulses and the
-comparator's delays a larger share of the period, and both move with VDD. The
-sizing report gives the model's t_0 and X at every point (Sizing of
+With the extracted comparator the row fails at -20 C: the change is 7.16 % at
+ss and 5.01 % at tt, over the row's 5 % and the 4 % that the plan wants after
+extraction. On the schematic it holds at all nine points, at most 4.49 % (ss,
+-20 C). The smaller MIM that the centring of issue 16 chose makes the pulses
+and the comparator's delays a larger share of the period, and both move with
+VDD. The sizing report gives the model's t_0 and X at every point (Sizing of
 pauta_osc, Fixed voltage and delay). X is negative at every point, -52 mV to
 -148 mV, because the shortfall of V_s below V_g outweighs the hysteresis and
 the overdrives.
@@ -165,7 +167,10 @@ The length of the set pulse's resistor balances the two terms that move with
 VDD: a short pulse leaves V_s far below V_g, which slows the ramps as VDD
 rises at 85 C, and a long one adds a pulse width that falls with VDD at
 -20 C. Each length was sized (``make timing`` and ``make cells``, twice),
-extracted and run through the study; the last row is this design:
+extracted and run through the study; the last row is this design. The rows
+above it were read with bench ``supply`` as it was then, whose 0.9 V window
+could close after the step to 1.0 V where the oscillator started late, so at
+-20 C their 0.9 V figure could hold periods run at 1.0 V:
 
 ==============================================  ================  ================
 design                                          extracted, worst  schematic, worst
@@ -177,7 +182,7 @@ folded comparator, 136 um                       4.61 % tt, -20 C  3.50 % ss, -20
 folded comparator, 100 um                       4.95 % tt, -20 C  4.41 % ff, 85 C
 folded comparator, 116 um                       4.56 % tt, -20 C  3.72 % ff, 85 C
 folded comparator, 116 um, centred at 0.97 MHz  3.42 % tt, -20 C  4.73 % ff, 85 C
-folded comparator, 116 um, centred on the box   4.06 % tt, -20 C  4.88 % ss, -20 C
+folded comparator, 116 um, centred on the box   7.16 % ss, -20 C  4.49 % ss, -20 C
 ==============================================  ================  ================
 
 The first six designs were centred at 1.0 MHz at tt, 27 C, 1.0 V with the
@@ -220,14 +225,16 @@ On trial sizings of issue 16 the error was 4.2 % with neither the pulse width
 nor t_0 scaled, and 1.95 % at tt, -20 C and 2.02 % at ss, -20 C with the pulse
 width alone. Both ends of the centring stand on the extracted comparator, whose
 decisions take 70 ns to 90 ns longer than the schematic one's, so on the
-schematic the corrected frequency runs 0.864 MHz to 1.450 MHz, and 9 of its 27
+schematic the corrected frequency runs 0.863 MHz to 1.442 MHz, and 8 of its 27
 points lie over 1.3 MHz (Figures). With the extracted comparator, the
 frequencies of ``make study-supply`` times the correction of bench ``freq`` at
-the same point give 0.757 MHz at ss, -20 C, 0.9 V and 1.318 MHz at ff, 85 C,
-0.9 V. The model runs 2.9 % under that simulation at the cold end and 4.0 %
-under it at the hot end, so the hot end runs 18 kHz over 1.3 MHz where the
-sizing run predicts 35 kHz of margin. ``freq_tc`` holds on the schematic until the oscillator's
-layout exists, and its row in ``signoff/pending`` says so.
+the same point (``f_tc_mhz`` over ``f_mhz``, 0.9042 and 1.1529) give
+0.728 MHz at ss, -20 C, 0.9 V and 1.316 MHz at ff, 85 C, 0.9 V. The model runs
+1.0 % over that simulation at the cold end and 3.9 % under it at the hot end,
+so the hot end runs 16 kHz over 1.3 MHz where the sizing run predicts 35 kHz
+of margin, and the cold end keeps 28 kHz above 0.7 MHz. ``freq_tc`` holds on
+the schematic until the oscillator's layout exists, and its row in
+``signoff/pending`` says so.
 
 Prediction
 ----------
@@ -742,7 +749,10 @@ and 1.2511 MHz with ``reltol=1e-4``, against 1.25099 MHz with a 1 ns step and
 the 95 runs of bench ``freq`` the present bench moved the frequency by -1.1 %
 to +0.35 % from the figures of commit 79649ca, and bench ``current`` moved the
 current by -0.9 % to +0.2 %. Bench ``supply`` still runs with the default
-tolerances.
+tolerances. It holds each supply level for 11 periods of 0.7 MHz and the first
+level 15 us longer, the start that bench ``freq`` allows; each level's window,
+edge 3 to edge 9 after the level's start, must close inside that level, or the
+run fails (``tests/bench_supply.test`` holds this on a stand-in oscillator).
 
 Figures
 -------
@@ -750,8 +760,9 @@ Figures
 On the schematic, from ``signoff run signoff/pauta_osc.toml`` on the files of
 the change that brought the present benches ``freq`` and ``current``
 (``build/signoff/pauta_osc/spec/table.md``), and for the lock rows from the
-clean-clone CI run of commit 1cad140, and for the noise rows from the clean-clone
-CI run of commit 31de34f. Every oscillator row is held on the schematic until the
+clean-clone CI run of commit 1cad140, for the noise rows from the clean-clone
+CI run of commit 31de34f, and for the supply row from the schematic run of
+``make study-supply`` with the present bench ``supply``. Every oscillator row is held on the schematic until the
 layout exists; ``noisecheck`` runs on the comparator extracted from its layout.
 
 .. list-table::
@@ -774,8 +785,8 @@ layout exists; ``noisecheck`` runs on the comparator extracted from its layout.
      - 1.148 MHz to 1.370 MHz, 6 seeds over
      - 0.7 MHz to 1.3 MHz
    * - ``supply``
-     - 4.88 % (ss, -20 C)
-     - 0.33 % to 4.88 %
+     - 4.49 % (ss, -20 C)
+     - 0.08 % to 4.49 %
      - at most 5 %
    * - ``current``
      - 1.733 uA (ff, 85 C, 1.1 V)
