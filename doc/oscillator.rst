@@ -28,7 +28,10 @@ Ports
      - timing-capacitor node, the injection input
    * - ``out``
      - output
-     - clock at VDD levels, from the pulse generator's delayed node
+     - clock at VDD levels, from the pulse generator's delayed node; the
+       oscillator's transient benches load it with 10 fF (the level
+       shifter's input and its wiring), and the rows are measured with that
+       load only
 
 Cells
 -----
@@ -88,8 +91,8 @@ simulation, so each sits at 0.19 V to 0.46 V. At L 0.5 um the tables give
 0.026 nA/um at 0.19 V (ss, -20 C) and 3.7 uA/um at 0.46 V (ff, 85 C), a ratio
 of about 10^5, so no size gives a few nanoamps at both ends, and at the low end
 the comparator's input would settle over milliseconds. Because the period does
-not depend on V_ref to first order, the tap costs only duty cycle: ``out`` is
-high for about 60 % of the period at tt, 27 C and 1.0 V.
+not depend on V_ref to first order, the tap costs only duty cycle. No bench of
+the project measures the duty of ``out``.
 
 Comparator bias
 ---------------
@@ -762,8 +765,9 @@ the change that brought the present benches ``freq`` and ``current``
 (``build/signoff/pauta_osc/spec/table.md``), and for the lock rows from the
 clean-clone CI run of commit 1cad140, for the noise rows from the clean-clone
 CI run of commit 31de34f, and for the supply row from the schematic run of
-``make study-supply`` with the present bench ``supply``. Every oscillator row is held on the schematic until the
-layout exists; ``noisecheck`` runs on the comparator extracted from its layout.
+``make study-supply`` with the present bench ``supply``. Every oscillator row
+is held on the schematic until the layout exists; ``noisecheck`` runs on the
+comparator extracted from its layout.
 
 .. list-table::
    :header-rows: 1
