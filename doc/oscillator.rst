@@ -138,9 +138,8 @@ comparator decision of its timing table into an overdrive X_cmp, which the
 ramp must cover, and a delay t_0 (Sizing of pauta_osc, Fixed voltage and
 delay). The table gives the change of frequency from 0.9 V to 1.1 V with both
 comparators, and the frequencies with the extracted comparator (``make
-study-supply`` on the cells of issue 16, MIM side 9.49 um, with bench
-``supply`` as it is now, whose first level allows bench ``freq``'s 15 us for
-the start and whose every window must close inside its own level):
+study-supply`` on the cells of issue 16, MIM side 9.49 um, with the present
+bench ``supply``, whose windows Bench lengths describes):
 
 ============  =========  =========  =========  =========  =========
 point         extracted  schematic  0.9 V      1.0 V      1.1 V
